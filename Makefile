@@ -1,0 +1,38 @@
+# Numrex SPDT T/R switch
+
+CONFIG  := signoff/spdt.toml
+BENCHES := sparam p1db hold switching idle function
+CORNER  := tt
+
+.PHONY: all sim test unit signoff pending clean
+
+all: sim
+
+# every bench of the whole switch at one corner, then the results table
+sim:
+	@set -e; for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0; \
+	done
+	@echo; echo "Results at $(CORNER), schematic:"; \
+	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	echo "|---|---|---|---|---|---|---|---|"; \
+	for bench in $(BENCHES); do \
+	    tail -n +3 build/signoff/spdt.sim.$$bench/spec/table.md; \
+	done
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config; \
+	done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+* DC of the RF nodes at 15 dBm in TX mode with TX and ANT DC-blocked, as in use
+.include circuits/spdt.spice
+.include benches/lna_input.spice
+.include benches/supply.spice
+
+* 15 dBm available: EMF peak 3.5566 V, on after a 5 ns ramp
+.param fc=2.45e9 aemf=3.5566
+
+XSUP vdd 0 supply
+VMODE modein 0 {vdd}
+RMODE modein mode 500
+
+XDUT tx ant rx mode vdd 0 spdt
+
+* the user's DC blocks, 5 pF (13 ohm at 2.45 GHz): the DC at TX and ANT then rests on the IP's
+* own hold resistors alone, and settles within 100 ns
+VRAMP ramp 0 PWL(0 0 5n 1)
+BEMF emf 0 V = aemf*v(ramp)*sin(2*pi*fc*time)
+RSRC emf txs 50
+CBTX txs tx 5p
+CBANT ant ants 5p
+RANT ants 0 50
+CPAD ant 0 100f
+XLNA rx 0 lna_input
+
+.save v(xdut.xcore.txi) v(xdut.xcore.anti) v(xdut.xcore.rxi)
+
+.control
+set num_threads=1
+tran 5.1020408163p 400n 0 5.1020408163p
+* means over 49 whole periods (20 ns): the last window, and the one before to show settling
+meas tran tx_a avg v(xdut.xcore.txi) from=360n to=380n
+meas tran tx_b avg v(xdut.xcore.txi) from=380n to=400n
+meas tran ant_b avg v(xdut.xcore.anti) from=380n to=400n
+meas tran rx_b avg v(xdut.xcore.rxi) from=380n to=400n
+let dc_tx_mv = 1000*tx_b
+let dc_ant_mv = 1000*ant_b
+let dc_rx_mv = 1000*rx_b
+let dc_step_tx_mv = 1000*(tx_b - tx_a)
+let dc_rf_max_mv = max(abs(dc_tx_mv), max(abs(dc_ant_mv), abs(dc_rx_mv)))
+echo "dc_tx_mv = $&dc_tx_mv"
+echo "dc_ant_mv = $&dc_ant_mv"
+echo "dc_rx_mv = $&dc_rx_mv"
+echo "dc_step_tx_mv = $&dc_step_tx_mv"
+echo "dc_rf_max_mv = $&dc_rf_max_mv"
+.endc
+.end

@@ -1,0 +1,72 @@
+# Routing of the whole switch over four mode windows
+lappend auto_path [file dirname [file normalize [info script]]]
+package require meas
+
+# Window's last periods
+proc window_amplitude {table name frequency window periods} {
+    lassign $window from to
+    return [meas::amplitude $table $name $frequency $to $periods -earliest $from]
+}
+
+# Port gain against EMF
+# A matched port sees half the EMF, hence the factor 2.
+proc port_gain_db {port source} {
+    # floor for an exactly silent port
+    if {$port <= 0} {
+        return -400.0
+    }
+    return [expr {20.0 * log10(2.0 * $port / $source)}]
+}
+
+meas::run_post function_post {
+    set options [meas::parse_options $argv {
+        {file {} required}
+        {freq {} {required number}}
+        {periods 16 whole}
+        {dir {} {}}
+        {stop {} number}
+    }]
+    set frequency [dict get $options freq]
+    set periods [dict get $options periods]
+    set path [meas::run_file $options]
+    set table [meas::read_table $path -stop [dict get $options stop] \
+            -require {mode src_tx src_ant tx ant rx}]
+
+    # windows at mode crossings
+    set edges [meas::crossings $table mode [meas::middle_level $table mode]]
+    set order [lmap edge $edges { lindex $edge 1 }]
+    if {$order ne {falling rising falling}} {
+        error "mode must run TX, RX, TX, RX (edges falling, rising, falling);\
+                found [llength $edges] edges: $order"
+    }
+    set bounds [list [dict get $table start] {*}[lmap edge $edges { lindex $edge 0 }] \
+            [meas::end_time $table]]
+
+    # a source below 1 uV counts as no tone
+    set silent 1e-6
+    set figures {}
+    set good 0
+    foreach number {1 2 3 4} mode {TX RX TX RX} {
+        set window [lrange $bounds [expr {$number - 1}] $number]
+        if {$mode eq "TX"} {
+            set source [window_amplitude $table src_tx $frequency $window $periods]
+            if {$source < $silent} {
+                error "window $number (TX): src_tx has no tone"
+            }
+            set gain [port_gain_db [window_amplitude $table ant $frequency $window $periods] $source]
+            set leak [port_gain_db [window_amplitude $table rx $frequency $window $periods] $source]
+            lappend figures window${number}_gain_db $gain window${number}_leak_db $leak
+            if {$gain >= -3.0 && $leak <= -20.0} { incr good }
+        } else {
+            set source [window_amplitude $table src_ant $frequency $window $periods]
+            if {$source < $silent} {
+                error "window $number (RX): src_ant has no tone"
+            }
+            set gain [port_gain_db [window_amplitude $table rx $frequency $window $periods] $source]
+            lappend figures window${number}_gain_db $gain
+            if {$gain >= -3.0} { incr good }
+        }
+    }
+    lappend figures windows_ok $good windows 4
+    meas::print_figures $figures
+}

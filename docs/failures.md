@@ -1,0 +1,58 @@
+# Design failures
+
+Each failure met while building the switch, with its cause and the fix that stands. Circuit
+failures come first, then those of the benches and the measurement code.
+
+## Circuits
+
+**Control driver broke after it made, on both edges (first cut).** At ff_hot the period-averaged
+gap at the switch gates was -2.8 ns on the rising MODE edge and -2.9 ns on the falling one, and
+-4.5 / -4.8 ns at the crossing ff, 1.98 V, 85 C, res high. Cause: about 20 kohm into the 75 fF of
+the output inverter's gates gave only 1 ns of turn-on delay, while a gate being turned off takes
+3 to 6 ns to fall below 0.3 V behind its own gate resistor. Fix: larger delay resistors, output
+inverters with a low trip point (N three and two times P), and more gate capacitance on the delay
+nodes.
+
+**Control driver still made first on the RX-to-TX edge at the crossing (second cut).** With both delay
+resistors at 60 kohm the gap was -0.67 ns at ff, 1.98 V, 85 C, res high. Cause: the vc delay node
+carries about 65 fF against 140 fF on the vcb delay node, so equal resistors gave unequal delays.
+Fix: XR1 raised to 110 kohm and XR3 set to 58 kohm. The gaps are now 2.2 to 5.4 ns over the corners
+and crossings run, and the switching time stays under 14 ns.
+
+## Benches and measurement
+
+**Switching time read 60 ns at ss_hot.** The rising edge's final envelope was taken over the 5 ns
+before the falling MODE edge, when ANT already carried the ANT tone of the second half of the run.
+Fix: the post script takes `--rise-end`, the time at which the TX tone stops, and the bench passes
+it. A tcltest case (a second tone after the swap) covers it.
+
+**Break-before-make gap read negative at every corner.** At 0 dBm the switch gates carry 0.2 to
+0.5 V of carrier through their gate capacitance, so a gate that has not yet moved already crosses
+0.3 V. Fix: each gate is crossed on its one-period mean. A tcltest case with 0.4 V of ripple on every
+gate covers it.
+
+**The power staircase read as falling.** After `linearize` the amplitude column of a step varied
+in its tenth digit, and the step finder took that as a fall. Fix: samples within 1e-6 of the step's
+value belong to it.
+
+**S-parameter deck lost its figures.** Vectors made with `let` belong to the plot of the analysis
+that was current, so the next analysis hid them. Fix: each figure is kept as a control variable
+(`set`) as soon as it is measured.
+
+**Hard-tied DNW variant stopped with a time step too small.** A 0 V source from each DNW to the
+supply node, used to compare a hard DNW tie with the 50 kohm one, failed at 70 ns. Fix for the
+comparison: a 1 ohm resistor in place of the source.
+
+**Device deck rejected `v(gt)`.** `gt` is a comparison operator in ngspice's control language, as
+are `lt`, `ge`, `le`, `eq` and `ne`. Fix: the node is `gvt`. In the same way `>` and `<` redirect
+output in a control line, so comparisons are written as words.
+
+**A measure window past the end of the run read 0.** `meas ... avg from= to=` beyond the stop time
+returns 0 with no error. Fix: the idle bench checks that the run reached its stop time before any
+window is read, and fails otherwise.
+
+**p1db run stopped at 24 dBm at ss_cold.** The top power step (24 dBm, about 5 V peak at TX)
+ended with a time step too small at the TX series device's body. Cause: at that swing the floating
+body's junctions and the p-well/DNW diode conduct hard, beyond what the models converge on at
+ss_cold. Fix: the staircase tops out at 22 dBm, 4 dB past the stretch goal, and a run that still
+stops short fails the row (the post script checks the stop time).
