@@ -1,7 +1,7 @@
 # Numrex SPDT T/R switch
 
 CONFIG  := signoff/spdt.toml
-BENCHES := sparam p1db hold switching idle function
+BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
 .PHONY: all sim test unit signoff pending clean

@@ -18,8 +18,9 @@ cases below. Each was then run on the shortest bench that shows it. The first ro
      - High (P1dB at ff_hot)
      - Every DNW carries the kit's ps2dn diode, sized from the DNW planned around its p-well,
        beside the pw2dn diode of the p-well. With it the swinging-end device of the TX shunt stack
-       takes 0.54 of the stack's peak voltage at 15 dBm and ff_hot (0.60 with the DNW tied hard
-       to VDD), and neither stack reaches its 1 dB point below 24 dBm. The drawn core must keep
+       takes 0.54 of the stack's peak voltage at 15 dBm and ff_hot; the same run without the ps2dn
+       diodes gives 0.43, so the case held, and a DNW tied hard to VDD gives 0.60. Neither stack
+       reaches its 1 dB point below 24 dBm with the diodes in. The drawn core must keep
        the diode once: added back per drawn DNW unless Magic already extracts the DNW's area
        capacitance, which its SKY130 tech does.
      - hold bench at ff_hot (schematic); p1db and p1db_mismatch rows. The extracted form waits

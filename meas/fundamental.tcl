@@ -17,17 +17,7 @@ proc meas::trapezoid_integrals {table name frequency from to} {
     lassign [meas::index_range $table $from $to] first last
 
     # inner samples
-    set sum_value 0.0
-    set sum_cos 0.0
-    set sum_sin 0.0
-    set index $first
-    foreach x [lrange $values $first $last] {
-        set phase [expr {$omega * ($start + $index * $spacing)}]
-        set sum_value [expr {$sum_value + $x}]
-        set sum_cos [expr {$sum_cos + $x * cos($phase)}]
-        set sum_sin [expr {$sum_sin + $x * sin($phase)}]
-        incr index
-    }
+    lassign [meas::sample_sums $values $start $spacing $omega $first $last] sum_value sum_cos sum_sin
     set integrals {}
     foreach sum [list $sum_value $sum_cos $sum_sin] kind {value cos sin} {
         set low [meas::integrand $values $start $spacing $omega $first $kind]
@@ -42,6 +32,22 @@ proc meas::trapezoid_integrals {table name frequency from to} {
         lappend integrals $inner
     }
     return $integrals
+}
+
+# Plain sums of x, x cos, x sin over samples first to last
+proc meas::sample_sums {values start spacing omega first last} {
+    set sum_value 0.0
+    set sum_cos 0.0
+    set sum_sin 0.0
+    set index $first
+    foreach x [lrange $values $first $last] {
+        set phase [expr {$omega * ($start + $index * $spacing)}]
+        set sum_value [expr {$sum_value + $x}]
+        set sum_cos [expr {$sum_cos + $x * cos($phase)}]
+        set sum_sin [expr {$sum_sin + $x * sin($phase)}]
+        incr index
+    }
+    return [list $sum_value $sum_cos $sum_sin]
 }
 
 # Integrand between samples
@@ -79,17 +85,7 @@ proc meas::sum_integrals {table name frequency from to periods} {
             || $first - 1 < [meas::position $table $from] - 0.5} {
         error "[dict get $table path]: window ending at $to holds fewer than the $periods periods asked"
     }
-    set sum_value 0.0
-    set sum_cos 0.0
-    set sum_sin 0.0
-    set index $first
-    foreach x [lrange $values $first $last] {
-        set phase [expr {$omega * ($start + $index * $spacing)}]
-        set sum_value [expr {$sum_value + $x}]
-        set sum_cos [expr {$sum_cos + $x * cos($phase)}]
-        set sum_sin [expr {$sum_sin + $x * sin($phase)}]
-        incr index
-    }
+    lassign [meas::sample_sums $values $start $spacing $omega $first $last] sum_value sum_cos sum_sin
     return [list [expr {$sum_value * $spacing}] [expr {$sum_cos * $spacing}] \
             [expr {$sum_sin * $spacing}] [expr {$count * $spacing}]]
 }

@@ -37,6 +37,13 @@ test compress-prefix {--prefix names the compression figures} -body {
             [dict exists $figures p1db_dbm]
 } -result {1 1 0}
 
+test compress-tag {--tag puts every figure of a file under its own name} -body {
+    set figures [meas_test::post_figures compress_post.tcl compress_known.dat --freq 2.45e9 \
+            --tag txsh]
+    list [dict exists $figures txsh_p1db_dbm] [dict exists $figures txsh_gain_ss_db] \
+            [dict exists $figures txsh_steps] [dict exists $figures gain_ss_db]
+} -result {1 1 1 0}
+
 test compress-double-output {twice the output voltage reads 6.02 dB more gain} -body {
     meas_test::compression_file compress_double.dat -powers $powers -gains $falling -scale 2.0
     set double [meas_test::post_figures compress_post.tcl compress_double.dat --freq 2.45e9]

@@ -64,6 +64,22 @@ test steps-falling {an amplitude that falls fails} -body {
     meas::find_steps $table amp $frequency
 } -returnCodes error -match glob -result {memory line 43: amp falls from 0.2 to 0.1}
 
+test steps-print-rounding {a step's amplitude wandering in its tenth digit stays one step} -body {
+    set times [meas_test::times 97]
+    set values [lmap index [lsearch -all $times *] {
+        expr {$index <= 40 ? 0.2 * (1.0 + ($index % 2 ? 1e-10 : -1e-10)) : 0.3}
+    }]
+    set table [meas::make_table memory [dict create time $times amp $values]]
+    llength [meas::find_steps $table amp $frequency]
+} -result 2
+
+test steps-small-fall {a fall of 1e-5 of the step is still a fall} -body {
+    set times [meas_test::times 97]
+    set values [lmap index [lsearch -all $times *] { expr {$index <= 40 ? 0.2 : 0.199998} }]
+    set table [meas::make_table memory [dict create time $times amp $values]]
+    meas::find_steps $table amp $frequency
+} -returnCodes error -match glob -result {memory line 43: amp falls from 0.2 to 0.199998}
+
 test settling-settled {a steady step passes} -body {
     set table [meas_test::tone_table 16 {out {0.0 {0.5 0.0}}}]
     set result [meas::check_settled $table out $frequency 0.0 [meas::end_time $table] 8 1]

@@ -77,7 +77,7 @@ make test                      # tcltest suite, signoff run on every configurati
 | Folder | Content |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt |
-| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, device, with the LNA input model and the bench supply |
+| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model and the bench supply |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
 | signoff/ | the configuration, the locked limits' copy and the pending list |

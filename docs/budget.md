@@ -94,7 +94,8 @@ resistor replaced by 1 ohm to VDD, and is not kept in the project:
 | rx_series stack: 1 dB point | none up to 24 dBm (4.65 V) | none up to 24 dBm (4.81 V) |
 
 The 50 kohm tie lets each DNW float at RF behind its own ps2dn junction to the substrate, and evens
-the sharing, so it stays. At 15 dBm the swinging-end device of tx_shunt carries about
+the sharing, so it stays. The ps2dn junction matters: without it the same run gives the TX shunt's
+swinging-end device a share of 0.43, which would overstate the hold on silicon. At 15 dBm the swinging-end device of tx_shunt carries about
 0.54 x 1.83 V = 0.99 V against a 2.0 V hold: about 6 dB of headroom per device at ff_hot. The
 hold-resistor and body time constants (Rb Cbody about 5 ns) are covered by 60 periods (24.5 ns) a
 power step, and the settling check (two windows within 0.02 dB) passes at every step.
@@ -135,7 +136,8 @@ resistors are therefore bounded to 20 to 50 kohm.
 ## Compute
 
 A p1db run is 37 steps x 60 periods x 80 samples, about 178,000 time points, on the whole switch.
-Its earlier form (41 steps up to 24 dBm) took 4 min 51 s wall and 1.6 GB at tt alone. The whole
+At tt alone it took 3 min 20 s wall and 1.4 GB (`signoff sim signoff/spdt.toml p1db --corner tt
+--samples 0`, with the post script); its earlier form, 41 steps up to 24 dBm, took 4 min 51 s. The whole
 sign-off run with that form took 10 min 8 s on 8 cores (72 CPU-minutes, 14 of the runs being p1db:
 four corners and ten mismatch samples); on 2 cores that is about 40 minutes. Every other bench runs
 in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.
