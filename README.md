@@ -23,8 +23,8 @@ arms from one MODE pin.
 
 Schematic figures (circuits/ with estimated wire loads; no layout yet), worst over the corners tt,
 ss_hot, ss_cold and ff_hot unless the row names one corner. The figures come from the sign-off run
-`signoff run signoff/spdt.toml` of 2026-12-24, except the compression point, which is from the
-final run of that day with the staircase topped at 22 dBm.
+`signoff run signoff/spdt.toml` of 2026-12-24, made by `bash .ci/run` in a clean clone (8 min 50 s
+on 8 cores), which ended SIGNOFF OPEN with only the model's row open.
 
 | Figure | Limit | Result | Corner | From |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ final run of that day with the staircase topped at 22 dBm.
 | ANT return loss, TX mode | at least 10 dB | 20.5 dB | ss_hot | schematic |
 | ANT return loss, RX mode | at least 10 dB | 17.7 dB | ss_hot | schematic |
 | ANT return loss with the 100 fF pad, RX mode | (not a row) | 15.5 dB | ss_hot | schematic |
-| Input P1dB in TX mode, 2.45 GHz | at least 15 dBm (stretch 18) | above 22 dBm (no 1 dB point up to the top) | every corner | schematic |
+| Input P1dB in TX mode, 2.45 GHz | at least 15 dBm (stretch 18) | 22 dBm or more (no 1 dB point up to the bench's top) | every corner | schematic |
 | Input P1dB, 10 mismatch samples | at least 15 dBm | above the top in every sample | ff_hot | schematic |
 | Switching time, MODE 50 % to 90 % envelope | at most 20 ns | 13.7 ns | ss_cold | schematic |
 | Break-before-make gap at the gates | at least 0 ns (own row) | 2.8 ns | ff_hot | schematic |

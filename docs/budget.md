@@ -1,10 +1,11 @@
 # Error budget
 
-The budget was written before the arms were sized, from the plan's first-cut device figures, and
+The budget starts from the plan's first-cut device figures, which set the arms' first sizes, and
 each term now carries the kit's figure as the benches measure it. All measured figures here come
 from the schematic (circuits/ with estimated wire loads, no layout yet). Unless a line says
 otherwise they are from the sign-off run `signoff run signoff/spdt.toml` of 2026-12-24 (the run
-behind the README's table), and the device, hold and timing figures from
+behind the README's table; the compression figures of the 24 dBm form are from the run before
+it), and the device, hold and timing figures from
 `signoff sim signoff/spdt.toml BENCH --corner CORNER --samples 0` runs of the same day.
 
 ## Device figures
@@ -101,8 +102,9 @@ hold-resistor and body time constants (Rb Cbody about 5 ns) are covered by 60 pe
 power step, and the settling check (two windows within 0.02 dB) passes at every step.
 
 The whole switch in the p1db bench shows no 1 dB point below its top at any corner or mismatch
-sample, so p1db_dbm is printed as the top with p1db_bounded = 1. With the earlier top of 24 dBm the
-gain had fallen 0.34 dB by 21 dBm at ff_hot; the top is now 22 dBm (see Design failures). The bodies'
+sample, so p1db_dbm is printed as the top with p1db_bounded = 1. In a first run of the bench at
+ff_hot, topped at 21 dBm, the gain had fallen 0.34 dB from small signal at 21 dBm. The top is now
+22 dBm (see Design failures). The bodies'
 DC at 15 dBm stays within 60 mV of ground at every corner (58 mV at ss_cold, first device of
 rx_series).
 
@@ -117,6 +119,21 @@ vcb, into the output inverter's own gates) and starts each turn-off from MODE.
 |---|---|---|
 | switching time, worst edge | 20 ns | 9.6 (ff_hot) to 13.7 ns (ss_cold) |
 | break-before-make gap at the gates | 0 ns or more | 2.8 (ff_hot) to 5.0 ns (ss_cold); 2.2 ns at ff, 1.98 V, 85 C, res low |
+
+The crossings outside CI were run once for this bench, from copies of its run deck with the
+corner's header edited by hand (not kept in the project):
+
+| crossing | t_switch rise / fall (ns) | gap rise / fall (ns) |
+|---|---|---|
+| ff, 1.98 V, 85 C, res high | 10.97 / 11.60 | 2.92 / 2.77 |
+| ff, 1.98 V, 85 C, res low | 8.42 / 8.81 | 2.23 / 2.17 |
+| ff, 1.98 V, -40 C, res high | 10.15 / 11.03 | 3.08 / 2.97 |
+| ff, 1.98 V, -40 C, res low | 7.78 / 8.55 | 2.33 / 2.30 |
+| ss, 1.62 V, 85 C, res low | 8.59 / 9.63 | 3.03 / 3.32 |
+
+These figures were computed by a scratch script that takes the gates' one-period means and the
+envelope before the tone swap; at tt and ss_hot its figures agree with the post script's to the
+digits shown.
 
 Two corner reasons of the plan turned out otherwise: the slowest switching corner is ss_cold, not
 ss_hot (the PMOS pull-ups are weakest cold at 1.62 V), and the smallest gap is with res low, because
@@ -138,6 +155,7 @@ resistors are therefore bounded to 20 to 50 kohm.
 A p1db run is 37 steps x 60 periods x 80 samples, about 178,000 time points, on the whole switch.
 At tt alone it took 3 min 20 s wall and 1.4 GB (`signoff sim signoff/spdt.toml p1db --corner tt
 --samples 0`, with the post script); its earlier form, 41 steps up to 24 dBm, took 4 min 51 s. The whole
-sign-off run with that form took 10 min 8 s on 8 cores (72 CPU-minutes, 14 of the runs being p1db:
-four corners and ten mismatch samples); on 2 cores that is about 40 minutes. Every other bench runs
+sign-off run took 10 min 8 s on 8 cores with that form (72 CPU-minutes, 14 of the runs being p1db:
+four corners and ten mismatch samples) and 8 min 50 s with the 22 dBm top (62 CPU-minutes), so
+about 35 minutes on 2 cores. Every other bench runs
 in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.
