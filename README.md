@@ -35,7 +35,7 @@ on 8 cores), which ended SIGNOFF OPEN with only the model's row open.
 | ANT return loss, RX mode | at least 10 dB | 17.7 dB | ss_hot | schematic |
 | ANT return loss with the 100 fF pad, RX mode | (not a row) | 15.5 dB | ss_hot | schematic |
 | Input P1dB in TX mode, 2.45 GHz | at least 15 dBm (stretch 18) | 22 dBm or more (no 1 dB point up to the bench's top) | every corner | schematic |
-| Input P1dB, 10 mismatch samples | at least 15 dBm | above the top in every sample | ff_hot | schematic |
+| Input P1dB, 10 mismatch samples | at least 15 dBm | 22 dBm or more in every sample (the bench's top) | ff_hot | schematic |
 | Switching time, MODE 50 % to 90 % envelope | at most 20 ns | 13.7 ns | ss_cold | schematic |
 | Break-before-make gap at the gates | at least 0 ns (own row) | 2.8 ns | ff_hot | schematic |
 | Static supply current | at most 0.5 uA | 0.0033 uA | tt | schematic |

@@ -96,16 +96,16 @@ resistor replaced by 1 ohm to VDD, and is not kept in the project:
 
 The 50 kohm tie lets each DNW float at RF behind its own ps2dn junction to the substrate, and evens
 the sharing, so it stays. The ps2dn junction matters: without it the same run gives the TX shunt's
-swinging-end device a share of 0.43, which would overstate the hold on silicon. At 15 dBm the swinging-end device of tx_shunt carries about
-0.54 x 1.83 V = 0.99 V against a 2.0 V hold: about 6 dB of headroom per device at ff_hot. The
+swinging-end device a share of 0.43, which would overstate the hold on silicon. At 15 dBm the
+swinging-end device of tx_shunt carries about 0.54 x 1.83 V = 0.99 V against a 2.0 V hold: about
+6 dB of headroom per device at ff_hot. The
 hold-resistor and body time constants (Rb Cbody about 5 ns) are covered by 60 periods (24.5 ns) a
 power step, and the settling check (two windows within 0.02 dB) passes at every step.
 
 The whole switch in the p1db bench shows no 1 dB point below its top at any corner or mismatch
 sample, so p1db_dbm is printed as the top with p1db_bounded = 1. In a first run of the bench at
 ff_hot, topped at 21 dBm, the gain had fallen 0.34 dB from small signal at 21 dBm. The top is now
-22 dBm (see Design failures). The bodies'
-DC at 15 dBm stays within 60 mV of ground at every corner (58 mV at ss_cold, first device of
+22 dBm (see Design failures). The bodies' DC at 15 dBm stays within 60 mV of ground at every corner (58 mV at ss_cold, first device of
 rx_series).
 
 ## Switching and break-before-make
@@ -154,8 +154,7 @@ resistors are therefore bounded to 20 to 50 kohm.
 
 A p1db run is 37 steps x 60 periods x 80 samples, about 178,000 time points, on the whole switch.
 At tt alone it took 3 min 20 s wall and 1.4 GB (`signoff sim signoff/spdt.toml p1db --corner tt
---samples 0`, with the post script); its earlier form, 41 steps up to 24 dBm, took 4 min 51 s. The whole
-sign-off run took 10 min 8 s on 8 cores with that form (72 CPU-minutes, 14 of the runs being p1db:
+--samples 0`, with the post script); its earlier form, 41 steps up to 24 dBm, took 4 min 51 s.
+The whole sign-off run took 10 min 8 s on 8 cores with that form (72 CPU-minutes, 14 of the runs being p1db:
 four corners and ten mismatch samples) and 8 min 50 s with the 22 dBm top (62 CPU-minutes), so
-about 35 minutes on 2 cores. Every other bench runs
-in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.
+about 35 minutes on 2 cores. Every other bench runs in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.
