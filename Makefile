@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit signoff pending clean
+.PHONY: all sim test unit signoff pending crossings clean
 
 all: sim
 
@@ -19,6 +19,14 @@ sim:
 	for bench in $(BENCHES); do \
 	    tail -n +3 build/signoff/spdt.sim.$$bench/spec/table.md; \
 	done
+
+# the crossings of the ranges that no sign-off corner takes, once outside CI
+CROSSINGS := ss_cold_res_low,ff_hot_res_high,ss_hot_res_low,ff_hv_hot_res_high,ff_hv_hot_res_low,ff_hv_cold_res_high,ff_hv_cold_res_low
+CROSSING_BENCHES := sparam dcbias p1db switching function idle
+
+crossings:
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@echo; cat build/crossings/spec/table.md
 
 unit:
 	tclsh tests/all.tcl
