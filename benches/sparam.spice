@@ -1,6 +1,11 @@
 * S-parameters from 2.40 to 2.50 GHz in both modes, 50 ohm at the IP's pins, with budget terms
 .include circuits/spdt.spice
 .include benches/supply.spice
+* The drawn core is extracted flat, so the arm-alone budget terms use the schematic arms.
+.include circuits/tx_series.spice
+.include circuits/rx_series.spice
+.include circuits/tx_shunt.spice
+.include circuits/rx_shunt.spice
 
 XSUP vdd 0 supply
 VMODE modein 0 {vdd}
