@@ -1,0 +1,400 @@
+# Control driver layout: kit devices in a PMOS and an NMOS row over the delay resistors
+#
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl_driver.tcl
+# Every size comes from circuits/ctrl_driver.spice. Coordinates are Magic internal units of 5 nm.
+
+set netlist circuits/ctrl_driver.spice
+set out build/layout
+file mkdir $out/cells
+
+proc i {microns} { expr {int(round($microns * 200.0))} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc via1 {x y} {
+    box values [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box values [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    sky130::via2_draw
+}
+
+# sizes from the schematic
+set sizes [dict create]
+set fh [open $netlist]
+set inside 0
+while {[gets $fh line] >= 0} {
+    if {[string match -nocase ".subckt ctrl_driver *" $line]} { set inside 1; continue }
+    if {[string match -nocase ".ends*" $line]} { set inside 0 }
+    if {!$inside || ![string match -nocase "X*" $line]} continue
+    set name [string toupper [lindex $line 0]]
+    set params [dict create nf 1]
+    foreach word [lrange $line 1 end] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} { dict set params [string tolower $key] $value }
+    }
+    dict set sizes $name $params
+}
+close $fh
+foreach name {XP0 XN0 XP1 XN1 XR1 XP2 XN2 XP3 XN3 XR3 XP4 XN4} {
+    if {![dict exists $sizes $name]} { puts stderr "$netlist has no $name"; exit 1 }
+}
+
+snap internal
+load ctrl_driver
+
+# rectangles of a generated cell by layer, read back from its saved file
+proc cell_rects {cell} {
+    global out
+    if {![file exists $out/cells/$cell.mag]} {
+        cellname filepath $cell $out/cells
+        load $cell
+        save
+        load ctrl_driver
+    }
+    set rects [dict create]
+    set layer ""
+    set fh [open $out/cells/$cell.mag]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^<< (\w+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        }
+        if {[regexp {^string FIXED_BBOX (.*)$} $line -> bbox]} { dict set rects bbox $bbox }
+    }
+    close $fh
+    return $rects
+}
+
+# devices
+# Each MOS is generated at its finger width. The ring is tied on the side facing its rail.
+proc make_mos {name} {
+    global sizes
+    set s [dict get $sizes $name]
+    set nf [dict get $s nf]
+    set finger [expr {[dict get $s w] / $nf}]
+    if {[string index $name 1] eq "P"} {
+        set device sky130_fd_pr__pfet_01v8
+        set ring {viagt 100}
+        set contact pdiffc
+    } else {
+        set device sky130_fd_pr__nfet_01v8
+        set ring {viagb 100}
+        set contact ndiffc
+    }
+    set params [dict merge [sky130::${device}_defaults] \
+        [list w $finger l [dict get $s l] nf $nf guard 1 full_metal 1] $ring]
+    set cell [magic::gencell_makecell sky130::$device {*}$params]
+    set rects [cell_rects $cell]
+    set columns [lsort -integer [lmap r [dict get $rects $contact] {expr {([lindex $r 0] + [lindex $r 2]) / 2}}]]
+    set gates [dict get $rects polycont]
+    set half [expr {[i $finger] / 2}]
+    return [dict create cell $cell bbox [dict get $rects bbox] columns $columns gates $gates half $half]
+}
+
+proc place {device cx cy} {
+    lassign [dict get $device bbox] x1 y1 x2 y2
+    box values [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x1}] [expr {$cy + $y1}]
+    getcell [dict get $device cell]
+    dict set device cx $cx
+    dict set device cy $cy
+    return $device
+}
+
+set mos [dict create]
+foreach name {XP0 XN0 XP1 XN1 XP2 XN2 XP3 XN3 XP4 XN4} {
+    dict set mos $name [make_mos $name]
+}
+
+# Long resistors are split into segments of at most 60 um. Each extra segment adds the kit's
+# end resistance (590 ohm, 0.53 um of poly), so the segments are shortened to keep the value.
+set longest 60.0
+set end_length [expr {589.99 / 1112.41}]
+set resistors [dict create]
+foreach name {XR3 XR1} {
+    set l [dict get $sizes $name l]
+    set count [expr {int(ceil($l / $longest))}]
+    set segment [expr {round(100.0 * ($l - ($count - 1) * $end_length) / $count) / 100.0}]
+    set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list l $segment guard 1 viagt 100 viagb 100]]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 {*}$params]
+    set rects [cell_rects $cell]
+    set pad [lindex [lsort -index 1 -integer -decreasing [dict get $rects xpolycontact]] 0]
+    dict set resistors $name [dict create cell $cell count $count bbox [dict get $rects bbox] \
+        pad_inner [lindex $pad 1] pad_outer [lindex $pad 3]]
+}
+
+# floorplan
+# Stages from left to right, each a PMOS over an NMOS with its gate spine on one side and its
+# drain spine on the other. Mirrored stages face left, so every stage drives its neighbour.
+set stages {
+    {XP2 XN2 1} {XP1 XN1 1} {XP0 XN0 0} {XP3 XN3 0} {XP4 XN4 0}
+}
+set spine_gap 60
+set spine_width 60
+set stage_gap 120
+set row_gap 400
+set rail_half 80
+
+# rows: NMOS bottom-aligned on the VSS rail, PMOS top-aligned under the VDD rail
+set y_vss 0
+set n_top 0
+set p_height 0
+foreach stage $stages {
+    lassign $stage p n
+    lassign [dict get $mos $n bbox] x1 y1 x2 y2
+    set n_top [expr {max($n_top, $y2 - $y1)}]
+    lassign [dict get $mos $p bbox] x1 y1 x2 y2
+    set p_height [expr {max($p_height, $y2 - $y1)}]
+}
+set y_vdd [expr {$y_vss + $n_top + $row_gap + $p_height}]
+set y_channel [expr {$y_vss + $n_top + $row_gap / 2}]
+
+set x 400
+set placed {}
+foreach stage $stages {
+    lassign $stage p n mirror
+    lassign [dict get $mos $p bbox] px1 py1 px2 py2
+    lassign [dict get $mos $n bbox] nx1 ny1 nx2 ny2
+    set half [expr {max($px2, $nx2)}]
+    set outer [expr {$half + $spine_gap + $spine_width}]
+    set cx [expr {$x + $outer}]
+    dict set mos $p [place [dict get $mos $p] $cx [expr {$y_vdd - $py2}]]
+    dict set mos $n [place [dict get $mos $n] $cx [expr {$y_vss - $ny1}]]
+    set inner [expr {$cx - $half - $spine_gap - $spine_width / 2}]
+    set far [expr {$cx + $half + $spine_gap + $spine_width / 2}]
+    if {$mirror} {
+        lappend placed [list $p $n $far $inner]
+    } else {
+        lappend placed [list $p $n $inner $far]
+    }
+    set x [expr {$cx + $outer + $stage_gap}]
+}
+set x_right $x
+
+# gate bars joining the contacts above and below the fingers, out to the gate spine
+proc gate_bars {device x_gate} {
+    set cx [dict get $device cx]
+    set cy [dict get $device cy]
+    set ys {}
+    foreach side {1 -1} {
+        set pads [lsearch -all -inline -exact -index 1 [lmap g [dict get $device gates] {
+            list $g [expr {[lindex $g 1] > 0 ? 1 : -1}]
+        }] $side]
+        if {[llength $pads] == 0} continue
+        set xs {}
+        foreach pad $pads {
+            lassign [lindex $pad 0] x1 y1 x2 y2
+            lappend xs [expr {$cx + $x1 - 12}] [expr {$cx + $x2 + 12}]
+        }
+        set y1 [expr {$cy + $y1 - 6}]
+        set y2 [expr {$cy + $y2 + 6}]
+        set xs [lsort -integer [concat $xs $x_gate]]
+        rect m1 [lindex $xs 0] $y1 [lindex $xs end] $y2
+        lappend ys [expr {($y1 + $y2) / 2}]
+    }
+    return $ys
+}
+
+# Sources sit on the even (outer) columns and drains on the odd ones, as the schematic's
+# junction areas assume. up is 1 for a PMOS, whose sources rise to VDD, and -1 for an NMOS.
+proc columns {device up} {
+    set cx [dict get $device cx]
+    set cy [dict get $device cy]
+    set offset [expr {[dict get $device half] - 36}]
+    set sources {}
+    set drains {}
+    set k 0
+    foreach column [dict get $device columns] {
+        if {$k % 2 == 0} {
+            lappend sources [list [expr {$cx + $column}] [expr {$cy + $up * $offset}]]
+        } else {
+            lappend drains [list [expr {$cx + $column}] [expr {$cy - $up * $offset}]]
+        }
+        incr k
+    }
+    return [list $sources $drains]
+}
+
+proc drain_bar {drains x_drain} {
+    set xs [list $x_drain]
+    foreach d $drains {
+        lassign $d x y
+        via1 $x $y
+        lappend xs $x
+    }
+    set xs [lsort -integer $xs]
+    rect m2 [lindex $xs 0] [expr {$y - 36}] [lindex $xs end] [expr {$y + 36}]
+    return $y
+}
+
+proc ring_ties {device y} {
+    lassign [dict get $device bbox] x1 y1 x2 y2
+    set cx [dict get $device cx]
+    set count [expr {max(1, ($x2 - $x1 - 120) / 120)}]
+    set step [expr {($x2 - $x1 - 120) / max(1, $count - 1)}]
+    for {set k 0} {$k < $count} {incr k} {
+        via1 [expr {$cx + $x1 + 60 + $k * $step}] $y
+    }
+}
+
+set tails [dict create]
+set x_gates {}
+set x_drains {}
+foreach stage $placed {
+    lassign $stage p n x_gate x_drain
+    set pdev [dict get $mos $p]
+    set ndev [dict get $mos $n]
+
+    # gate spine
+    set ys [concat [gate_bars $pdev $x_gate] [gate_bars $ndev $x_gate]]
+    set ys [lsort -integer $ys]
+    rect m1 [expr {$x_gate - $spine_width / 2}] [expr {[lindex $ys 0] - 23}] \
+        [expr {$x_gate + $spine_width / 2}] [expr {[lindex $ys end] + 23}]
+
+    # PMOS sources up to VDD, ring tied under the rail
+    lassign [columns $pdev 1] sources drains
+    foreach s $sources {
+        lassign $s sx sy
+        via1 $sx $sy
+        rect m2 [expr {$sx - 26}] $sy [expr {$sx + 26}] $y_vdd
+    }
+    ring_ties $pdev $y_vdd
+    set y_pdrain [drain_bar $drains $x_drain]
+
+    # NMOS sources down to VSS, or to the delay resistor through metal3
+    lassign [columns $ndev -1] sources drains
+    if {$n eq "XN1" || $n eq "XN3"} {
+        set xs {}
+        foreach s $sources {
+            lassign $s sx sy
+            via1 $sx $sy
+            lappend xs $sx
+        }
+        set xs [lsort -integer $xs]
+        rect m2 [lindex $xs 0] [expr {$sy - 36}] [lindex $xs end] [expr {$sy + 36}]
+        via2 [lindex $xs 0] $sy
+        dict set tails $n [list [lindex $xs 0] $sy]
+    } else {
+        foreach s $sources {
+            lassign $s sx sy
+            via1 $sx $sy
+            rect m2 [expr {$sx - 26}] $y_vss [expr {$sx + 26}] $sy
+        }
+    }
+    ring_ties $ndev $y_vss
+    set y_ndrain [drain_bar $drains $x_drain]
+
+    # drain spine
+    rect m2 [expr {$x_drain - $spine_width / 2}] [expr {$y_ndrain - 36}] \
+        [expr {$x_drain + $spine_width / 2}] [expr {$y_pdrain + 36}]
+    lappend x_gates $x_gate
+    lappend x_drains $x_drain
+}
+
+# rails
+set x_left -100
+rect m2 $x_left [expr {$y_vdd - $rail_half}] $x_right [expr {$y_vdd + $rail_half}]
+rect m2 $x_left [expr {$y_vss - $rail_half}] $x_right [expr {$y_vss + $rail_half}]
+
+# one n-well over the PMOS row
+set well_bottom $y_vdd
+foreach stage $stages {
+    set device [dict get $mos [lindex $stage 0]]
+    lassign [dict get $device bbox] x1 y1 x2 y2
+    set well_bottom [expr {min($well_bottom, [dict get $device cy] + $y1 - 53)}]
+}
+set first [dict get $mos [lindex $stages 0 0]]
+set last [dict get $mos [lindex $stages end 0]]
+rect nwell [expr {[dict get $first cx] + [lindex [dict get $first bbox] 0] - 53}] $well_bottom \
+    [expr {[dict get $last cx] + [lindex [dict get $last bbox] 2] + 53}] [expr {$y_vdd + 53}]
+
+# stage to stage in the channel: each drain spine to the next gate spine
+# x_gates and x_drains follow the stages: XP2 XP1 XP0 XP3 XP4
+proc jog {x_from x_to y} {
+    rect m2 $x_from [expr {$y - 36}] $x_to [expr {$y + 36}]
+    via1 $x_to $y
+}
+jog [lindex $x_drains 1] [lindex $x_gates 0] $y_channel
+jog [lindex $x_drains 2] [lindex $x_gates 3] $y_channel
+jog [lindex $x_drains 3] [lindex $x_gates 4] $y_channel
+set y_mode $y_channel
+rect m1 [lindex $x_gates 1] [expr {$y_mode - 30}] [lindex $x_gates 2] [expr {$y_mode + 30}]
+
+# resistor rows under the VSS rail, rings on the left tied by one metal1 strap
+set row_pitch 400
+set y_row [expr {$y_vss - $rail_half - 320}]
+set x_ring 0
+set rows [dict create]
+foreach name {XR3 XR1} {
+    set r [dict get $resistors $name]
+    lassign [dict get $r bbox] x1 y1 x2 y2
+    set cx [expr {$x_ring + $y2}]
+    set ends {}
+    for {set k 0} {$k < [dict get $r count]} {incr k} {
+        box values [expr {$cx - $y2}] [expr {$y_row - $x2}] [expr {$cx - $y2}] [expr {$y_row - $x2}]
+        getcell [dict get $r cell] 90
+        lappend ends [list $y_row]
+        set y_row [expr {$y_row - $row_pitch}]
+    }
+    dict set rows $name [list $cx $ends]
+}
+set y_lowest [expr {$y_row + $row_pitch}]
+rect m1 [expr {$x_ring - 23}] [expr {$y_lowest - 143}] [expr {$x_ring + 23}] $y_vss
+via1 $x_ring $y_vss
+
+# Segments join alternately at the right and left ends, and the chain starts on the side
+# that leaves its last end on the left, next to the VSS strap.
+foreach {name tail} {XR3 XN3 XR1 XN1} {
+    set r [dict get $resistors $name]
+    lassign [dict get $rows $name] cx ends
+    set inner [dict get $r pad_inner]
+    set outer [dict get $r pad_outer]
+    set middle [expr {($inner + $outer) / 2}]
+    set count [dict get $r count]
+    set side [expr {$count % 2 == 0 ? -1 : 1}]
+
+    # tail from the NMOS source through metal3
+    lassign [dict get $tails $tail] tx ty
+    set y_first [lindex $ends 0]
+    set x_pad [expr {$cx + $side * $middle}]
+    rect m3 [expr {$tx - 30}] [expr {$y_first - 30}] [expr {$tx + 30}] $ty
+    rect m3 $tx [expr {$y_first - 30}] $x_pad [expr {$y_first + 30}]
+    via2 $x_pad $y_first
+    via1 $x_pad $y_first
+
+    # series joins
+    for {set k 1} {$k < $count} {incr k} {
+        set side [expr {-$side}]
+        set x_pad [expr {$cx + $side * $middle}]
+        rect m1 [expr {$x_pad - 25}] [lindex $ends $k] [expr {$x_pad + 25}] [lindex $ends [expr {$k - 1}]]
+    }
+
+    # last end to the ring and the strap
+    set y_last [lindex $ends end]
+    rect m1 [expr {$cx - $middle}] [expr {$y_last - 25}] $x_ring [expr {$y_last + 25}]
+}
+
+# ports
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+set x_vc [lindex $x_drains 0]
+set x_vcb [lindex $x_drains end]
+port_label mode m1 [expr {[lindex $x_gates 1] + 40}] [expr {$y_mode - 30}] [expr {[lindex $x_gates 2] - 40}] [expr {$y_mode + 30}] 1
+port_label vc m2 [expr {$x_vc - 30}] [expr {$y_channel - 30}] [expr {$x_vc + 30}] [expr {$y_channel + 30}] 2
+port_label vcb m2 [expr {$x_vcb - 30}] [expr {$y_channel - 30}] [expr {$x_vcb + 30}] [expr {$y_channel + 30}] 3
+port_label vdd m2 $x_left [expr {$y_vdd - $rail_half}] [expr {$x_left + 200}] [expr {$y_vdd + $rail_half}] 4
+port_label vss m2 $x_left [expr {$y_vss - $rail_half}] [expr {$x_left + 200}] [expr {$y_vss + $rail_half}] 5
+
+select top cell
+puts "ctrl_driver: [box width] x [box height] internal units"
+gds write $out/ctrl_driver.gds
+quit -noprompt
