@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit signoff pending clean
+.PHONY: all sim test unit signoff pending clean layout-driver
 
 all: sim
 
@@ -19,6 +19,14 @@ sim:
 	for bench in $(BENCHES); do \
 	    tail -n +3 build/signoff/spdt.sim.$$bench/spec/table.md; \
 	done
+
+# the control driver's GDS, drawn by Magic from the schematic's sizes
+layout-driver:
+	@mkdir -p build/layout
+	rm -f build/layout/ctrl_driver.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl_driver.tcl < /dev/null > build/layout/ctrl_driver.log 2>&1
+	@grep "^ctrl_driver:" build/layout/ctrl_driver.log
+	@test -s build/layout/ctrl_driver.gds
 
 unit:
 	tclsh tests/all.tcl

@@ -1,14 +1,12 @@
-# Control driver layout: kit devices in a PMOS and an NMOS row over the delay resistors
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl_driver.tcl
-# Every size comes from circuits/ctrl_driver.spice. Coordinates are Magic internal units of 5 nm.
+# Control driver layout, drawn from the sizes in circuits/ctrl_driver.spice
 
 set netlist circuits/ctrl_driver.spice
 set out build/layout
+file delete -force $out/cells
 file mkdir $out/cells
 
-proc i {microns} { expr {int(round($microns * 200.0))} }
+# Every coordinate below is in Magic's internal unit of 5 nm, so 200 make a micron.
+proc to_internal {microns} { expr {int(round($microns * 200.0))} }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -33,12 +31,11 @@ while {[gets $fh line] >= 0} {
     if {[string match -nocase ".subckt ctrl_driver *" $line]} { set inside 1; continue }
     if {[string match -nocase ".ends*" $line]} { set inside 0 }
     if {!$inside || ![string match -nocase "X*" $line]} continue
-    set name [string toupper [lindex $line 0]]
     set params [dict create nf 1]
     foreach word [lrange $line 1 end] {
         if {[regexp {^(\w+)=(\S+)$} $word -> key value]} { dict set params [string tolower $key] $value }
     }
-    dict set sizes $name $params
+    dict set sizes [string toupper [lindex $line 0]] $params
 }
 close $fh
 foreach name {XP0 XN0 XP1 XN1 XR1 XP2 XN2 XP3 XN3 XR3 XP4 XN4} {
@@ -48,7 +45,7 @@ foreach name {XP0 XN0 XP1 XN1 XR1 XP2 XN2 XP3 XN3 XR3 XP4 XN4} {
 snap internal
 load ctrl_driver
 
-# rectangles of a generated cell by layer, read back from its saved file
+# Magic keeps no list of a generated cell's shapes, so each one is saved and its file read back.
 proc cell_rects {cell} {
     global out
     if {![file exists $out/cells/$cell.mag]} {
@@ -71,8 +68,8 @@ proc cell_rects {cell} {
     return $rects
 }
 
-# devices
-# Each MOS is generated at its finger width. The ring is tied on the side facing its rail.
+# transistors
+# The generator takes the width of one finger. The ring gets metal on the side under its rail.
 proc make_mos {name} {
     global sizes
     set s [dict get $sizes $name]
@@ -92,9 +89,8 @@ proc make_mos {name} {
     set cell [magic::gencell_makecell sky130::$device {*}$params]
     set rects [cell_rects $cell]
     set columns [lsort -integer [lmap r [dict get $rects $contact] {expr {([lindex $r 0] + [lindex $r 2]) / 2}}]]
-    set gates [dict get $rects polycont]
-    set half [expr {[i $finger] / 2}]
-    return [dict create cell $cell bbox [dict get $rects bbox] columns $columns gates $gates half $half]
+    return [dict create cell $cell bbox [dict get $rects bbox] columns $columns \
+        gates [dict get $rects polycont] half [expr {[to_internal $finger] / 2}]]
 }
 
 proc place {device cx cy} {
@@ -111,8 +107,10 @@ foreach name {XP0 XN0 XP1 XN1 XP2 XN2 XP3 XN3 XP4 XN4} {
     dict set mos $name [make_mos $name]
 }
 
-# Long resistors are split into segments of at most 60 um. Each extra segment adds the kit's
-# end resistance (590 ohm, 0.53 um of poly), so the segments are shortened to keep the value.
+# resistors
+# A resistor over 60 um is split into series segments. Each extra segment adds the kit's end
+# resistance (590 ohm, as much as 0.53 um of body), so the segments are shortened to keep the
+# value. LVS sees their sum within 1 % of the schematic.
 set longest 60.0
 set end_length [expr {589.99 / 1112.41}]
 set resistors [dict create]
@@ -124,14 +122,14 @@ foreach name {XR3 XR1} {
         [list l $segment guard 1 viagt 100 viagb 100]]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 {*}$params]
     set rects [cell_rects $cell]
-    set pad [lindex [lsort -index 1 -integer -decreasing [dict get $rects xpolycontact]] 0]
+    set head [lindex [lsort -index 1 -integer -decreasing [dict get $rects xpolycontact]] 0]
     dict set resistors $name [dict create cell $cell count $count bbox [dict get $rects bbox] \
-        pad_inner [lindex $pad 1] pad_outer [lindex $pad 3]]
+        head_middle [expr {([lindex $head 1] + [lindex $head 3]) / 2}]]
 }
 
 # floorplan
-# Stages from left to right, each a PMOS over an NMOS with its gate spine on one side and its
-# drain spine on the other. Mirrored stages face left, so every stage drives its neighbour.
+# Each stage is a PMOS over an NMOS, with its gate spine on one side and its drain spine on the
+# other. The two stages left of MODE are mirrored, so every output faces the stage it drives.
 set stages {
     {XP2 XN2 1} {XP1 XN1 1} {XP0 XN0 0} {XP3 XN3 0} {XP4 XN4 0}
 }
@@ -140,20 +138,21 @@ set spine_width 60
 set stage_gap 120
 set row_gap 400
 set rail_half 80
+set well_margin 53
 
-# rows: NMOS bottom-aligned on the VSS rail, PMOS top-aligned under the VDD rail
+# NMOS bottom-aligned on the VSS rail, PMOS top-aligned under the VDD rail
 set y_vss 0
-set n_top 0
+set n_height 0
 set p_height 0
 foreach stage $stages {
     lassign $stage p n
     lassign [dict get $mos $n bbox] x1 y1 x2 y2
-    set n_top [expr {max($n_top, $y2 - $y1)}]
+    set n_height [expr {max($n_height, $y2 - $y1)}]
     lassign [dict get $mos $p bbox] x1 y1 x2 y2
     set p_height [expr {max($p_height, $y2 - $y1)}]
 }
-set y_vdd [expr {$y_vss + $n_top + $row_gap + $p_height}]
-set y_channel [expr {$y_vss + $n_top + $row_gap / 2}]
+set y_vdd [expr {$y_vss + $n_height + $row_gap + $p_height}]
+set y_channel [expr {$y_vss + $n_height + $row_gap / 2}]
 
 set x 400
 set placed {}
@@ -166,44 +165,42 @@ foreach stage $stages {
     set cx [expr {$x + $outer}]
     dict set mos $p [place [dict get $mos $p] $cx [expr {$y_vdd - $py2}]]
     dict set mos $n [place [dict get $mos $n] $cx [expr {$y_vss - $ny1}]]
-    set inner [expr {$cx - $half - $spine_gap - $spine_width / 2}]
-    set far [expr {$cx + $half + $spine_gap + $spine_width / 2}]
+    set left [expr {$cx - $half - $spine_gap - $spine_width / 2}]
+    set right [expr {$cx + $half + $spine_gap + $spine_width / 2}]
     if {$mirror} {
-        lappend placed [list $p $n $far $inner]
+        lappend placed [list $p $n $right $left]
     } else {
-        lappend placed [list $p $n $inner $far]
+        lappend placed [list $p $n $left $right]
     }
     set x [expr {$cx + $outer + $stage_gap}]
 }
 set x_right $x
 
-# gate bars joining the contacts above and below the fingers, out to the gate spine
+# metal1 bars over the gate contacts above and below the fingers, out to the gate spine
 proc gate_bars {device x_gate} {
     set cx [dict get $device cx]
     set cy [dict get $device cy]
     set ys {}
-    foreach side {1 -1} {
-        set pads [lsearch -all -inline -exact -index 1 [lmap g [dict get $device gates] {
-            list $g [expr {[lindex $g 1] > 0 ? 1 : -1}]
-        }] $side]
-        if {[llength $pads] == 0} continue
-        set xs {}
-        foreach pad $pads {
-            lassign [lindex $pad 0] x1 y1 x2 y2
+    foreach top {1 0} {
+        set xs [list $x_gate]
+        foreach pad [dict get $device gates] {
+            lassign $pad x1 y1 x2 y2
+            if {($y1 > 0) != $top} continue
             lappend xs [expr {$cx + $x1 - 12}] [expr {$cx + $x2 + 12}]
+            set low [expr {$cy + $y1 - 6}]
+            set high [expr {$cy + $y2 + 6}]
         }
-        set y1 [expr {$cy + $y1 - 6}]
-        set y2 [expr {$cy + $y2 + 6}]
-        set xs [lsort -integer [concat $xs $x_gate]]
-        rect m1 [lindex $xs 0] $y1 [lindex $xs end] $y2
-        lappend ys [expr {($y1 + $y2) / 2}]
+        if {[llength $xs] == 1} continue
+        set xs [lsort -integer $xs]
+        rect m1 [lindex $xs 0] $low [lindex $xs end] $high
+        lappend ys $low $high
     }
     return $ys
 }
 
 # Sources sit on the even (outer) columns and drains on the odd ones, as the schematic's
-# junction areas assume. up is 1 for a PMOS, whose sources rise to VDD, and -1 for an NMOS.
-proc columns {device up} {
+# junction areas assume. Source vias go near the rail end of a finger, drain vias near the other.
+proc columns {device toward_rail} {
     set cx [dict get $device cx]
     set cy [dict get $device cy]
     set offset [expr {[dict get $device half] - 36}]
@@ -212,19 +209,19 @@ proc columns {device up} {
     set k 0
     foreach column [dict get $device columns] {
         if {$k % 2 == 0} {
-            lappend sources [list [expr {$cx + $column}] [expr {$cy + $up * $offset}]]
+            lappend sources [list [expr {$cx + $column}] [expr {$cy + $toward_rail * $offset}]]
         } else {
-            lappend drains [list [expr {$cx + $column}] [expr {$cy - $up * $offset}]]
+            lappend drains [list [expr {$cx + $column}] [expr {$cy - $toward_rail * $offset}]]
         }
         incr k
     }
     return [list $sources $drains]
 }
 
-proc drain_bar {drains x_drain} {
-    set xs [list $x_drain]
-    foreach d $drains {
-        lassign $d x y
+proc bar {points x_end} {
+    set xs [list $x_end]
+    foreach point $points {
+        lassign $point x y
         via1 $x $y
         lappend xs $x
     }
@@ -236,13 +233,15 @@ proc drain_bar {drains x_drain} {
 proc ring_ties {device y} {
     lassign [dict get $device bbox] x1 y1 x2 y2
     set cx [dict get $device cx]
-    set count [expr {max(1, ($x2 - $x1 - 120) / 120)}]
-    set step [expr {($x2 - $x1 - 120) / max(1, $count - 1)}]
+    set span [expr {$x2 - $x1 - 120}]
+    set count [expr {max(1, $span / 120)}]
+    set step [expr {$span / max(1, $count - 1)}]
     for {set k 0} {$k < $count} {incr k} {
         via1 [expr {$cx + $x1 + 60 + $k * $step}] $y
     }
 }
 
+# stages
 set tails [dict create]
 set x_gates {}
 set x_drains {}
@@ -252,43 +251,34 @@ foreach stage $placed {
     set ndev [dict get $mos $n]
 
     # gate spine
-    set ys [concat [gate_bars $pdev $x_gate] [gate_bars $ndev $x_gate]]
-    set ys [lsort -integer $ys]
-    rect m1 [expr {$x_gate - $spine_width / 2}] [expr {[lindex $ys 0] - 23}] \
-        [expr {$x_gate + $spine_width / 2}] [expr {[lindex $ys end] + 23}]
+    set ys [lsort -integer [concat [gate_bars $pdev $x_gate] [gate_bars $ndev $x_gate]]]
+    rect m1 [expr {$x_gate - $spine_width / 2}] [lindex $ys 0] [expr {$x_gate + $spine_width / 2}] [lindex $ys end]
 
-    # PMOS sources up to VDD, ring tied under the rail
+    # PMOS sources up to VDD
     lassign [columns $pdev 1] sources drains
-    foreach s $sources {
-        lassign $s sx sy
+    foreach point $sources {
+        lassign $point sx sy
         via1 $sx $sy
         rect m2 [expr {$sx - 26}] $sy [expr {$sx + 26}] $y_vdd
     }
     ring_ties $pdev $y_vdd
-    set y_pdrain [drain_bar $drains $x_drain]
+    set y_pdrain [bar $drains $x_drain]
 
-    # NMOS sources down to VSS, or to the delay resistor through metal3
+    # NMOS sources down to VSS, or to a delay resistor through metal3
     lassign [columns $ndev -1] sources drains
-    if {$n eq "XN1" || $n eq "XN3"} {
-        set xs {}
-        foreach s $sources {
-            lassign $s sx sy
-            via1 $sx $sy
-            lappend xs $sx
-        }
-        set xs [lsort -integer $xs]
-        rect m2 [lindex $xs 0] [expr {$sy - 36}] [lindex $xs end] [expr {$sy + 36}]
-        via2 [lindex $xs 0] $sy
-        dict set tails $n [list [lindex $xs 0] $sy]
+    if {$n in {XN1 XN3}} {
+        set y_source [bar $sources [lindex $sources 0 0]]
+        via2 [lindex $sources 0 0] $y_source
+        dict set tails $n [list [lindex $sources 0 0] $y_source]
     } else {
-        foreach s $sources {
-            lassign $s sx sy
+        foreach point $sources {
+            lassign $point sx sy
             via1 $sx $sy
             rect m2 [expr {$sx - 26}] $y_vss [expr {$sx + 26}] $sy
         }
     }
     ring_ties $ndev $y_vss
-    set y_ndrain [drain_bar $drains $x_drain]
+    set y_ndrain [bar $drains $x_drain]
 
     # drain spine
     rect m2 [expr {$x_drain - $spine_width / 2}] [expr {$y_ndrain - 36}] \
@@ -306,16 +296,14 @@ rect m2 $x_left [expr {$y_vss - $rail_half}] $x_right [expr {$y_vss + $rail_half
 set well_bottom $y_vdd
 foreach stage $stages {
     set device [dict get $mos [lindex $stage 0]]
-    lassign [dict get $device bbox] x1 y1 x2 y2
-    set well_bottom [expr {min($well_bottom, [dict get $device cy] + $y1 - 53)}]
+    set well_bottom [expr {min($well_bottom, [dict get $device cy] + [lindex [dict get $device bbox] 1] - $well_margin)}]
 }
 set first [dict get $mos [lindex $stages 0 0]]
 set last [dict get $mos [lindex $stages end 0]]
-rect nwell [expr {[dict get $first cx] + [lindex [dict get $first bbox] 0] - 53}] $well_bottom \
-    [expr {[dict get $last cx] + [lindex [dict get $last bbox] 2] + 53}] [expr {$y_vdd + 53}]
+rect nwell [expr {[dict get $first cx] + [lindex [dict get $first bbox] 0] - $well_margin}] $well_bottom \
+    [expr {[dict get $last cx] + [lindex [dict get $last bbox] 2] + $well_margin}] [expr {$y_vdd + $well_margin}]
 
-# stage to stage in the channel: each drain spine to the next gate spine
-# x_gates and x_drains follow the stages: XP2 XP1 XP0 XP3 XP4
+# stage to stage across the channel, in the order of the stages above
 proc jog {x_from x_to y} {
     rect m2 $x_from [expr {$y - 36}] $x_to [expr {$y + 36}]
     via1 $x_to $y
@@ -323,10 +311,9 @@ proc jog {x_from x_to y} {
 jog [lindex $x_drains 1] [lindex $x_gates 0] $y_channel
 jog [lindex $x_drains 2] [lindex $x_gates 3] $y_channel
 jog [lindex $x_drains 3] [lindex $x_gates 4] $y_channel
-set y_mode $y_channel
-rect m1 [lindex $x_gates 1] [expr {$y_mode - 30}] [lindex $x_gates 2] [expr {$y_mode + 30}]
+rect m1 [lindex $x_gates 1] [expr {$y_channel - 30}] [lindex $x_gates 2] [expr {$y_channel + 30}]
 
-# resistor rows under the VSS rail, rings on the left tied by one metal1 strap
+# resistor rows under the VSS rail, turned to lie along it
 set row_pitch 400
 set y_row [expr {$y_vss - $rail_half - 320}]
 set x_ring 0
@@ -335,52 +322,52 @@ foreach name {XR3 XR1} {
     set r [dict get $resistors $name]
     lassign [dict get $r bbox] x1 y1 x2 y2
     set cx [expr {$x_ring + $y2}]
-    set ends {}
+    set ys {}
     for {set k 0} {$k < [dict get $r count]} {incr k} {
         box values [expr {$cx - $y2}] [expr {$y_row - $x2}] [expr {$cx - $y2}] [expr {$y_row - $x2}]
         getcell [dict get $r cell] 90
-        lappend ends [list $y_row]
+        lappend ys $y_row
         set y_row [expr {$y_row - $row_pitch}]
     }
-    dict set rows $name [list $cx $ends]
+    dict set rows $name [list $cx $ys]
 }
+
+# VSS strap over the rings' left ends
 set y_lowest [expr {$y_row + $row_pitch}]
 rect m1 [expr {$x_ring - 23}] [expr {$y_lowest - 143}] [expr {$x_ring + 23}] $y_vss
 via1 $x_ring $y_vss
 
-# Segments join alternately at the right and left ends, and the chain starts on the side
-# that leaves its last end on the left, next to the VSS strap.
+# Segments join alternately at the right and left ends. The chain starts on the side that
+# leaves its last end on the left, next to the strap.
 foreach {name tail} {XR3 XN3 XR1 XN1} {
     set r [dict get $resistors $name]
-    lassign [dict get $rows $name] cx ends
-    set inner [dict get $r pad_inner]
-    set outer [dict get $r pad_outer]
-    set middle [expr {($inner + $outer) / 2}]
+    lassign [dict get $rows $name] cx ys
+    set middle [dict get $r head_middle]
     set count [dict get $r count]
     set side [expr {$count % 2 == 0 ? -1 : 1}]
 
-    # tail from the NMOS source through metal3
+    # tail from the NMOS source
     lassign [dict get $tails $tail] tx ty
-    set y_first [lindex $ends 0]
-    set x_pad [expr {$cx + $side * $middle}]
+    set y_first [lindex $ys 0]
+    set x_head [expr {$cx + $side * $middle}]
     rect m3 [expr {$tx - 30}] [expr {$y_first - 30}] [expr {$tx + 30}] $ty
-    rect m3 $tx [expr {$y_first - 30}] $x_pad [expr {$y_first + 30}]
-    via2 $x_pad $y_first
-    via1 $x_pad $y_first
+    rect m3 $tx [expr {$y_first - 30}] $x_head [expr {$y_first + 30}]
+    via2 $x_head $y_first
+    via1 $x_head $y_first
 
     # series joins
     for {set k 1} {$k < $count} {incr k} {
         set side [expr {-$side}]
-        set x_pad [expr {$cx + $side * $middle}]
-        rect m1 [expr {$x_pad - 25}] [lindex $ends $k] [expr {$x_pad + 25}] [lindex $ends [expr {$k - 1}]]
+        set x_head [expr {$cx + $side * $middle}]
+        rect m1 [expr {$x_head - 25}] [lindex $ys $k] [expr {$x_head + 25}] [lindex $ys [expr {$k - 1}]]
     }
 
-    # last end to the ring and the strap
-    set y_last [lindex $ends end]
+    # last end to the strap
+    set y_last [lindex $ys end]
     rect m1 [expr {$cx - $middle}] [expr {$y_last - 25}] $x_ring [expr {$y_last + 25}]
 }
 
-# ports
+# ports, in the schematic's order
 proc port_label {name layer x1 y1 x2 y2 index} {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
@@ -388,13 +375,14 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 }
 set x_vc [lindex $x_drains 0]
 set x_vcb [lindex $x_drains end]
-port_label mode m1 [expr {[lindex $x_gates 1] + 40}] [expr {$y_mode - 30}] [expr {[lindex $x_gates 2] - 40}] [expr {$y_mode + 30}] 1
+port_label mode m1 [expr {[lindex $x_gates 1] + 40}] [expr {$y_channel - 30}] \
+    [expr {[lindex $x_gates 2] - 40}] [expr {$y_channel + 30}] 1
 port_label vc m2 [expr {$x_vc - 30}] [expr {$y_channel - 30}] [expr {$x_vc + 30}] [expr {$y_channel + 30}] 2
 port_label vcb m2 [expr {$x_vcb - 30}] [expr {$y_channel - 30}] [expr {$x_vcb + 30}] [expr {$y_channel + 30}] 3
 port_label vdd m2 $x_left [expr {$y_vdd - $rail_half}] [expr {$x_left + 200}] [expr {$y_vdd + $rail_half}] 4
 port_label vss m2 $x_left [expr {$y_vss - $rail_half}] [expr {$x_left + 200}] [expr {$y_vss + $rail_half}] 5
 
 select top cell
-puts "ctrl_driver: [box width] x [box height] internal units"
+puts "ctrl_driver: [magic::i2u [box width]] x [magic::i2u [box height]] um"
 gds write $out/ctrl_driver.gds
 quit -noprompt
