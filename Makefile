@@ -24,7 +24,8 @@ sim:
 layout-driver:
 	@mkdir -p build/layout
 	rm -f build/layout/ctrl_driver.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl_driver.tcl < /dev/null > build/layout/ctrl_driver.log 2>&1
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl_driver.tcl < /dev/null > build/layout/ctrl_driver.log 2>&1 \
+	    || { tail -n 3 build/layout/ctrl_driver.log; false; }
 	@grep "^ctrl_driver:" build/layout/ctrl_driver.log
 	@test -s build/layout/ctrl_driver.gds
 

@@ -23,6 +23,21 @@ proc via2 {x y} {
     sky130::via2_draw
 }
 
+proc via3 {x y} {
+    box values [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    sky130::via3_draw
+}
+
+# from metal1 up to metal3 or metal4
+proc stack {x y layer} {
+    via1 $x $y
+    via2 $x $y
+    if {$layer eq "m4"} {
+        via3 $x $y
+        rect m3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    }
+}
+
 # sizes from the schematic
 set sizes [dict create]
 set fh [open $netlist]
@@ -75,6 +90,9 @@ proc make_mos {name} {
     set s [dict get $sizes $name]
     set nf [dict get $s nf]
     set finger [expr {[dict get $s w] / $nf}]
+
+    # A finger's source and drain vias sit at its two ends, and need 0.8 um between them.
+    if {$finger < 0.8} { puts stderr "$name: fingers of $finger um are too short to wire"; exit 1 }
     if {[string index $name 1] eq "P"} {
         set device sky130_fd_pr__pfet_01v8
         set ring {viagt 100}
@@ -264,11 +282,10 @@ foreach stage $placed {
     ring_ties $pdev $y_vdd
     set y_pdrain [bar $drains $x_drain]
 
-    # NMOS sources down to VSS, or to a delay resistor through metal3
+    # NMOS sources down to VSS, or to a delay resistor
     lassign [columns $ndev -1] sources drains
     if {$n in {XN1 XN3}} {
         set y_source [bar $sources [lindex $sources 0 0]]
-        via2 [lindex $sources 0 0] $y_source
         dict set tails $n [list [lindex $sources 0 0] $y_source]
     } else {
         foreach point $sources {
@@ -338,8 +355,9 @@ rect m1 [expr {$x_ring - 23}] [expr {$y_lowest - 143}] [expr {$x_ring + 23}] $y_
 via1 $x_ring $y_vss
 
 # Segments join alternately at the right and left ends. The chain starts on the side that
-# leaves its last end on the left, next to the strap.
-foreach {name tail} {XR3 XN3 XR1 XN1} {
+# leaves its last end on the left, next to the strap. The two tails run on metal3 and metal4,
+# so neither crosses the other whatever the segment counts.
+foreach {name tail layer} {XR3 XN3 m3 XR1 XN1 m4} {
     set r [dict get $resistors $name]
     lassign [dict get $rows $name] cx ys
     set middle [dict get $r head_middle]
@@ -350,10 +368,10 @@ foreach {name tail} {XR3 XN3 XR1 XN1} {
     lassign [dict get $tails $tail] tx ty
     set y_first [lindex $ys 0]
     set x_head [expr {$cx + $side * $middle}]
-    rect m3 [expr {$tx - 30}] [expr {$y_first - 30}] [expr {$tx + 30}] $ty
-    rect m3 $tx [expr {$y_first - 30}] $x_head [expr {$y_first + 30}]
-    via2 $x_head $y_first
-    via1 $x_head $y_first
+    stack $tx $ty $layer
+    rect $layer [expr {$tx - 30}] [expr {$y_first - 30}] [expr {$tx + 30}] $ty
+    rect $layer $tx [expr {$y_first - 30}] $x_head [expr {$y_first + 30}]
+    stack $x_head $y_first $layer
 
     # series joins
     for {set k 1} {$k < $count} {incr k} {
