@@ -36,8 +36,4 @@ XP4 vcb delay_vcb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=4 ad=3.48 as=5.
 * XN4 W 48: twice XP4 for the same low trip point
 XN4 vcb delay_vcb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
-* estimated wiring to the arms' gate resistors
-CWVC vc vss 20f
-CWVCB vcb vss 40f
-
 .ends ctrl_driver
