@@ -37,6 +37,9 @@ layout-driver:
 	@grep "^ctrl_driver:" build/layout/ctrl_driver.log
 	@test -s build/layout/ctrl_driver.gds
 
+# the switch's benches and every configuration read the driver's GDS
+sim signoff: layout-driver
+
 unit:
 	tclsh tests/all.tcl
 
