@@ -126,16 +126,16 @@ foreach name {XP0 XN0 XP1 XN1 XP2 XN2 XP3 XN3 XP4 XN4} {
 }
 
 # resistors
-# A resistor over 60 um is split into series segments. Each extra segment adds the kit's end
-# resistance (590 ohm, as much as 0.53 um of body), so the segments are shortened to keep the
-# value. LVS sees their sum within 1 % of the schematic.
-set longest 60.0
-set end_length [expr {589.99 / 1112.41}]
+# A resistor over 22 um is split into equal series segments, which fold under the transistor
+# rows. Each extra segment adds the kit's end resistance (590 ohm, about 2 % over XR1's five),
+# which the extraction carries. The segments are not shortened to make up for it, because LVS
+# compares the summed length within 1 % and four end lengths (2.1 um) are more than that.
+set longest 22.0
 set resistors [dict create]
 foreach name {XR3 XR1} {
     set l [dict get $sizes $name l]
     set count [expr {int(ceil($l / $longest))}]
-    set segment [expr {round(100.0 * ($l - ($count - 1) * $end_length) / $count) / 100.0}]
+    set segment [expr {round(100.0 * $l / $count) / 100.0}]
     set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
         [list l $segment guard 1 viagt 100 viagb 100]]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 {*}$params]
