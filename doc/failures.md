@@ -19,6 +19,15 @@ carries about 65 fF against 140 fF on the vcb delay node, so equal resistors gav
 Fix: XR1 raised to 110 kohm and XR3 set to 58 kohm. The gaps are now 2.2 to 5.4 ns over the corners
 and crossings run, and the switching time stays under 14 ns.
 
+## Layout
+
+**Driver LVS failed after its resistors were folded.** The delay resistors were split into 22 um
+segments to fit under the transistor rows, and each segment was shortened to make up for the extra
+end resistance. LVS compares the summed length within 1 %, and XR1 came to 107.9 um against 110
+(1.9 %). Fix: the segments keep equal shares of the schematic's length (XR1 five of 22 um, XR3 three
+of 19.33 um). The extra ends add about 2 % of resistance, which the extracted netlist carries into
+every row.
+
 ## Benches and measurement
 
 **Switching time read 60 ns at ss_hot.** The rising edge's final envelope was taken over the 5 ns
