@@ -23,16 +23,16 @@ RANT ants 0 50
 CPAD ant 0 100f
 XLNA rx 0 lna_input
 
-.save v(xdut.xcore.txi) v(xdut.xcore.anti) v(xdut.xcore.rxi)
+.save v(tx) v(ant) v(rx)
 
 .control
 set num_threads=1
 tran 5.1020408163p 400n 0 5.1020408163p
 * means over 49 whole periods (20 ns): the last window, and the one before to show settling
-meas tran tx_a avg v(xdut.xcore.txi) from=360n to=380n
-meas tran tx_b avg v(xdut.xcore.txi) from=380n to=400n
-meas tran ant_b avg v(xdut.xcore.anti) from=380n to=400n
-meas tran rx_b avg v(xdut.xcore.rxi) from=380n to=400n
+meas tran tx_a avg v(tx) from=360n to=380n
+meas tran tx_b avg v(tx) from=380n to=400n
+meas tran ant_b avg v(ant) from=380n to=400n
+meas tran rx_b avg v(rx) from=380n to=400n
 let dc_tx_mv = 1000*tx_b
 let dc_ant_mv = 1000*ant_b
 let dc_rx_mv = 1000*rx_b

@@ -45,7 +45,7 @@ on 8 cores), which ended SIGNOFF OPEN with only the model's row open.
 
 Each insertion-loss and isolation row of the specification is to be judged on the extracted core;
 the core is not drawn yet, so these stand on the schematic, and the pending list says so. The
-error budget, with every term against the kit's figures, is in docs/budget.md.
+error budget, with every term against the kit's figures, is in doc/budget.md.
 
 ## Ports
 
@@ -81,5 +81,4 @@ make test                      # tcltest suite, signoff run on every configurati
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
 | signoff/ | the configuration, the locked limits' copy and the pending list |
-| docs/ | error budget, review table, design failures |
-| doc/ | design review of the plan |
+| doc/ | error budget, design review table, design failures, layout pictures |
