@@ -1,0 +1,372 @@
+# Drawing procedures for the switch core: devices in their own DNW, resistor banks, plates, rails
+
+# Finger pitch of the kit's nfet_01v8 generator at minimum contact spacing
+proc finger_pitch {l} { expr {$l + 0.33} }
+
+# Pitch of resistors side by side, and the clearance from a DNW's n-well ring to a resistor
+set res_pitch 1.6
+set res_clearance 1.0
+
+# Sizes
+proc read_sizes {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set sizes {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*X(\S+)\s} $line -> name]} continue
+        set params {}
+        foreach {-> key value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} $line] {
+            dict set params $key $value
+        }
+        dict set sizes $name $params
+    }
+    return $sizes
+}
+
+proc size_of {sizes name key} {
+    if {![dict exists $sizes $name $key]} {
+        error "no $key for X$name in the circuits"
+    }
+    return [dict get $sizes $name $key]
+}
+
+# Shapes
+proc grid {value} { format %.3f [expr {round($value / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# via1 with its metal1 and metal2 ends stretched along dir (v or h) for the end enclosure
+proc via1 {x1 y1 x2 y2 {dir v}} {
+    rect via1 $x1 $y1 $x2 $y2
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    if {$dir eq "v"} {
+        rect m1 $xa [expr {$ya - 0.05}] $xb [expr {$yb + 0.05}]
+        rect m2 $xa [expr {$ya - 0.05}] $xb [expr {$yb + 0.05}]
+    } else {
+        rect m1 [expr {$xa - 0.05}] $ya [expr {$xb + 0.05}] $yb
+        rect m2 [expr {$xa - 0.05}] $ya [expr {$xb + 0.05}] $yb
+    }
+}
+
+# via2 landing on a rail, for a metal2 line 0.4 um wide
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.3}] [expr {$y - 0.14}] [expr {$x + 0.3}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.35}] [expr {$y - 0.165}] [expr {$x + 0.35}] [expr {$y + 0.165}]
+}
+
+# A metal2 line 0.4 um wide along x, then y, then x
+proc line2 {x1 y1 xjog y2 x2} {
+    rect m2 $x1 [expr {$y1 - 0.2}] $xjog [expr {$y1 + 0.2}]
+    rect m2 [expr {$xjog - 0.2}] $y1 [expr {$xjog + 0.2}] $y2
+    rect m2 $xjog [expr {$y2 - 0.2}] $x2 [expr {$y2 + 0.2}]
+}
+
+# Stacked vias over a plate: via2 and via3 arrays inside the given area
+proc stack_vias {x1 y1 x2 y2 top} {
+    rect m2 $x1 $y1 $x2 $y2
+    rect m3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    if {$top >= 4} {
+        rect m4 $x1 $y1 $x2 $y2
+        rect via3 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    }
+}
+
+# Generated cells, placed by their centre
+proc place {cell cx cy {orient 0}} {
+    load $cell
+    if {[catch {property FIXED_BBOX} bbox] || $bbox eq ""} {
+        select top cell
+        set bbox [box values]
+    }
+    load [set ::top]
+    set hw [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.0025}]
+    set hh [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.0025}]
+    if {$orient == 90} {
+        lassign [list $hh $hw] hw hh
+    }
+    box values [grid [expr {$cx - $hw}]]um [grid [expr {$cy - $hh}]]um \
+        [grid [expr {$cx - $hw}]]um [grid [expr {$cy - $hh}]]um
+    if {$orient == 0} {
+        getcell $cell
+    } else {
+        getcell $cell $orient
+    }
+}
+
+proc nfet_cell {w nf l} {
+    set params [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] [list \
+        w $w l $l nf $nf guard 1 full_metal 1 \
+        viagr 90 viagl 90 viagt 90 viagb 90 \
+        set_x_to_guard 1.0 set_y_to_guard 0.5]]
+    magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$params
+}
+
+proc res_cell {l} {
+    set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $l guard 0]]
+    magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 {*}$params
+}
+
+# Resistor length over its implant, and the offset of its terminal vias from the centre
+proc res_length {l} { expr {$l + 2 * 2.28} }
+proc res_via_near {l} { expr {$l / 2.0 + 0.4} }
+proc res_via_far {l} { expr {$l / 2.0 + 1.7} }
+
+# A resistor along x; returns the x of its west and east terminal vias (centres)
+proc hres {l x0 y side} {
+    set c [expr {$x0 + $side * [res_length $l] / 2.0}]
+    place [res_cell $l] $c $y 90
+    set near [res_via_near $l]
+    set far [res_via_far $l]
+    foreach end {-1 1} {
+        set xa [expr {$c + $end * $near}]
+        set xb [expr {$c + $end * $far}]
+        rect m1 $xa [expr {$y - 0.18}] $xb [expr {$y + 0.18}]
+        via1 $xa [expr {$y - 0.13}] $xb [expr {$y + 0.13}] h
+    }
+    set mid [expr {($near + $far) / 2.0}]
+    return [list [expr {$c - $side * $mid}] [expr {$c + $side * $mid}]]
+}
+
+# A resistor along y, terminal vias drawn
+proc vres {l x y} {
+    place [res_cell $l] $x $y
+    foreach end {-1 1} {
+        set ya [expr {$y + $end * [res_via_near $l]}]
+        set yb [expr {$y + $end * [res_via_far $l]}]
+        rect m1 [expr {$x - 0.18}] $ya [expr {$x + 0.18}] $yb
+        via1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb v
+    }
+}
+
+# Half extents of a device's DNW, from its fingers
+proc dnw_half_x {nf l} { expr {$nf * [finger_pitch $l] / 2.0 + 2.785} }
+proc dnw_half_y {w} { expr {$w / 2.0 + 2.58} }
+
+# One switch device in its own p-well and DNW. Gates are joined by a metal1 ring inside the
+# body ring, even source/drain strips rise on metal2 to the plate above and odd ones fall to
+# the plate below. Returns the start of the gate, body and DNW lines on the bank side.
+proc device {cx cy side w nf l} {
+    set pitch [finger_pitch $l]
+    set hs [expr {$nf * $pitch / 2.0}]
+    set hw [expr {$w / 2.0}]
+    place [nfet_cell $w $nf $l] $cx $cy
+
+    # source and drain strips
+    set top [expr {$cy + $hw + 1.45 + 0.5}]
+    set bottom [expr {$cy - $hw - 1.45 - 0.5}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx - $hs + $k * $pitch}]
+        rect m1 [expr {$x - 0.13}] [expr {$cy - $hw}] [expr {$x + 0.13}] [expr {$cy + $hw}]
+        via1 [expr {$x - 0.13}] [expr {$cy - $hw + 0.1}] [expr {$x + 0.13}] [expr {$cy + $hw - 0.1}] v
+        if {$k % 2 == 0} {
+            rect m2 [expr {$x - 0.13}] [expr {$cy - $hw + 0.05}] [expr {$x + 0.13}] $top
+        } else {
+            rect m2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$cy + $hw - 0.05}]
+        }
+    }
+
+    # gate ring
+    set gx [expr {$hs + 0.63}]
+    set gy [expr {$hw + 0.45}]
+    rect m1 [expr {$cx - $gx}] [expr {$cy + $hw + 0.16}] [expr {$cx + $gx}] [expr {$cy + $gy}]
+    rect m1 [expr {$cx - $gx}] [expr {$cy - $hw - 0.16}] [expr {$cx + $gx}] [expr {$cy - $gy}]
+    foreach end {-1 1} {
+        rect m1 [expr {$cx + $end * ($hs + 0.33)}] [expr {$cy - $gy}] [expr {$cx + $end * $gx}] [expr {$cy + $gy}]
+    }
+
+    # gate, body and DNW taps on the bank side
+    set xg [expr {$cx + $side * ($hs + 0.48)}]
+    set yg [expr {$cy + min(1.48, $hw + 0.2)}]
+    via1 [expr {$xg - 0.13}] [expr {$yg - 0.13}] [expr {$xg + 0.13}] [expr {$yg + 0.13}] v
+
+    set xb [expr {$cx + $side * ($hs + 1.145)}]
+    rect m1 [expr {$xb - 0.18}] [expr {$cy - 0.23}] [expr {$xb + 0.18}] [expr {$cy + 0.23}]
+    via1 [expr {$xb - 0.13}] [expr {$cy - 0.13}] [expr {$xb + 0.13}] [expr {$cy + 0.13}] v
+
+    set hx [dnw_half_x $nf $l]
+    set hy [dnw_half_y $w]
+    box values [grid [expr {$cx - $hx}]]um [grid [expr {$cy - $hy}]]um \
+        [grid [expr {$cx + $hx}]]um [grid [expr {$cy + $hy}]]um
+    sky130::deep_nwell_draw
+    set xw [expr {$cx + $side * ($hx + 0.03)}]
+    set yw [expr {$cy - 1.48}]
+    box values [grid [expr {$xw - 0.085}]]um [grid [expr {$yw - 0.5}]]um \
+        [grid [expr {$xw + 0.085}]]um [grid [expr {$yw + 0.5}]]um
+    sky130::mcon_draw vert
+    rect m1 [expr {$xw - 0.18}] [expr {$yw - 0.56}] [expr {$xw + 0.18}] [expr {$yw + 0.56}]
+    via1 [expr {$xw - 0.13}] [expr {$yw - 0.13}] [expr {$xw + 0.13}] [expr {$yw + 0.13}] v
+
+    return [list $xg $yg $xb $cy $xw $yw]
+}
+
+# A column of devices joined drain to source by plates, with its resistor bank on one side
+# (side 1 east, -1 west). Each tile is a dict of w nf l, the resistors rg rb rw, the control
+# rail ctl, and rh where a resistor holds the device's drain and source together; each gap
+# is a dict of the plate's name and, where it has one, the hold resistor to vss. Control
+# rails are named from the bank outwards; vdd follows past the DNW ties, and vss is the
+# outermost, over the bank's substrate tap. Returns the plates, the rails' x and the extent.
+proc column {cx side ytop tiles gaps rails} {
+    global res_pitch res_clearance
+
+    # pitch and bank position
+    set hxmax 0
+    set pitch 0
+    set span 0
+    set rw_span 0
+    set rh 0
+    foreach tile $tiles {
+        set hxmax [expr {max($hxmax, [dnw_half_x [dict get $tile nf] [dict get $tile l]])}]
+        set pitch [expr {max($pitch, 2 * [dnw_half_y [dict get $tile w]] + 6.3)}]
+        set span [expr {max($span, [res_length [dict get $tile rg]], [res_length [dict get $tile rb]])}]
+        set rw_span [expr {max($rw_span, [res_length [dict get $tile rw]])}]
+        if {[dict exists $tile rh]} {
+            set rh [expr {max($rh, [dict get $tile rh])}]
+            set pitch [expr {max($pitch, [res_length $rh] + 0.5)}]
+        }
+    }
+    foreach gap $gaps {
+        if {[dict exists $gap hold]} {
+            set span [expr {max($span, [res_length [dict get $gap hold]])}]
+        }
+    }
+    set xv [expr {$cx + $side * ($hxmax + 0.4 + $res_clearance + 0.635)}]
+    set xh [expr {$xv + $side * (0.635 + 0.6)}]
+    set xrail [expr {$xh + $side * ($span + 1.5)}]
+    set railx {}
+    set k 0
+    foreach rail $rails {
+        dict set railx $rail [expr {$xrail + $side * (0.75 + 2.5 * $k)}]
+        incr k
+    }
+    set past_ties [expr {$side * $xh + $rw_span + 2.25}]
+    set past_rails [expr {$side * $xrail + 0.75 + 2.5 * $k}]
+    dict set railx vdd [expr {$side * max($past_ties, $past_rails)}]
+    dict set railx vss [expr {[dict get $railx vdd] + $side * 2.5}]
+
+    # devices and their banks
+    set n [llength $tiles]
+    for {set k 0} {$k < $n} {incr k} {
+        set tile [lindex $tiles $k]
+        set cy [expr {$ytop - ($k + 0.5) * $pitch}]
+        lassign [device $cx $cy $side [dict get $tile w] [dict get $tile nf] [dict get $tile l]] \
+            xg yg xb yb xw yw
+        if {[dict exists $tile rh]} {
+            vres [dict get $tile rh] $xv $cy
+        }
+        set ygate [expr {$cy + $res_pitch}]
+        set ydnw [expr {$cy - $res_pitch}]
+        lassign [hres [dict get $tile rg] $xh $ygate $side] gate_west gate_east
+        lassign [hres [dict get $tile rb] $xh $cy $side] body_west body_east
+        lassign [hres [dict get $tile rw] $xh $ydnw $side] dnw_west dnw_east
+        set xjog [expr {$xw + $side * 0.6}]
+        line2 $xg $yg $xjog $ygate $gate_west
+        line2 $xb $yb $xjog $cy $body_west
+        line2 $xw $yw $xjog $ydnw $dnw_west
+
+        to_rail $gate_east $ygate [dict get $railx [dict get $tile ctl]] $side
+        to_rail $body_east $cy [dict get $railx vss] $side
+        to_rail $dnw_east $ydnw [dict get $railx vdd] $side
+    }
+
+    # plates between the devices, with their hold resistors
+    set plates {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set gap [lindex $gaps $k]
+        set yg [expr {$ytop - $k * $pitch}]
+        set below [lindex $tiles [expr {min($k, $n - 1)}]]
+        set above [lindex $tiles [expr {max($k - 1, 0)}]]
+        set low [expr {$yg - $pitch / 2.0 + [dict get $below w] / 2.0 + 1.45}]
+        set high [expr {$yg + $pitch / 2.0 - [dict get $above w] / 2.0 - 1.45}]
+        set low_bank [expr {$yg - $pitch / 2.0 + [dnw_half_y [dict get $below w]] + 0.6}]
+        set high_bank [expr {$yg + $pitch / 2.0 - [dnw_half_y [dict get $above w]] - 0.6}]
+        if {$k == 0} {
+            set high [expr {2 * $yg - $low}]
+            set high_bank [expr {2 * $yg - $low_bank}]
+        }
+        if {$k == $n} {
+            set low [expr {2 * $yg - $high}]
+            set low_bank [expr {2 * $yg - $high_bank}]
+        }
+        set x1 [expr {$cx - $hxmax}]
+        set x2 [expr {$cx + $hxmax}]
+        stack_vias $x1 $low $x2 $high 3
+
+        set reach ""
+        if {[dict exists $gap hold]} {
+            lassign [hres [dict get $gap hold] $xh $yg $side] hold_west hold_east
+            to_rail $hold_east $yg [dict get $railx vss] $side
+            set reach [expr {$hold_west + $side * 0.35}]
+        } elseif {$rh > 0} {
+            set reach [expr {$xv + $side * 0.35}]
+        }
+        if {$reach ne ""} {
+            rect m2 $cx $low_bank $reach $high_bank
+        }
+        lappend plates [dict get $gap name] [list $x1 $low $x2 $high $low_bank $high_bank]
+    }
+
+    # rails, and the substrate tap under vss
+    set y1 [lindex [dict get $plates [dict get [lindex $gaps end] name]] 1]
+    set y2 [lindex [dict get $plates [dict get [lindex $gaps 0] name]] 3]
+    dict for {rail x} $railx {
+        rect m3 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] $y2
+    }
+    substrate_tap [dict get $railx vss] $y1 $y2
+    return [dict create plates $plates rails $railx top $y2 bottom $y1 \
+        edge [expr {[dict get $railx vss] + $side * 0.75}]]
+}
+
+# A metal2 line from a resistor's terminal to a rail, and the via onto the rail
+proc to_rail {x y xrail side} {
+    rect m2 $x [expr {$y - 0.2}] [expr {$xrail + $side * 0.35}] [expr {$y + 0.2}]
+    via2 $xrail $y
+}
+
+# A p+ tap strip along y, carried up to a metal3 rail above it
+proc substrate_tap {x y1 y2} {
+    set ya [expr {$y1 + 0.5}]
+    set yb [expr {$y2 - 0.5}]
+    box values [grid [expr {$x - 0.085}]]um [grid $ya]um [grid [expr {$x + 0.085}]]um [grid $yb]um
+    sky130::subconn_draw
+    box values [grid [expr {$x - 0.085}]]um [grid [expr {$ya + 0.2}]]um \
+        [grid [expr {$x + 0.085}]]um [grid [expr {$yb - 0.2}]]um
+    sky130::mcon_draw vert
+    rect m1 [expr {$x - 0.18}] [expr {$ya + 0.14}] [expr {$x + 0.18}] [expr {$yb - 0.14}]
+    via1 [expr {$x - 0.13}] [expr {$ya + 0.3}] [expr {$x + 0.13}] [expr {$yb - 0.3}] v
+    rect m2 [expr {$x - 0.3}] [expr {$ya + 0.25}] [expr {$x + 0.3}] [expr {$yb - 0.25}]
+    rect via2 [expr {$x - 0.15}] [expr {$ya + 0.35}] [expr {$x + 0.15}] [expr {$yb - 0.35}]
+}
+
+# A label on a drawn shape of the top cell, as a port when index is given
+proc port_label {name layer x1 y1 x2 y2 {index ""}} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    if {$index ne ""} {
+        port make $index
+    }
+}
+
+# Labels on the middle of a plate and of a rail
+proc plate_label {name plate {index ""}} {
+    lassign $plate x1 low x2 high
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($low + $high) / 2.0}]
+    port_label $name m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] $index
+}
+
+proc rail_label {name x y1 y2 {index ""}} {
+    set y [expr {($y1 + $y2) / 2.0}]
+    port_label $name m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] $index
+}
