@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit signoff pending crossings clean
+.PHONY: all sim test unit signoff pending crossings clean layout-driver
 
 all: sim
 
@@ -27,6 +27,18 @@ CROSSING_BENCHES := sparam dcbias p1db switching function idle
 crossings:
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 	@echo; cat build/crossings/spec/table.md
+
+# the control driver's GDS, drawn by Magic from the schematic's sizes
+layout-driver:
+	@mkdir -p build/layout
+	rm -f build/layout/ctrl_driver.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl_driver.tcl < /dev/null > build/layout/ctrl_driver.log 2>&1 \
+	    || { tail -n 3 build/layout/ctrl_driver.log; false; }
+	@grep "^ctrl_driver:" build/layout/ctrl_driver.log
+	@test -s build/layout/ctrl_driver.gds
+
+# the switch's benches and every configuration read the driver's GDS
+sim signoff: layout-driver
 
 unit:
 	tclsh tests/all.tcl
