@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit signoff pending crossings clean layout-driver
+.PHONY: all sim test unit signoff pending crossings clean layout-driver layout
 
 all: sim
 
@@ -37,8 +37,20 @@ layout-driver:
 	@grep "^ctrl_driver:" build/layout/ctrl_driver.log
 	@test -s build/layout/ctrl_driver.gds
 
-# the switch's benches and every configuration read the driver's GDS
-sim signoff: layout-driver
+# the switch core's GDS, and its LVS view of the circuit files without the junction diodes
+CORE_CIRCUITS := circuits/sw_core.spice circuits/tx_series.spice circuits/rx_series.spice circuits/tx_shunt.spice circuits/rx_shunt.spice
+
+layout: layout-driver
+	@mkdir -p build/layout
+	rm -f build/layout/sw_core.gds build/layout/sw_core.cdl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sw_core.tcl < /dev/null > build/layout/sw_core.log 2>&1 \
+	    || { tail -n 3 build/layout/sw_core.log; false; }
+	@grep "^sw_core:" build/layout/sw_core.log
+	@test -s build/layout/sw_core.gds
+	tclsh layout/lvs_view.tcl build/layout/sw_core.cdl $(CORE_CIRCUITS)
+
+# the switch's benches and every configuration read the drawn blocks
+sim signoff: layout
 
 unit:
 	tclsh tests/all.tcl

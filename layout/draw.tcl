@@ -238,7 +238,7 @@ proc column {cx side ytop tiles gaps rails} {
     }
     foreach gap $gaps {
         if {[dict exists $gap hold]} {
-            set span [expr {max($span, [res_length [dict get $gap hold]])}]
+            set span [expr {max($span, [res_length [dict get $gap hold]] + 0.5)}]
         }
     }
     set xv [expr {$cx + $side * ($hxmax + 0.4 + $res_clearance + 0.635)}]
@@ -304,8 +304,10 @@ proc column {cx side ytop tiles gaps rails} {
         stack_vias $x1 $low $x2 $high 3
 
         set reach ""
+        # A plate's hold resistor starts 0.5 um further out than the bank. Its implant would
+        # otherwise merge with that of a vertical resistor ending at the plate into a sliver (rpm.1a).
         if {[dict exists $gap hold]} {
-            lassign [hres [dict get $gap hold] $xh $yg $side] hold_west hold_east
+            lassign [hres [dict get $gap hold] [expr {$xh + $side * 0.5}] $yg $side] hold_west hold_east
             to_rail $hold_east $yg [dict get $railx vss] $side
             set reach [expr {$hold_west + $side * 0.35}]
         } elseif {$rh > 0} {
