@@ -37,17 +37,20 @@ layout-driver:
 	@grep "^ctrl_driver:" build/layout/ctrl_driver.log
 	@test -s build/layout/ctrl_driver.gds
 
-# the switch core's GDS, and its LVS view of the circuit files without the junction diodes
+# the switch core's GDS, its LVS view of the circuit files without the junction diodes, and
+# the merged form of Magic's RC extraction that the benches read
 CORE_CIRCUITS := circuits/sw_core.spice circuits/tx_series.spice circuits/rx_series.spice circuits/tx_shunt.spice circuits/rx_shunt.spice
 
 layout: layout-driver
 	@mkdir -p build/layout
-	rm -f build/layout/sw_core.gds build/layout/sw_core.cdl
+	rm -f build/layout/sw_core.gds build/layout/sw_core.cdl build/layout/sw_core_merged.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sw_core.tcl < /dev/null > build/layout/sw_core.log 2>&1 \
 	    || { tail -n 3 build/layout/sw_core.log; false; }
 	@grep "^sw_core:" build/layout/sw_core.log
 	@test -s build/layout/sw_core.gds
 	tclsh layout/lvs_view.tcl build/layout/sw_core.cdl $(CORE_CIRCUITS)
+	signoff extract signoff/sw_core.toml -D extracted= -j 1 --to build/layout/magic --out build/layout/extract
+	tclsh layout/merge_fingers.tcl build/layout/magic/sw_core.spice build/layout/sw_core_merged.spice
 
 # the switch's benches and every configuration read the drawn blocks
 sim signoff: layout
