@@ -150,6 +150,40 @@ proc vres {l x y} {
     }
 }
 
+# A DNW tie longer than the bank is split into an odd number of equal segments in series,
+# folded downwards from the DNW's row, so that it ends on the rail side. LVS adds the segments'
+# lengths back up.
+proc tie_count {l span} {
+    set count 1
+    while {[res_length [expr {$l / $count}]] > $span} {
+        incr count 2
+    }
+    return $count
+}
+
+proc tie_segment {l span} {
+    expr {round(100.0 * $l / [tie_count $l $span]) / 100.0}
+}
+
+# Returns the inner terminal of the first segment and the outer terminal of the last
+proc dnw_tie {l span x0 y side} {
+    global res_pitch
+    set count [tie_count $l $span]
+    set segment [tie_segment $l $span]
+    for {set k 0} {$k < $count} {incr k} {
+        set yk [expr {$y - $k * $res_pitch}]
+        lassign [hres $segment $x0 $yk $side] west east
+        if {$k == 0} {
+            set first $west
+        } else {
+            set x [expr {$k % 2 ? $east_previous : $west}]
+            rect m2 [expr {$x - 0.13}] [expr {$yk - 0.13}] [expr {$x + 0.13}] [expr {$yk + $res_pitch + 0.13}]
+        }
+        set east_previous $east
+    }
+    return [list $first $east $yk]
+}
+
 # Half extents of a device's DNW, from its fingers
 proc dnw_half_x {nf l} { expr {$nf * [finger_pitch $l] / 2.0 + 2.785} }
 proc dnw_half_y {w} { expr {$w / 2.0 + 2.58} }
@@ -224,13 +258,11 @@ proc column {cx side ytop tiles gaps rails} {
     set hxmax 0
     set pitch 0
     set span 0
-    set rw_span 0
     set rh 0
     foreach tile $tiles {
         set hxmax [expr {max($hxmax, [dnw_half_x [dict get $tile nf] [dict get $tile l]])}]
         set pitch [expr {max($pitch, 2 * [dnw_half_y [dict get $tile w]] + 6.3)}]
         set span [expr {max($span, [res_length [dict get $tile rg]], [res_length [dict get $tile rb]])}]
-        set rw_span [expr {max($rw_span, [res_length [dict get $tile rw]])}]
         if {[dict exists $tile rh]} {
             set rh [expr {max($rh, [dict get $tile rh])}]
             set pitch [expr {max($pitch, [res_length $rh] + 0.5)}]
@@ -249,6 +281,10 @@ proc column {cx side ytop tiles gaps rails} {
     foreach rail $rails {
         dict set railx $rail [expr {$xrail + $side * (0.75 + 2.5 * $k)}]
         incr k
+    }
+    set rw_span 0
+    foreach tile $tiles {
+        set rw_span [expr {max($rw_span, [res_length [tie_segment [dict get $tile rw] $span]])}]
     }
     set past_ties [expr {$side * $xh + $rw_span + 2.25}]
     set past_rails [expr {$side * $xrail + 0.75 + 2.5 * $k}]
@@ -269,7 +305,7 @@ proc column {cx side ytop tiles gaps rails} {
         set ydnw [expr {$cy - $res_pitch}]
         lassign [hres [dict get $tile rg] $xh $ygate $side] gate_west gate_east
         lassign [hres [dict get $tile rb] $xh $cy $side] body_west body_east
-        lassign [hres [dict get $tile rw] $xh $ydnw $side] dnw_west dnw_east
+        lassign [dnw_tie [dict get $tile rw] $span $xh $ydnw $side] dnw_west dnw_east dnw_y
         set xjog [expr {$xw + $side * 0.6}]
         line2 $xg $yg $xjog $ygate $gate_west
         line2 $xb $yb $xjog $cy $body_west
@@ -277,7 +313,7 @@ proc column {cx side ytop tiles gaps rails} {
 
         to_rail $gate_east $ygate [dict get $railx [dict get $tile ctl]] $side
         to_rail $body_east $cy [dict get $railx vss] $side
-        to_rail $dnw_east $ydnw [dict get $railx vdd] $side
+        to_rail $dnw_east $dnw_y [dict get $railx vdd] $side
     }
 
     # plates between the devices, with their hold resistors
