@@ -109,6 +109,21 @@ foreach words $fingers {
     }
 }
 
+# A terminal that holds the net's bare name keeps it, so that benches can probe inner nets
+set renamed {}
+dict for {node group} $shorted {
+    if {$node eq [net_of $node]} { dict set renamed $group $node }
+}
+dict for {node group} $shorted {
+    if {[dict exists $renamed $group]} { dict set shorted $node [dict get $renamed $group] }
+}
+proc terminal {net index} {
+    global renamed
+    set group "${net}__m$index"
+    if {[dict exists $renamed $group]} { return [dict get $renamed $group] }
+    return $group
+}
+
 proc node {name} {
     global shorted
     if {[dict exists $shorted $name]} { return [dict get $shorted $name] }
@@ -194,15 +209,15 @@ dict for {net nodes} $by_net {
 
 # Write
 set out [open $output w]
-puts $out "* [lindex $ports 0] and the rest: $input with fingers merged, wiring reduced"
+puts $out "* $input with fingers merged, wiring reduced"
 puts $out $header
 
 dict for {key device} $devices {
     lassign $key drain source gate body
     set index [dict get $device index]
     set format {XM%d %s %s %s %s sky130_fd_pr__nfet_01v8 l=%s w=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g}
-    puts $out [format $format $index "${drain}__m$index" "${gate}__m$index" "${source}__m$index" \
-        "${body}__m$index" [dict get $device l] [dict get $device w] [dict get $device nf] \
+    puts $out [format $format $index [terminal $drain $index] [terminal $gate $index] \
+        [terminal $source $index] [terminal $body $index] [dict get $device l] [dict get $device w] [dict get $device nf] \
         [dict get $device ad] [dict get $device as] [dict get $device pd] [dict get $device ps]]
 }
 foreach words $others {

@@ -28,6 +28,11 @@ end resistance. LVS compares the summed length within 1 %, and XR1 came to 107.9
 of 19.33 um). The extra ends add about 2 % of resistance, which the extracted netlist carries into
 every row.
 
+**Core DRC failed on the implant next to the hold resistors (rpm.1a).** A plate's hold resistor
+to VSS started 0.6 um from the vertical resistor that holds the stack's device across the same
+plate, and the KLayout deck merged the two implant regions into a sliver under its 1.27 um width.
+Fix: a plate's hold resistor starts 0.5 um further out than the rest of the bank.
+
 ## Benches and measurement
 
 **Switching time read 60 ns at ss_hot.** The rising edge's final envelope was taken over the 5 ns
