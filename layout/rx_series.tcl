@@ -32,6 +32,7 @@ plate_label n1 [dict get $plates n1]
 plate_label n2 [dict get $plates n2]
 
 select top cell
-puts "rx_series: [box values]"
+set bbox [lmap value [box values] {format %.2f [expr {$value * 0.005}]}]
+puts "rx_series: $bbox"
 gds write $out/rx_series.gds
 quit -noprompt

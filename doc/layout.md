@@ -1,0 +1,97 @@
+# Switch core layout
+
+The core (sw_core) is drawn by layout/sw_core.tcl in Magic from the kit's nfet_01v8 and
+res_high_po_0p35 generators, with the procedures of layout/draw.tcl. Every size comes from
+circuits/sw_core.spice and the four arm files, so a change in a circuit file reaches the GDS.
+`make layout` writes build/layout/sw_core.gds, its LVS view and the netlist the benches read.
+
+![sw_core](sw_core.png)
+
+## Floorplan
+
+The arms stand in two columns mirrored about ANT, with the ANT plates at the top joined by a bar
+on metal3 and metal4. The west column holds the TX series device and, under the TX plate, the
+three TX shunt devices down to VSS. The east column holds the three RX series devices and, under
+the RX plate, the RX shunt device. Each device sits in its own p-well inside its own DNW with the
+kit's ring, and the columns are 6.5 um apart, just over the 6.3 um DNW spacing.
+
+Devices in a column are joined drain to source by plates of metal2 and metal3 across the full
+width of the column. The even finger strips of a device rise on metal2 to the plate above and the
+odd ones fall to the plate below. The TX, ANT and RX plates carry metal4 as well. The tile pitch is
+24.06 um, set by the 19 um hold resistor drawn upright beside each stacked device.
+
+Each column has its resistor bank and rails on its outer side. A device's gate, body and DNW tie
+run as rows of resistors out to metal3 rails (vc, vcb, vdd, vss from the inside out), and the DNW
+tie of 49 um is folded in three equal segments under the other two. The plates' hold resistors to
+VSS (the three DC holds of circuits/sw_core.spice) sit beside their plates. A VSS bar on metal3
+under both columns joins the two bottom plates and the two vss rails, which carry the substrate
+tap. The vc, vcb and vdd rails of the two sides are joined by straps on metal4 across the bottom
+plates, away from the RF plates.
+
+| Port | Layer | Where |
+|---|---|---|
+| tx | metal4 | TX plate, west column |
+| ant | metal4 | ANT bar, top |
+| rx | metal4 | RX plate, east column |
+| vc, vcb, vdd | metal3 | west rails |
+| vss | metal3 | VSS bar, bottom |
+
+The core measures 122.1 x 110.9 um, and the sign-off report gives sw_core.area_um2 = 13,541 um2
+(0.0135 mm2).
+
+## Sign-off
+
+`signoff run signoff/sw_core.toml -j 2` ends in SIGNOFF PASS in 8 s after `make layout`: no DRC
+error in the KLayout deck or in Magic's full rules, and LVS matches. LVS reads
+build/layout/sw_core.cdl, which layout/lvs_view.tcl writes from the circuit files without the
+pw2dn and ps2dn junction diodes, because Magic extracts the well junctions only as linear
+capacitors. The one row is the TX-mode insertion loss of the core alone (benches/core_sparam.spice,
+vc at the corner's vdd, vcb at 0, 50 ohm ports).
+
+| Corner | il_tx_core (dB), limit 1.8 |
+|---|---|
+| tt | 0.66 |
+| ss_hot | 0.78 |
+| ss_cold | 0.65 |
+| ff_hot | 0.75 |
+
+At ss_hot the same bench reads 0.60 dB on the circuit files without diodes (`--schematic`) and
+0.77 dB on Magic's own RC extraction (`-D extracted=`), so the drawn wiring costs about 0.18 dB.
+Magic finds 1528 fF of wiring capacitance, and the merged form keeps all of it.
+
+## Netlist form
+
+The form was chosen from one large-signal run on the RX series stack drawn alone
+(layout/rx_series.tcl): benches/stack_timing.spice, the stack off at 20 dBm and 2.45 GHz, 200 ns
+at 80 samples a period (39,208 time points), at tt with one thread.
+
+```
+tclsh layout/lvs_view.tcl build/layout/rx_series.cdl circuits/rx_series.spice
+signoff sim sweeps/rx_series.toml stack_timing --corner tt --samples 0 -j 1 --out build/timing/c
+signoff sim sweeps/rx_series.toml stack_timing --corner tt --samples 0 -j 1 -D parasitics=rc --out build/timing/rc
+signoff extract sweeps/rx_series.toml -D parasitics=rc
+tclsh layout/merge_fingers.tcl build/extracted/rx_series.spice build/layout/rx_series_merged.spice
+signoff sim sweeps/rx_series.toml stack_timing --corner tt --samples 0 -j 1 -D parasitics=rc \
+    -D extracted=build/layout/rx_series_merged.spice --out build/timing/merged
+```
+
+| Form | Netlist | Transient (s) | Peak at a (V) | Peak at n1 (V) | Peak at n2 (V) |
+|---|---|---|---|---|---|
+| c | 120 fingers, capacitance only | 23.9 | 3.101 | 1.880 | 0.874 |
+| rc | 120 fingers, 3479 wiring resistors | 768 | 3.105 | 1.874 | 0.860 |
+| merged | 3 devices, rc wiring reduced | 2.8 | 3.104 | 1.873 | 0.860 |
+
+The merged form (layout/merge_fingers.tcl) joins the fingers of each device into one instance
+and removes every inner wiring node by star-mesh elimination, which keeps the resistance between
+the remaining nodes exact at DC. A terminal that holds a net's bare name keeps it, so the benches
+still probe v(xdut.xcore.xrxs.n1) and the bodies. The merged form is within 2 mV of rc at every
+node and runs 270 times faster, while the c form, which has no wiring resistance, is 14 mV high at
+n2. The whole switch's p1db staircase is 906 ns long and its core has 195 fingers against the
+stack's 120, so rc would take well over an hour a run.
+
+These runs were made on the stack as drawn before the DNW ties were folded. The fold does not touch
+the RF path or the plates.
+
+The core is therefore signed off on the merged form of Magic's RC extraction, which `make layout`
+writes to build/layout/sw_core_merged.spice, and signoff/sw_core.toml names it as the cell's
+extracted netlist. `-D extracted=` runs the same configuration on Magic's own netlist.
