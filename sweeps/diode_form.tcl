@@ -450,13 +450,32 @@ meas::run_post diode_form {
             if {[base $one] eq $substrate} {
                 dict lappend junctions ps2dn [list $index $name $one $two $farads]
             } elseif {[dict exists $bodies [base $one]]} {
-                dict lappend junctions pw2dn [list $index $name $one $two $farads]
-                dict set pwells [base $one] 1
+                dict lappend pwells [base $one] [list $index $name $one $two $farads]
             }
         }
-        if {[dict size $pwells] != 1} {
+
+        # Magic also couples a DNW to the body of a device in the next column, by a few aF
+        # across the DNW spacing. The body that holds nearly all of the capacitance is the
+        # DNW's own p-well, and the coupling to any other stays a capacitor.
+        set own ""
+        set most 0.0
+        set sum 0.0
+        dict for {body list} $pwells {
+            set farads 0.0
+            foreach junction $list {
+                set farads [expr {$farads + [lindex $junction 4]}]
+            }
+            set sum [expr {$sum + $farads}]
+            if {$own eq "" || $farads > $most} {
+                set own $body
+                set most $farads
+            }
+        }
+        if {$own eq "" || $most < 0.99 * $sum} {
             error "$dnw has capacitors to [dict size $pwells] transistor bodies ([join [dict keys $pwells] {, }]), not one"
         }
+        dict set junctions pw2dn [dict get $pwells $own]
+        set pwells [dict create $own 1]
         if {![llength [dict get $junctions ps2dn]]} {
             error "$dnw has no capacitor to $substrate"
         }

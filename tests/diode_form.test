@@ -133,6 +133,17 @@ test diode-form-no-body {a DNW without a capacitor to a transistor body fails} -
     lindex [diode_test::run [lreplace $diode_test::plain 2 2]] 2
 } -result {diode_form: well_n6_n5_dw has capacitors to 0 transistor bodies (), not one}
 
+test diode-form-neighbour {a few aF to the next column's body stay a capacitor} -body {
+    lmap line [lindex [diode_test::run [linsert $diode_test::plain end "Cw5 b2 well_12_0_dw 0.6e-18"]] 1] {
+        if {![string match *12_0* $line]} continue
+        lrange $line 0 2
+    }
+} -result {{Xw0_pw2dn b1 well_12_0_dw} {Xw1_ps2dn vss well_12_0_dw} {Cw4 a well_12_0_dw} {Cw5 b2 well_12_0_dw}}
+
+test diode-form-two-bodies {a DNW shared evenly by two bodies fails} -body {
+    lindex [diode_test::run [linsert $diode_test::plain end "Cw5 b2 well_12_0_dw 5f"]] 2
+} -result {diode_form: well_12_0_dw has capacitors to 2 transistor bodies (b1, b2), not one}
+
 test diode-form-renamed {a drawn DNW that the netlist does not name fails} -body {
     lindex [diode_test::run [string map {well_n6_n5_dw w2} $diode_test::plain]] 2
 } -match glob -result {diode_form: *in.spice has no net for the drawn DNW: well_n6_n5_dw}
