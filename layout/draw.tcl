@@ -7,6 +7,10 @@ proc finger_pitch {l} { expr {$l + 0.33} }
 set res_pitch 1.6
 set res_clearance 1.0
 
+# Half width and pitch of the metal3 rails
+set rail_half 0.4
+set rail_pitch 1.3
+
 # Sizes
 proc read_sizes {path} {
     set file [open $path]
@@ -252,7 +256,7 @@ proc device {cx cy side w nf l} {
 # rails are named from the bank outwards; vdd follows past the DNW ties, and vss is the
 # outermost, over the bank's substrate tap. Returns the plates, the rails' x and the extent.
 proc column {cx side ytop tiles gaps rails} {
-    global res_pitch res_clearance
+    global res_pitch res_clearance rail_half rail_pitch
 
     # pitch and bank position
     set hxmax 0
@@ -279,17 +283,17 @@ proc column {cx side ytop tiles gaps rails} {
     set railx {}
     set k 0
     foreach rail $rails {
-        dict set railx $rail [expr {$xrail + $side * (0.75 + 2.5 * $k)}]
+        dict set railx $rail [expr {$xrail + $side * ($rail_half + $rail_pitch * $k)}]
         incr k
     }
     set rw_span 0
     foreach tile $tiles {
         set rw_span [expr {max($rw_span, [res_length [tie_segment [dict get $tile rw] $span]])}]
     }
-    set past_ties [expr {$side * $xh + $rw_span + 2.25}]
-    set past_rails [expr {$side * $xrail + 0.75 + 2.5 * $k}]
+    set past_ties [expr {$side * $xh + $rw_span + 1.5 + $rail_half}]
+    set past_rails [expr {$side * $xrail + $rail_half + $rail_pitch * $k}]
     dict set railx vdd [expr {$side * max($past_ties, $past_rails)}]
-    dict set railx vss [expr {[dict get $railx vdd] + $side * 2.5}]
+    dict set railx vss [expr {[dict get $railx vdd] + $side * $rail_pitch}]
 
     # devices and their banks
     set n [llength $tiles]
@@ -359,11 +363,11 @@ proc column {cx side ytop tiles gaps rails} {
     set y1 [lindex [dict get $plates [dict get [lindex $gaps end] name]] 1]
     set y2 [lindex [dict get $plates [dict get [lindex $gaps 0] name]] 3]
     dict for {rail x} $railx {
-        rect m3 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] $y2
+        rect m3 [expr {$x - $rail_half}] $y1 [expr {$x + $rail_half}] $y2
     }
     substrate_tap [dict get $railx vss] $y1 $y2
     return [dict create plates $plates rails $railx top $y2 bottom $y1 \
-        edge [expr {[dict get $railx vss] + $side * 0.75}]]
+        edge [expr {[dict get $railx vss] + $side * $rail_half}]]
 }
 
 # A metal2 line from a resistor's terminal to a rail, and the via onto the rail
@@ -405,6 +409,8 @@ proc plate_label {name plate {index ""}} {
 }
 
 proc rail_label {name x y1 y2 {index ""}} {
+    global rail_half
     set y [expr {($y1 + $y2) / 2.0}]
-    port_label $name m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] $index
+    set half [expr {$rail_half - 0.1}]
+    port_label $name m3 [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}] $index
 }

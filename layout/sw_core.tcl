@@ -79,13 +79,13 @@ set bar_high [expr {$bottom - 0.5}]
 set bar_low [expr {$bar_high - 3.0}]
 set west_vss [dict get $west_rails vss]
 set east_vss [dict get $east_rails vss]
-rect m3 [expr {$west_vss - 0.75}] $bar_low [expr {$east_vss + 0.75}] $bar_high
+rect m3 [expr {$west_vss - $rail_half}] $bar_low [expr {$east_vss + $rail_half}] $bar_high
 foreach {plates column} [list $west_plates $west $east_plates $east] {
     lassign [dict get $plates vss] x1 low x2 high
     rect m3 $x1 $bar_low $x2 $low
 }
 foreach x [list $west_vss $east_vss] {
-    rect m3 [expr {$x - 0.75}] $bar_low [expr {$x + 0.75}] $bottom
+    rect m3 [expr {$x - $rail_half}] $bar_low [expr {$x + $rail_half}] $bottom
 }
 
 # Control and supply straps on metal4 across the bottom plates
@@ -93,9 +93,9 @@ set strap_y [expr {max([dict get $west bottom], [dict get $east bottom]) + 1.25}
 foreach rail {vc vcb vdd} {
     set xw [dict get $west_rails $rail]
     set xe [dict get $east_rails $rail]
-    rect m4 [expr {$xw - 0.75}] [expr {$strap_y - 0.75}] [expr {$xe + 0.75}] [expr {$strap_y + 0.75}]
+    rect m4 [expr {$xw - $rail_half}] [expr {$strap_y - 0.75}] [expr {$xe + $rail_half}] [expr {$strap_y + 0.75}]
     foreach x [list $xw $xe] {
-        rect via3 [expr {$x - 0.45}] [expr {$strap_y - 0.45}] [expr {$x + 0.45}] [expr {$strap_y + 0.45}]
+        rect via3 [expr {$x - $rail_half + 0.1}] [expr {$strap_y - 0.45}] [expr {$x + $rail_half - 0.1}] [expr {$strap_y + 0.45}]
     }
     set strap_y [expr {$strap_y + 2.25}]
 }
@@ -109,7 +109,7 @@ port_label rx m4 {*}[lrange [dict get $east_plates rx] 0 3] 3
 rail_label vc [dict get $west_rails vc] $y1 $y2 4
 rail_label vcb [dict get $west_rails vcb] $y1 $y2 5
 rail_label vdd [dict get $west_rails vdd] $y1 $y2 6
-port_label vss m3 [expr {$west_vss - 0.75}] $bar_low [expr {$east_vss + 0.75}] $bar_high 7
+port_label vss m3 [expr {$west_vss - $rail_half}] $bar_low [expr {$east_vss + $rail_half}] $bar_high 7
 
 select top cell
 set bbox [lmap value [box values] {format %.2f [expr {$value * 0.005}]}]

@@ -36,8 +36,8 @@ plates, away from the RF plates.
 | vc, vcb, vdd | metal3 | west rails |
 | vss | metal3 | VSS bar, bottom |
 
-The core measures 122.1 x 110.9 um, and the sign-off report gives sw_core.area_um2 = 13,541 um2
-(0.0135 mm2).
+The core measures 113.5 x 110.9 um, and the sign-off report gives sw_core.area_um2 = 12,587 um2
+(0.0126 mm2).
 
 ## Sign-off
 
@@ -57,7 +57,7 @@ vc at the corner's vdd, vcb at 0, 50 ohm ports).
 
 At ss_hot the same bench reads 0.60 dB on the circuit files without diodes (`--schematic`) and
 0.77 dB on Magic's own RC extraction (`-D extracted=`), so the drawn wiring costs about 0.18 dB.
-Magic finds 1528 fF of wiring capacitance, and the merged form keeps all of it.
+Magic finds 1547 fF of wiring capacitance, and the merged form keeps all of it.
 
 ## Netlist form
 
