@@ -188,6 +188,10 @@ proc dnw_tie {l span x0 y side} {
     return [list $first $east $yk]
 }
 
+# Half height of a device as its plates see it. Plates stay clear of the bank-side taps,
+# which sit 1.48 um off the device's centre, however narrow its fingers.
+proc strip_half {w} { expr {max($w / 2.0, 1.7)} }
+
 # Half extents of a device's DNW, from its fingers
 proc dnw_half_x {nf l} { expr {$nf * [finger_pitch $l] / 2.0 + 2.785} }
 proc dnw_half_y {w} { expr {$w / 2.0 + 2.58} }
@@ -202,8 +206,8 @@ proc device {cx cy side w nf l} {
     place [nfet_cell $w $nf $l] $cx $cy
 
     # source and drain strips
-    set top [expr {$cy + $hw + 1.45 + 0.5}]
-    set bottom [expr {$cy - $hw - 1.45 - 0.5}]
+    set top [expr {$cy + [strip_half $w] + 1.45 + 0.5}]
+    set bottom [expr {$cy - [strip_half $w] - 1.45 - 0.5}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx - $hs + $k * $pitch}]
         rect m1 [expr {$x - 0.13}] [expr {$cy - $hw}] [expr {$x + 0.13}] [expr {$cy + $hw}]
@@ -327,10 +331,14 @@ proc column {cx side ytop tiles gaps rails} {
         set yg [expr {$ytop - $k * $pitch}]
         set below [lindex $tiles [expr {min($k, $n - 1)}]]
         set above [lindex $tiles [expr {max($k - 1, 0)}]]
-        set low [expr {$yg - $pitch / 2.0 + [dict get $below w] / 2.0 + 1.45}]
-        set high [expr {$yg + $pitch / 2.0 - [dict get $above w] / 2.0 - 1.45}]
-        set low_bank [expr {$yg - $pitch / 2.0 + [dnw_half_y [dict get $below w]] + 0.6}]
-        set high_bank [expr {$yg + $pitch / 2.0 - [dnw_half_y [dict get $above w]] - 0.6}]
+        set low [expr {$yg - $pitch / 2.0 + [strip_half [dict get $below w]] + 1.45}]
+        set high [expr {$yg + $pitch / 2.0 - [strip_half [dict get $above w]] - 1.45}]
+
+        # the plate's reach into the bank clears the DNW and the bank's rows on either side
+        set rows_above [expr {[tie_count [dict get $above rw] $span] * $res_pitch + 0.7}]
+        set rows_below [expr {$res_pitch + 0.7}]
+        set low_bank [expr {$yg - $pitch / 2.0 + max([dnw_half_y [dict get $below w]] + 0.6, $rows_below)}]
+        set high_bank [expr {$yg + $pitch / 2.0 - max([dnw_half_y [dict get $above w]] + 0.6, $rows_above)}]
         if {$k == 0} {
             set high [expr {2 * $yg - $low}]
             set high_bank [expr {2 * $yg - $low_bank}]
