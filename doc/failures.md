@@ -36,9 +36,9 @@ Fix: a plate's hold resistor starts 0.5 um further out than the rest of the bank
 **The planted RX series fault shorted RX to a DNW tie in the drawn core.** With the third RX
 series device at W 40 um (1 um fingers), its plates grew towards the device, and the RX plate's
 metal2 reached over the folded DNW tie of the device above and over its DNW tap. LVS found RX on
-two extra resistor ends, and DRC a metal2 spacing error. Fix: a plate stops 1.7 um plus its margin
-from a device's centre however narrow the fingers are, and its reach into the bank stops short of
-the bank's lowest row. The faulted core now draws clean and LVS matches the faulted circuit file.
+two extra resistor ends, and DRC a metal2 spacing error. Fix: a plate keeps at least 3.15 um from a
+device's centre however narrow the fingers are, and its reach into the bank stops short of the
+bank's lowest row. The faulted core now draws clean and LVS matches the faulted circuit file.
 
 ## Benches and measurement
 
