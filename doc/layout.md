@@ -66,6 +66,7 @@ The form was chosen from one large-signal run on the RX series stack drawn alone
 at 80 samples a period (39,208 time points), at tt with one thread.
 
 ```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_series.tcl < /dev/null
 tclsh layout/lvs_view.tcl build/layout/rx_series.cdl circuits/rx_series.spice
 signoff sim sweeps/rx_series.toml stack_timing --corner tt --samples 0 -j 1 --out build/timing/c
 signoff sim sweeps/rx_series.toml stack_timing --corner tt --samples 0 -j 1 -D parasitics=rc --out build/timing/rc
@@ -89,8 +90,8 @@ node and runs 270 times faster, while the c form, which has no wiring resistance
 n2. The whole switch's p1db staircase is 906 ns long and its core has 195 fingers against the
 stack's 120, so rc would take well over an hour a run.
 
-These runs were made on the stack as drawn before the DNW ties were folded. The fold does not touch
-the RF path or the plates.
+These runs were made on the stack as drawn before the DNW ties were folded and the rails narrowed.
+Neither change touches the RF path or the plates.
 
 The core is therefore signed off on the merged form of Magic's RC extraction, which `make layout`
 writes to build/layout/sw_core_merged.spice, and signoff/sw_core.toml names it as the cell's
