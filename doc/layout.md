@@ -41,7 +41,7 @@ The core measures 113.5 x 110.9 um, and the sign-off report gives sw_core.area_u
 
 ## Sign-off
 
-`signoff run signoff/sw_core.toml -j 2` ends in SIGNOFF PASS in 8 s after `make layout`: no DRC
+`signoff run signoff/sw_core.toml -j 2` ends in SIGNOFF PASS in about 10 s after `make layout`: no DRC
 error in the KLayout deck or in Magic's full rules, and LVS matches. LVS reads
 build/layout/sw_core.cdl, which layout/lvs_view.tcl writes from the circuit files without the
 pw2dn and ps2dn junction diodes, because Magic extracts the well junctions only as linear
@@ -76,7 +76,7 @@ signoff sim sweeps/rx_series.toml stack_timing --corner tt --samples 0 -j 1 -D p
     -D extracted=build/layout/rx_series_merged.spice --out build/timing/merged
 ```
 
-| Form | Netlist | Transient (s) | Peak at a (V) | Peak at n1 (V) | Peak at n2 (V) |
+| Form | Netlist | Transient (s) | Peak at a, ANT end (V) | Peak at n1 (V) | Peak at n2 (V) |
 |---|---|---|---|---|---|
 | c | 120 fingers, capacitance only | 23.9 | 3.101 | 1.880 | 0.874 |
 | rc | 120 fingers, 3479 wiring resistors | 768 | 3.105 | 1.874 | 0.860 |
