@@ -80,7 +80,7 @@ set bar_low [expr {$bar_high - 3.0}]
 set west_vss [dict get $west_rails vss]
 set east_vss [dict get $east_rails vss]
 rect m3 [expr {$west_vss - $rail_half}] $bar_low [expr {$east_vss + $rail_half}] $bar_high
-foreach {plates column} [list $west_plates $west $east_plates $east] {
+foreach plates [list $west_plates $east_plates] {
     lassign [dict get $plates vss] x1 low x2 high
     rect m3 $x1 $bar_low $x2 $low
 }
