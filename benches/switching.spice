@@ -30,9 +30,9 @@ CPAD ant 0 100f
 XLNA rx 0 lna_input
 
 .save v(mode) v(ant) v(rx)
-+ v(xdut.xcore.xtxs.g1) v(xdut.xcore.xrxsh.g1)
-+ v(xdut.xcore.xrxs.g1) v(xdut.xcore.xrxs.g2) v(xdut.xcore.xrxs.g3)
-+ v(xdut.xcore.xtxsh.g1) v(xdut.xcore.xtxsh.g2) v(xdut.xcore.xtxsh.g3)
++ v(xdut.xcore.xtxs_g1) v(xdut.xcore.xrxsh_g1)
++ v(xdut.xcore.xrxs_g1) v(xdut.xcore.xrxs_g2) v(xdut.xcore.xrxs_g3)
++ v(xdut.xcore.xtxsh_g1) v(xdut.xcore.xtxsh_g2) v(xdut.xcore.xtxsh_g3)
 
 .control
 set num_threads=1
@@ -51,14 +51,14 @@ linearize
 
 let out_rise = v(ant)
 let out_fall = v(rx)
-let gvc_txs = v(xdut.xcore.xtxs.g1)
-let gvc_rxsh = v(xdut.xcore.xrxsh.g1)
-let gvcb_rxs1 = v(xdut.xcore.xrxs.g1)
-let gvcb_rxs2 = v(xdut.xcore.xrxs.g2)
-let gvcb_rxs3 = v(xdut.xcore.xrxs.g3)
-let gvcb_txsh1 = v(xdut.xcore.xtxsh.g1)
-let gvcb_txsh2 = v(xdut.xcore.xtxsh.g2)
-let gvcb_txsh3 = v(xdut.xcore.xtxsh.g3)
+let gvc_txs = v(xdut.xcore.xtxs_g1)
+let gvc_rxsh = v(xdut.xcore.xrxsh_g1)
+let gvcb_rxs1 = v(xdut.xcore.xrxs_g1)
+let gvcb_rxs2 = v(xdut.xcore.xrxs_g2)
+let gvcb_rxs3 = v(xdut.xcore.xrxs_g3)
+let gvcb_txsh1 = v(xdut.xcore.xtxsh_g1)
+let gvcb_txsh2 = v(xdut.xcore.xtxsh_g2)
+let gvcb_txsh3 = v(xdut.xcore.xtxsh_g3)
 set wr_singlescale
 set wr_vecnames
 wrdata switching.dat mode out_rise out_fall gvc_txs gvc_rxsh gvcb_rxs1 gvcb_rxs2 gvcb_rxs3 gvcb_txsh1 gvcb_txsh2 gvcb_txsh3
