@@ -492,9 +492,10 @@ meas::run_post diode_form {
             }
             set area [dict get $well ${prefix}_area]
             set perim [dict get $well ${prefix}_perim]
+            set piece 0
             foreach junction [dict get $junctions $model] {
                 lassign $junction index name anode cathode farads
-                set diode X[string range $name 1 end]_$model
+                set diode X${own}_$model[incr piece]
                 if {[dict exists $names [string tolower $diode]]} {
                     error "$path already has an element named $diode"
                 }

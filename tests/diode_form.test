@@ -94,7 +94,7 @@ proc diode_test::run {lines} {
     if {[file exists $out]} {
         set channel [open $out]
         set copy [lmap line [split [read $channel] \n] {
-            if {![regexp {^[CX]w} $line]} continue
+            if {![regexp {^(Cw|X\S+_p[sw]2dn)} $line]} continue
             set line
         }]
         close $channel
@@ -104,7 +104,7 @@ proc diode_test::run {lines} {
 
 test diode-form-plain {each junction capacitor becomes a diode sized from its drawn well} -body {
     lrange [diode_test::run $diode_test::plain] 0 1
-} -result {0 {{Xw0_pw2dn b1 well_12_0_dw sky130_fd_pr__model__parasitic__diode_pw2dn area=47.1636 perim=27.76} {Xw1_ps2dn vss well_12_0_dw sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36} {Xw2_pw2dn b2 well_n6_n5_dw sky130_fd_pr__model__parasitic__diode_pw2dn area=5.7036 perim=9.76} {Xw3_ps2dn vss well_n6_n5_dw sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=18} {Cw4 a well_12_0_dw 1e-15}}}
+} -result {0 {{Xb1_pw2dn1 b1 well_12_0_dw sky130_fd_pr__model__parasitic__diode_pw2dn area=47.1636 perim=27.76} {Xb1_ps2dn1 vss well_12_0_dw sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36} {Xb2_pw2dn1 b2 well_n6_n5_dw sky130_fd_pr__model__parasitic__diode_pw2dn area=5.7036 perim=9.76} {Xb2_ps2dn1 vss well_n6_n5_dw sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=18} {Cw4 a well_12_0_dw 1e-15}}}
 
 test diode-form-pieces {an RC extraction's pieces share a junction by their capacitance} -body {
     set lines [lreplace $diode_test::plain 0 0 \
@@ -138,7 +138,7 @@ test diode-form-neighbour {a few aF to the next column's body stay a capacitor} 
         if {![string match *12_0* $line]} continue
         lrange $line 0 2
     }
-} -result {{Xw0_pw2dn b1 well_12_0_dw} {Xw1_ps2dn vss well_12_0_dw} {Cw4 a well_12_0_dw} {Cw5 b2 well_12_0_dw}}
+} -result {{Xb1_pw2dn1 b1 well_12_0_dw} {Xb1_ps2dn1 vss well_12_0_dw} {Cw4 a well_12_0_dw} {Cw5 b2 well_12_0_dw}}
 
 test diode-form-two-bodies {a DNW shared evenly by two bodies fails} -body {
     lindex [diode_test::run [linsert $diode_test::plain end "Cw5 b2 well_12_0_dw 5f"]] 2

@@ -85,7 +85,7 @@ signoff sim sweeps/rx_series.toml stack_timing --corner tt --samples 0 -j 1 -D p
 The merged form (layout/merge_fingers.tcl) joins the fingers of each device into one instance
 and removes every inner wiring node by star-mesh elimination, which keeps the resistance between
 the remaining nodes exact at DC. A terminal that holds a net's bare name keeps it, so the benches
-still probe v(xdut.xcore.xrxs.n1) and the bodies. The merged form is within 2 mV of rc at every
+still probe v(xdut.xcore.xrxs_n1) and the bodies (x1/n becomes x1_n, as in signoff's extraction). The merged form is within 2 mV of rc at every
 node and runs 270 times faster, while the c form, which has no wiring resistance, is 14 mV high at
 n2. The whole switch's p1db staircase is 906 ns long and its core has 195 fingers against the
 stack's 120, so rc would take well over an hour a run.
