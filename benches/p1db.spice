@@ -1,12 +1,12 @@
-* P1dB in TX mode at 2.45 GHz: one transient, available power stepped upward
+* P1dB in TX mode at 2.45 GHz: one transient, available power stepped upward to 1 dB of compression
 .include circuits/spdt.spice
 .include benches/lna_input.spice
 .include benches/supply.spice
 
-* 4 to 22 dBm in 0.5 dB steps, 60 carrier periods a step (over 5 of the longest bias time
-* constants, the body's Rb Cbody). The top stays 4 dB past the stretch goal: at 24 dBm and ss_cold
-* the TX series body stopped the run with a time step too small.
-.param fc=2.45e9 p0=4 dp=0.5 nstep=37 nper=60
+* 4 to 30 dBm in 0.5 dB steps, 60 carrier periods a step (over 5 of the longest bias time
+* constants, the body's Rb Cbody). The run stops one step after the first step whose gain is
+* 1 dB under the first step's, so the deep compression beyond is never simulated.
+.param fc=2.45e9 p0=4 dp=0.5 nstep=53 nper=60
 .param tstep={nper/fc}
 
 * supply and mode (TX)
@@ -26,33 +26,97 @@ CPAD ant 0 100f
 RANT ant 0 50
 XLNA rx 0 lna_input
 
-.save v(amp) v(ant) v(xdut.xcore.txi) v(xdut.xcore.anti) v(xdut.xcore.rxi)
+* ANT mixed down, for the stop test's fundamental
+BMIXI mixi 0 V = v(ant)*sin(2*pi*fc*time)
+BMIXQ mixq 0 V = v(ant)*cos(2*pi*fc*time)
+
+* ports and stop test
+.save v(amp) v(ant) v(mixi) v(mixq)
+
+* inner nodes
+.save v(xdut.xcore.txi) v(xdut.xcore.anti) v(xdut.xcore.rxi)
 + v(xdut.xcore.xtxsh.n1) v(xdut.xcore.xtxsh.n2) v(xdut.xcore.xrxs.n1) v(xdut.xcore.xrxs.n2)
 + v(xdut.xcore.xtxsh.b1) v(xdut.xcore.xtxsh.b2) v(xdut.xcore.xtxsh.b3)
 + v(xdut.xcore.xrxs.b1) v(xdut.xcore.xrxs.b2) v(xdut.xcore.xrxs.b3) v(xdut.xcore.xtxs.b1)
 
 .control
 set num_threads=1
-* 80 samples a period, so whole periods hold whole samples
-tran 5.1020408163p 906.12245n 0 5.1020408163p
+
+* staircase as in the netlist
+let period = 1/2.45e9
+let hold = 60*period
+let window = 8*period
+let steps = 53
+let p0 = 4
+let dp = 0.5
+
+* The transient pauses at the end of each step, where the gain of the step's last 8 periods is
+* taken. The step is 1/80 period, so whole periods hold whole samples; the simulator's own
+* steps are held to 1/40 period, which keeps the fundamental within 0.01 dB of finer steps.
+let step = 1
+let crossed = 0
+let gain_first = 0
+let pause = hold
+stop when time > $&pause
+tran 5.1020408163p 1297.959184n 0 10.2040816327p
+
+while step le steps
+  * A stopped run ends short of its pause, and linearize would pad it with zeros.
+  let reached = time[length(time) - 1]
+  if reached lt step*hold
+    echo "p1db: the transient stopped at $&reached s, short of the end of step $&step"
+    quit 1
+  end
+
+  let from = step*hold - window
+  let to = step*hold
+  meas tran sum_i integ v(mixi) from=$&from to=$&to
+  meas tran sum_q integ v(mixq) from=$&from to=$&to
+  let gain = db(2*sqrt(sum_i^2 + sum_q^2)/window/sqrt(0.4*10^((p0 + dp*(step - 1))/10)))
+  if step eq 1
+    let gain_first = gain
+  end
+  if crossed gt 0
+    break
+  end
+  if gain le gain_first - 1
+    let crossed = step
+  end
+  if step eq steps
+    break
+  end
+
+  let step = step + 1
+  let pause = step*hold
+  delete all
+  stop when time > $&pause
+  resume
+end
+delete all
+
+* whole steps only, 4800 samples each
+let keep = 4800*step
+set keep = "$&keep"
 linearize
-let out = v(ant)
-let vstk_txsh = v(xdut.xcore.txi)
-let vds_txsh1 = v(xdut.xcore.txi) - v(xdut.xcore.xtxsh.n1)
-let vds_txsh2 = v(xdut.xcore.xtxsh.n1) - v(xdut.xcore.xtxsh.n2)
-let vds_txsh3 = v(xdut.xcore.xtxsh.n2)
-let vstk_rxs = v(xdut.xcore.anti) - v(xdut.xcore.rxi)
-let vds_rxs1 = v(xdut.xcore.anti) - v(xdut.xcore.xrxs.n1)
-let vds_rxs2 = v(xdut.xcore.xrxs.n1) - v(xdut.xcore.xrxs.n2)
-let vds_rxs3 = v(xdut.xcore.xrxs.n2) - v(xdut.xcore.rxi)
-let vb_txsh1 = v(xdut.xcore.xtxsh.b1)
-let vb_txsh2 = v(xdut.xcore.xtxsh.b2)
-let vb_txsh3 = v(xdut.xcore.xtxsh.b3)
-let vb_rxs1 = v(xdut.xcore.xrxs.b1)
-let vb_rxs2 = v(xdut.xcore.xrxs.b2)
-let vb_rxs3 = v(xdut.xcore.xrxs.b3)
-let vb_txs1 = v(xdut.xcore.xtxs.b1)
-let amp = v(amp)
+let time = time[0,$keep]
+setscale time
+let amp = v(amp)[0,$keep]
+let out = v(ant)[0,$keep]
+let vstk_txsh = v(xdut.xcore.txi)[0,$keep]
+let vds_txsh1 = v(xdut.xcore.txi)[0,$keep] - v(xdut.xcore.xtxsh.n1)[0,$keep]
+let vds_txsh2 = v(xdut.xcore.xtxsh.n1)[0,$keep] - v(xdut.xcore.xtxsh.n2)[0,$keep]
+let vds_txsh3 = v(xdut.xcore.xtxsh.n2)[0,$keep]
+let vstk_rxs = v(xdut.xcore.anti)[0,$keep] - v(xdut.xcore.rxi)[0,$keep]
+let vds_rxs1 = v(xdut.xcore.anti)[0,$keep] - v(xdut.xcore.xrxs.n1)[0,$keep]
+let vds_rxs2 = v(xdut.xcore.xrxs.n1)[0,$keep] - v(xdut.xcore.xrxs.n2)[0,$keep]
+let vds_rxs3 = v(xdut.xcore.xrxs.n2)[0,$keep] - v(xdut.xcore.rxi)[0,$keep]
+let vb_txsh1 = v(xdut.xcore.xtxsh.b1)[0,$keep]
+let vb_txsh2 = v(xdut.xcore.xtxsh.b2)[0,$keep]
+let vb_txsh3 = v(xdut.xcore.xtxsh.b3)[0,$keep]
+let vb_rxs1 = v(xdut.xcore.xrxs.b1)[0,$keep]
+let vb_rxs2 = v(xdut.xcore.xrxs.b2)[0,$keep]
+let vb_rxs3 = v(xdut.xcore.xrxs.b3)[0,$keep]
+let vb_txs1 = v(xdut.xcore.xtxs.b1)[0,$keep]
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.dat amp out vds_txsh1 vds_txsh2 vds_txsh3 vstk_txsh vds_rxs1 vds_rxs2 vds_rxs3 vstk_rxs vb_txsh1 vb_txsh2 vb_txsh3 vb_rxs1 vb_rxs2 vb_rxs3 vb_txs1

@@ -18,6 +18,7 @@ meas::run_post compress_post {
         {periods 8 whole}
         {dir {} {}}
         {stop {} number}
+        {step-periods {} number}
         {tag {} {}}
     }]
     set frequency [dict get $options freq]
@@ -37,8 +38,16 @@ meas::run_post compress_post {
         }
     }
 
-    # one point a step
+    # one point a step, each whole
+    meas::check_not_padded $table out $frequency
     set steps [meas::find_steps $table amp $frequency]
+    set step_periods [dict get $options step-periods]
+    if {$step_periods ne ""} {
+        if {!([string is entier -strict $step_periods] && $step_periods >= 1)} {
+            error "option --step-periods needs a whole number of one or more, not '$step_periods'"
+        }
+        meas::check_step_length $table $steps $frequency $step_periods
+    }
     set points {}
     set number 0
     foreach step $steps {

@@ -90,6 +90,39 @@ proc meas::find_steps {table name frequency} {
     return $steps
 }
 
+# Steps of one length
+# The lead step may hold one sample fewer; a step cut short by a stopped run fails here.
+proc meas::check_step_length {table steps frequency periods} {
+    set path [dict get $table path]
+    set slack [expr {1.5 * [dict get $table spacing] * $frequency}]
+    set number 0
+    foreach step $steps {
+        incr number
+        set held [expr {([dict get $step end] - [dict get $step start]) * $frequency}]
+        if {abs($held - $periods) > $slack} {
+            error "$path: step $number (amp [dict get $step amplitude] V) lasts\
+                    [format %.3f $held] periods, not $periods (a stopped or cut run?)"
+        }
+    }
+}
+
+# Zeros padded after a stopped run
+# linearize fills every vector with exact zeros up to the planned stop time.
+proc meas::check_not_padded {table name frequency} {
+    set values [meas::column $table $name]
+    set period [expr {int(ceil(1.0 / ($frequency * [dict get $table spacing])))}]
+    if {[llength $values] < $period} {
+        return
+    }
+    foreach value [lrange $values end-[expr {$period - 1}] end] {
+        if {$value != 0} {
+            return
+        }
+    }
+    error "[dict get $table path]: $name is exactly zero over its last period (a stopped run\
+            padded by linearize?)"
+}
+
 # Available power, dBm
 proc meas::available_dbm {amplitude} {
     if {$amplitude <= 0} {

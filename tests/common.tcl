@@ -128,15 +128,16 @@ proc meas_test::gain_curve {corners power} {
 
 # Compression staircase file
 # options: -powers -gains -periods -scale -settle (periods) -stale (step) -stacks
+#   -cut (samples dropped at the end) -pad (samples zeroed at the end, time kept)
 proc meas_test::compression_file {name args} {
     variable frequency
     variable samples
     variable pi
     set options [dict merge {-powers {} -gains {0 0} -periods 16 -scale 1.0 -settle 0
-            -stale -1 -stacks 0} $args]
+            -stale -1 -stacks 0 -cut 0 -pad 0} $args]
     dict with options {}
     set step_samples [expr {${-periods} * $samples}]
-    set count [expr {[llength ${-powers}] * $step_samples + 1}]
+    set count [expr {[llength ${-powers}] * $step_samples + 1 - ${-cut}}]
     set spacing [expr {1.0 / ($frequency * $samples)}]
     set columns [dict create time {} amp {} out {}]
     if {${-stacks}} {
@@ -169,6 +170,16 @@ proc meas_test::compression_file {name args} {
             dict lappend columns vds_txsh1 [expr {1.2 * $out}]
             dict lappend columns vds_txsh2 [expr {0.8 * $out}]
             dict lappend columns vb_txsh1 [expr {-0.2 + 0.01 * sin($phase)}]
+        }
+    }
+
+    # a stopped run as linearize leaves it: every vector zero up to the planned stop
+    if {${-pad} > 0} {
+        dict for {column values} $columns {
+            if {$column ne "time"} {
+                dict set columns $column [concat [lrange $values 0 end-${-pad}] \
+                        [lrepeat ${-pad} 0.0]]
+            }
         }
     }
     return [write_columns $name $columns]

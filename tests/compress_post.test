@@ -84,6 +84,27 @@ test compress-truncated {a file short of --stop fails} -body {
     meas_test::post_error compress_post.tcl compress_never.dat --freq 2.45e9 --stop $stop
 } -match glob -result {*compress_never.dat line *: truncated, the last time * is short of the stop time*}
 
+test compress-step-periods {a staircase of whole 16-period steps passes --step-periods 16} -body {
+    set figures [meas_test::post_figures compress_post.tcl compress_known.dat --freq 2.45e9 \
+            --step-periods 16]
+    list [meas_test::within [dict get $figures p1db_dbm] 18.6667 0.01] [dict get $figures steps]
+} -result {1 41}
+
+test compress-cut-step {a last step cut to 10 of its 16 periods fails under --step-periods} -body {
+    meas_test::compression_file compress_cut.dat -powers $powers -gains $falling -cut [expr {6 * 32}]
+    meas_test::post_error compress_post.tcl compress_cut.dat --freq 2.45e9 --step-periods 16
+} -match glob -result {compress_post: *compress_cut.dat: step 41 (amp * V) lasts 10.000 periods, not 16*}
+
+test compress-step-periods-bad {--step-periods takes whole numbers only} -body {
+    meas_test::post_error compress_post.tcl compress_known.dat --freq 2.45e9 --step-periods 15.5
+} -match glob -result {*option --step-periods needs a whole number of one or more, not '15.5'}
+
+test compress-padded {a stopped run padded with zeros by linearize fails, not a collapse} -body {
+    meas_test::compression_file compress_padded.dat -powers $powers -gains $falling \
+            -pad [expr {3 * 32 + 5}]
+    meas_test::post_error compress_post.tcl compress_padded.dat --freq 2.45e9
+} -match glob -result {compress_post: *compress_padded.dat: out is exactly zero over its last period (a stopped run padded by linearize?)}
+
 test compress-missing {a missing file fails} -body {
     meas_test::post_error compress_post.tcl absent.dat --freq 2.45e9
 } -match glob -result {compress_post: *absent.dat: missing file}
