@@ -42,6 +42,23 @@ BMIXQ mixq 0 V = v(ant)*cos(2*pi*fc*time)
 .control
 set num_threads=1
 
+* well diodes: no series resistance, depletion charge linear from 0.9 of the built-in potential
+* The kit gives pw2dn and ps2dn rs = 900e-12 over an area in um^2, so each diode carries a few
+* picoohm to an inner node of 1e11 S, and Newton stalls whenever a well junction conducts.
+* ngspice also switches the sidewall charge to its linear form at fc times the bottom potential,
+* a step in charge that stopped every run at 24.5 dBm at ss_cold whatever the options. Neither
+* change moves the gain by more than 0.01 dB below 24 dBm. altermod takes one parameter a line.
+foreach well xtxs.xdpw1 xtxsh.xdpw1 xtxsh.xdpw2 xtxsh.xdpw3 xrxs.xdpw1 xrxs.xdpw2 xrxs.xdpw3 xrxsh.xdpw1
+  altermod xdut.xcore.$well:diodeint rs=0
+  altermod xdut.xcore.$well:diodeint fc=0.9
+  altermod xdut.xcore.$well:diodeint fcs=0.9
+end
+foreach well xtxs.xddn1 xtxsh.xddn1 xtxsh.xddn2 xtxsh.xddn3 xrxs.xddn1 xrxs.xddn2 xrxs.xddn3 xrxsh.xddn1
+  altermod xdut.xcore.$well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+  altermod xdut.xcore.$well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fc=0.9
+  altermod xdut.xcore.$well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fcs=0.9
+end
+
 * staircase as in the netlist
 let period = 1/2.45e9
 let hold = 60*period
@@ -56,7 +73,8 @@ let dp = 0.5
 let step = 1
 let crossed = 0
 let gain_first = 0
-let pause = hold
+* $& prints six digits, so each pause lies a quarter period past its step's end
+let pause = hold + period/4
 stop when time > $&pause
 tran 5.1020408163p 1297.959184n 0 10.2040816327p
 
@@ -87,7 +105,7 @@ while step le steps
   end
 
   let step = step + 1
-  let pause = step*hold
+  let pause = step*hold + period/4
   delete all
   stop when time > $&pause
   resume

@@ -60,8 +60,25 @@ output in a control line, so comparisons are written as words.
 returns 0 with no error. Fix: the idle bench checks that the run reached its stop time before any
 window is read, and fails otherwise.
 
-**p1db run stopped at 24 dBm at ss_cold.** The top power step (24 dBm, about 5 V peak at TX)
-ended with a time step too small at the TX series device's body. Cause: at that swing the floating
-body's junctions and the p-well/DNW diode conduct hard, beyond what the models converge on at
-ss_cold. Fix: the staircase tops out at 22 dBm, 4 dB past the stretch goal, and a run that still
-stops short fails the row (the post script checks the stop time).
+**p1db run crawled, then stopped, once a well junction conducted.** Above about 20 dBm the
+p-well and DNW of every arm swing far enough to forward-bias pw2dn or ps2dn. A run to 22 dBm took
+13.5 min at tt, at 22 dBm each time point needed 23 Newton iterations and one in five was
+rejected, and at 24 dBm and ss_cold the run stopped with a time step too small at the TX series
+body. Cause: the kit gives both well diodes rs = 900e-12, which ngspice divides by the area in
+um^2 (it does not scale a diode's area), so each diode carries a few picoohm to an inner node of
+about 1e11 S. Newton cannot settle that node while the junction conducts. Fix: the p1db deck sets
+rs = 0 on the 16 well diodes with `altermod`, which removes the inner node and leaves the junctions
+as they were. At 22 dBm a point now takes 3 iterations and none is rejected, the gain agrees with
+the kit's rs within 0.01 dB from 4 to 22 dBm, and the staircase to 24 dBm runs in under a minute.
+
+**A stopped p1db run read as a collapse of the output.** After a transient stops short,
+`linearize` pads every vector with zeros up to the planned stop time, so a stop-time check made
+after it passes and the output reads about -60 dB. Fix: the deck checks the time reached at the
+end of every step before anything else and quits non-zero when it is short, and the post script
+refuses an output that is exactly zero over its last period and, with `--step-periods 60`, any step
+that does not last its 60 periods. Two tcltest cases cover these.
+
+**The p1db stop check failed on a step that had run to its end.** The deck pauses the transient
+at each step's end with `stop when time > $&pause`, and `$&` prints six digits, so the pause fell
+a few picoseconds before the step's end and the check read the run as short. Fix: each pause lies
+a quarter period past its step's end.
