@@ -4,8 +4,9 @@
 .include benches/supply.spice
 
 * 4 to 30 dBm in 0.5 dB steps, 60 carrier periods a step (over 5 of the longest bias time
-* constants, the body's Rb Cbody). The run stops one step after the first step whose gain is
-* 1 dB under the first step's, so the deep compression beyond is never simulated.
+* constants, the body's Rb Cbody). The run stops after the first step whose gain is 1.02 dB under
+* the first step's, so the deep compression beyond is never simulated. The 0.02 dB leaves room
+* for the post script's own DFT: the step before may hold the crossing, never the step after.
 .param fc=2.45e9 p0=4 dp=0.5 nstep=53 nper=60
 .param tstep={nper/fc}
 
@@ -31,7 +32,7 @@ BMIXI mixi 0 V = v(ant)*sin(2*pi*fc*time)
 BMIXQ mixq 0 V = v(ant)*cos(2*pi*fc*time)
 
 * ports and stop test
-.save v(amp) v(ant) v(mixi) v(mixq)
+.save v(ant) v(mixi) v(mixq)
 
 * inner nodes
 .save v(xdut.xcore.txi) v(xdut.xcore.anti) v(xdut.xcore.rxi)
@@ -71,7 +72,6 @@ let dp = 0.5
 * taken. The step is 1/80 period, so whole periods hold whole samples; the simulator's own
 * steps are held to 1/40 period, which keeps the fundamental within 0.01 dB of finer steps.
 let step = 1
-let crossed = 0
 let gain_first = 0
 * $& prints six digits, so each pause lies a quarter period past its step's end
 let pause = hold + period/4
@@ -88,17 +88,14 @@ while step le steps
 
   let from = step*hold - window
   let to = step*hold
-  meas tran sum_i integ v(mixi) from=$&from to=$&to
-  meas tran sum_q integ v(mixq) from=$&from to=$&to
+  meas tran sum_i integ v(mixi) from=$&from to=$&to > /dev/null
+  meas tran sum_q integ v(mixq) from=$&from to=$&to > /dev/null
   let gain = db(2*sqrt(sum_i^2 + sum_q^2)/window/sqrt(0.4*10^((p0 + dp*(step - 1))/10)))
   if step eq 1
     let gain_first = gain
   end
-  if crossed gt 0
+  if gain le gain_first - 1.02
     break
-  end
-  if gain le gain_first - 1
-    let crossed = step
   end
   if step eq steps
     break
@@ -112,13 +109,15 @@ while step le steps
 end
 delete all
 
-* whole steps only, 4800 samples each
-let keep = 4800*step
+* whole steps only, 4800 samples each; the sample at the last step's end belongs to the next
+let keep = 4800*step - 1
 set keep = "$&keep"
 linearize
 let time = time[0,$keep]
 setscale time
-let amp = v(amp)[0,$keep]
+* amp as the netlist's staircase: v(amp) interpolated across a step's edge holds one or two
+* blended samples, and at the table's end those would read as a step of their own
+let amp = sqrt(0.4*10^((4 + 0.5*floor(time*2.45e9/60))/10))
 let out = v(ant)[0,$keep]
 let vstk_txsh = v(xdut.xcore.txi)[0,$keep]
 let vds_txsh1 = v(xdut.xcore.txi)[0,$keep] - v(xdut.xcore.xtxsh.n1)[0,$keep]

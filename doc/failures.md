@@ -71,6 +71,15 @@ rs = 0 on the 16 well diodes with `altermod`, which removes the inner node and l
 as they were. At 22 dBm a point now takes 3 iterations and none is rejected, the gain agrees with
 the kit's rs within 0.01 dB from 4 to 22 dBm, and the staircase to 24 dBm runs in under a minute.
 
+**p1db still stopped at the first negative peak of 24.5 dBm at ss_cold.** With rs = 0 every
+option tried (gear, reltol 1e-4, gmin 1e-10, rshunt 1e9, itl4 50, a 5 ps maximum step) stopped
+at the same time point, with the TX series DNW at -0.32 V. Cause: ngspice switches a diode's
+sidewall charge to its linear form at fc times the bottom junction's potential, not the sidewall's,
+so the charge of ps2dn and pw2dn steps there and Newton cannot converge at any step size. Fix: the
+deck sets fc and fcs to 0.9 on the well diodes, which moves the switch past the forward voltage
+that the wells reach. The gain moves by less than 0.003 dB. Note that `altermod` takes one
+parameter a line and ignores the rest without a word.
+
 **A stopped p1db run read as a collapse of the output.** After a transient stops short,
 `linearize` pads every vector with zeros up to the planned stop time, so a stop-time check made
 after it passes and the output reads about -60 dB. Fix: the deck checks the time reached at the
@@ -82,3 +91,8 @@ that does not last its 60 periods. Two tcltest cases cover these.
 at each step's end with `stop when time > $&pause`, and `$&` prints six digits, so the pause fell
 a few picoseconds before the step's end and the check read the run as short. Fix: each pause lies
 a quarter period past its step's end.
+
+**The last p1db step read as one sample long.** The simulator's steps straddle each power step's
+edge, so `v(amp)` after `linearize` holds one or two blended samples there, and when the table was
+cut at the last step's end those samples formed a step of their own. Fix: the deck writes `amp`
+from the staircase's own expression on the linearized time.
