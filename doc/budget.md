@@ -5,7 +5,7 @@ each term now carries the kit's figure as the benches measure it. All measured f
 from the schematic (circuits/ with estimated wire loads, no layout yet). Unless a line says
 otherwise they are from the sign-off run `signoff run signoff/spdt.toml` of 2026-12-24 (the run
 behind the README's table; the compression figures of the 24 dBm form are from the run before
-it), and the device, hold and timing figures from
+it), and the device, hold, timing and compression-point figures from
 `signoff sim signoff/spdt.toml BENCH --corner CORNER --samples 0` runs of the same day.
 
 ## Device figures
@@ -102,11 +102,32 @@ swinging-end device of tx_shunt carries about 0.54 x 1.83 V = 0.99 V against a 2
 hold-resistor and body time constants (Rb Cbody about 5 ns) are covered by 60 periods (24.5 ns) a
 power step, and the settling check (two windows within 0.02 dB) passes at every step.
 
-The whole switch in the p1db bench shows no 1 dB point below its top at any corner or mismatch
-sample, so p1db_dbm is printed as the top with p1db_bounded = 1. In a first run of the bench at
-ff_hot, topped at 21 dBm, the gain had fallen 0.34 dB from small signal at 21 dBm. The top is now
-22 dBm (see Design failures). The bodies' DC at 15 dBm stays within 60 mV of ground at every corner (58 mV at ss_cold, first device of
-rx_series).
+The whole switch in the p1db bench reaches its 1 dB point between 24.3 and 25.1 dBm, lowest at
+ff_hot, and every one of the ten mismatch samples at ff_hot lies within 0.01 dB of the corner:
+
+| corner | P1dB (dBm) | small-signal gain (dB) | run, one core |
+|---|---|---|---|
+| tt | 25.07 | -0.58 | 65 s |
+| ss_hot | 24.89 | -0.71 | 67 s |
+| ss_cold | 24.91 | -0.57 | 53 s |
+| ff_hot | 24.30 | -0.67 | 50 s |
+| ff_hot, 10 mismatch samples | 24.296 to 24.308 | -0.669 to -0.666 | 5 min 19 s for all 11 runs on 2 cores |
+
+The staircase climbs from 4 dBm in 0.5 dB steps and stops after the first step that is 1.02 dB
+down, so a run holds 42 to 44 steps. The off stacks share the swing at 15 dBm as on the hold bench:
+
+| corner | tx_shunt shares, TX end first | rx_series shares, ANT end first |
+|---|---|---|
+| ss_cold | 0.58, 0.32, 0.24 | 0.49, 0.31, 0.26 |
+| ff_hot | 0.53, 0.31, 0.29 | 0.49, 0.31, 0.30 |
+
+The bodies' DC at 15 dBm stays within 71 mV of ground at every corner (70 mV at tt, first device of
+rx_series). At ss_cold the bodies sit at 22, 6 and 3 mV (tx_shunt), 39, 16 and 10 mV (rx_series)
+and 10 mV (tx_series); at ff_hot at -18, -2 and 0.1 mV, 0.2, 0.9 and 1.1 mV, and 1.8 mV.
+
+The deck runs the well diodes without their few picoohm of series resistance and with fc = 0.9,
+because the kit's values stall or stop the transient once a well junction conducts (see Design
+failures). Neither change moves the gain by more than 0.01 dB below 24 dBm.
 
 ## Switching and break-before-make
 
@@ -152,9 +173,8 @@ resistors are therefore bounded to 20 to 50 kohm.
 
 ## Compute
 
-A p1db run is 37 steps x 60 periods x 80 samples, about 178,000 time points, on the whole switch.
-At tt alone it took 3 min 20 s wall and 1.4 GB (`signoff sim signoff/spdt.toml p1db --corner tt
---samples 0`, with the post script); its earlier form, 41 steps up to 24 dBm, took 4 min 51 s.
-The whole sign-off run took 10 min 8 s on 8 cores with that form (72 CPU-minutes, 14 of the runs being p1db:
-four corners and ten mismatch samples) and 8 min 50 s with the 22 dBm top (62 CPU-minutes), so
-about 35 minutes on 2 cores. Every other bench runs in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.
+A p1db run is at most 53 steps x 60 periods, stopped one step past 1 dB (42 to 44 steps), on the
+whole switch. The simulator's steps are held to 40 a period and written at 80. A run takes 50 to
+67 s wall at one corner, and the 14 p1db runs of a sign-off (four corners and ten mismatch
+samples) take about 13 CPU-minutes. Before the well diodes' series resistance was dropped, the
+37-step form up to 22 dBm took 13.5 min at tt alone. Every other bench runs in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.
