@@ -69,14 +69,14 @@ let p0 = 4
 let dp = 0.5
 
 * The transient pauses at the end of each step, where the gain of the step's last 8 periods is
-* taken. The step is 1/80 period, so whole periods hold whole samples; the simulator's own
-* steps are held to 1/40 period, which keeps the fundamental within 0.01 dB of finer steps.
+* taken. The step is 1/80 period, so whole periods hold whole samples. The simulator's own steps
+* are held to the same: at 1/40 period the gain read 0.02 dB low and the stack shares 7 % off.
 let step = 1
 let gain_first = 0
 * $& prints six digits, so each pause lies a quarter period past its step's end
 let pause = hold + period/4
 stop when time > $&pause
-tran 5.1020408163p 1297.959184n 0 10.2040816327p
+tran 5.1020408163p 1297.959184n 0 5.1020408163p
 
 while step le steps
   * A stopped run ends short of its pause, and linearize would pad it with zeros.
