@@ -107,27 +107,32 @@ ff_hot, and every one of the ten mismatch samples at ff_hot lies within 0.01 dB 
 
 | corner | P1dB (dBm) | small-signal gain (dB) | run, one core |
 |---|---|---|---|
-| tt | 25.07 | -0.58 | 65 s |
-| ss_hot | 24.89 | -0.71 | 67 s |
-| ss_cold | 24.91 | -0.57 | 53 s |
-| ff_hot | 24.30 | -0.67 | 50 s |
-| ff_hot, 10 mismatch samples | 24.296 to 24.308 | -0.669 to -0.666 | 5 min 19 s for all 11 runs on 2 cores |
+| tt | 25.09 | -0.57 | 102 s |
+| ss_hot | 24.90 | -0.69 | 100 s |
+| ss_cold | 24.93 | -0.56 | 94 s |
+| ff_hot | 24.28 | -0.65 | 90 s |
+| ff_hot, 10 mismatch samples | 24.277 to 24.289 | -0.654 to -0.651 | 9 min 1 s for all 11 runs on 2 cores |
 
 The staircase climbs from 4 dBm in 0.5 dB steps and stops after the first step that is 1.02 dB
 down, so a run holds 42 to 44 steps. The off stacks share the swing at 15 dBm as on the hold bench:
 
 | corner | tx_shunt shares, TX end first | rx_series shares, ANT end first |
 |---|---|---|
-| ss_cold | 0.58, 0.32, 0.24 | 0.49, 0.31, 0.26 |
-| ff_hot | 0.53, 0.31, 0.29 | 0.49, 0.31, 0.30 |
+| ss_cold | 0.58, 0.32, 0.27 | 0.52, 0.32, 0.32 |
+| ff_hot | 0.52, 0.32, 0.31 | 0.49, 0.31, 0.31 |
 
-The bodies' DC at 15 dBm stays within 71 mV of ground at every corner (70 mV at tt, first device of
-rx_series). At ss_cold the bodies sit at 22, 6 and 3 mV (tx_shunt), 39, 16 and 10 mV (rx_series)
-and 10 mV (tx_series); at ff_hot at -18, -2 and 0.1 mV, 0.2, 0.9 and 1.1 mV, and 1.8 mV.
+The bodies' DC at 15 dBm is the least certain figure of the bench. The run reads, device by device:
 
-The deck runs the well diodes without their few picoohm of series resistance and with fc = 0.9,
-because the kit's values stall or stop the transient once a well junction conducts (see Design
-failures). Neither change moves the gain by more than 0.01 dB below 24 dBm.
+| corner | tx_shunt (mV) | rx_series (mV) | tx_series (mV) |
+|---|---|---|---|
+| ss_cold | 104, 34, 11 | 224, 88, 40 | 28 |
+| ff_hot | 11, 9, 5 | 49, 28, 16 | 12 |
+
+The first rx_series device at ss_cold read 48 to 60 mV with the kit's well-diode resistance, and 35 to
+259 mV with rs = 0 as the simulator's step went from 1/40 to 1/320 period, with no trend. The deck
+runs the well diodes without their series resistance and with fc = 0.9, because the kit's values
+stall or stop the transient once a well junction conducts (see Design failures). Neither change
+moves the gain by more than 0.01 dB below 24 dBm.
 
 ## Switching and break-before-make
 
@@ -173,8 +178,7 @@ resistors are therefore bounded to 20 to 50 kohm.
 
 ## Compute
 
-A p1db run is at most 53 steps x 60 periods, stopped one step past 1 dB (42 to 44 steps), on the
-whole switch. The simulator's steps are held to 40 a period and written at 80. A run takes 50 to
-67 s wall at one corner, and the 14 p1db runs of a sign-off (four corners and ten mismatch
-samples) take about 13 CPU-minutes. Before the well diodes' series resistance was dropped, the
-37-step form up to 22 dBm took 13.5 min at tt alone. Every other bench runs in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.
+A p1db run is at most 53 steps x 60 periods x 80 samples, stopped one step past 1 dB (42 to 44
+steps), on the whole switch. A run takes 90 to 102 s wall at one corner, and the 14 p1db runs of
+a sign-off (four corners and ten mismatch samples) take about 22 CPU-minutes. Before the well
+diodes' series resistance was dropped, the 37-step form up to 22 dBm took 13.5 min at tt alone. Every other bench runs in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.

@@ -66,10 +66,13 @@ p-well and DNW of every arm swing far enough to forward-bias pw2dn or ps2dn. A r
 rejected, and at 24 dBm and ss_cold the run stopped with a time step too small at the TX series
 body. Cause: the kit gives both well diodes rs = 900e-12, which ngspice divides by the area in
 um^2 (it does not scale a diode's area), so each diode carries a few picoohm to an inner node of
-about 1e11 S. Newton cannot settle that node while the junction conducts. Fix: the p1db deck sets
-rs = 0 on the 16 well diodes with `altermod`, which removes the inner node and leaves the junctions
-as they were. At 22 dBm a point now takes 3 iterations and none is rejected, the gain agrees with
-the kit's rs within 0.01 dB from 4 to 22 dBm, and the staircase to 24 dBm runs in under a minute.
+about 1e11 S (a DC test at 10 mA shows under 1 milliohm). Newton cannot settle that node while the
+junction conducts. Fix: the p1db deck sets rs = 0 on the 16 well diodes with `altermod`, which
+removes the inner node. At 22 dBm a point now takes 3 iterations and none is rejected, and the gain
+agrees with the kit's rs within 0.01 dB from 4 to 22 dBm. The off stacks' figures at 15 dBm and
+ss_cold do move: the first rx_series device's share goes from 0.48 to 0.52 and its body DC from
+48 to 60 mV up to 145 to 260 mV, and with rs = 0 the body DC also moves with the simulator's step
+(see the next notes), so the body DC at 15 dBm is not a settled figure yet.
 
 **p1db still stopped at the first negative peak of 24.5 dBm at ss_cold.** With rs = 0 every
 option tried (gear, reltol 1e-4, gmin 1e-10, rshunt 1e9, itl4 50, a 5 ps maximum step) stopped
@@ -85,7 +88,7 @@ parameter a line and ignores the rest without a word.
 after it passes and the output reads about -60 dB. Fix: the deck checks the time reached at the
 end of every step before anything else and quits non-zero when it is short, and the post script
 refuses an output that is exactly zero over its last period and, with `--step-periods 60`, any step
-that does not last its 60 periods. Two tcltest cases cover these.
+that does not last its 60 periods. Tcltest cases cover both.
 
 **The p1db stop check failed on a step that had run to its end.** The deck pauses the transient
 at each step's end with `stop when time > $&pause`, and `$&` prints six digits, so the pause fell
@@ -96,3 +99,11 @@ a quarter period past its step's end.
 edge, so `v(amp)` after `linearize` holds one or two blended samples there, and when the table was
 cut at the last step's end those samples formed a step of their own. Fix: the deck writes `amp`
 from the staircase's own expression on the linearized time.
+
+**p1db read 0.02 dB low with the simulator's steps at 1/40 period.** Holding the steps to 1/40 of
+a period halved the run time, and the compression point moved by 0.02 dB only, but the small-signal
+gain read 0.02 dB low and the first rx_series device's share at 15 dBm 7 % low (0.48 against 0.52
+at 1/80, 1/160 and 1/320 period). Fix: the steps are held to 1/80 period, as the written samples.
+The body DC at 15 dBm did not settle with the step (35, 219, 259 and 145 mV for that device at
+1/40, 1/80, 1/160 and 1/320 period at ss_cold), so it is reported with that spread.
+
