@@ -72,8 +72,50 @@ output in a control line, so comparisons are written as words.
 returns 0 with no error. Fix: the idle bench checks that the run reached its stop time before any
 window is read, and fails otherwise.
 
-**p1db run stopped at 24 dBm at ss_cold.** The top power step (24 dBm, about 5 V peak at TX)
-ended with a time step too small at the TX series device's body. Cause: at that swing the floating
-body's junctions and the p-well/DNW diode conduct hard, beyond what the models converge on at
-ss_cold. Fix: the staircase tops out at 22 dBm, 4 dB past the stretch goal, and a run that still
-stops short fails the row (the post script checks the stop time).
+**p1db run crawled, then stopped, once a well junction conducted.** Above about 20 dBm the
+p-well and DNW of every arm swing far enough to forward-bias pw2dn or ps2dn. A run to 22 dBm took
+13.5 min at tt, at 22 dBm each time point needed 23 Newton iterations and one in five was
+rejected, and at 24 dBm and ss_cold the run stopped with a time step too small at the TX series
+body. Cause: the kit gives both well diodes rs = 900e-12, which ngspice divides by the area in
+um^2 (it does not scale a diode's area), so each diode carries a few picoohm to an inner node of
+about 1e11 S (a DC test at 10 mA shows under 1 milliohm). Newton cannot settle that node while the
+junction conducts. Fix: the p1db deck sets rs = 0 on the 16 well diodes with `altermod`, which
+removes the inner node. At 22 dBm a point now takes 3 iterations and none is rejected, and the gain
+agrees with the kit's rs within 0.01 dB from 4 to 22 dBm. The off stacks' figures at 15 dBm and
+ss_cold do move: the first rx_series device's share goes from 0.48 to 0.52 and its body DC from
+48 to 60 mV up to 145 to 260 mV, and with rs = 0 the body DC also moves with the simulator's step
+(see the next notes), so the body DC at 15 dBm is not a settled figure yet.
+
+**p1db still stopped at the first negative peak of 24.5 dBm at ss_cold.** With rs = 0 every
+option tried (gear, reltol 1e-4, gmin 1e-10, rshunt 1e9, itl4 50, a 5 ps maximum step) stopped
+at the same time point, with the TX series DNW at -0.32 V. Cause: ngspice switches a diode's
+sidewall charge to its linear form at fc times the bottom junction's potential, not the sidewall's,
+so the charge of ps2dn and pw2dn steps there and Newton cannot converge at any step size. Fix: the
+deck sets fc and fcs to 0.9 on the well diodes, which moves the switch past the forward voltage
+that the wells reach. The gain moves by less than 0.003 dB. Note that `altermod` takes one
+parameter a line and ignores the rest without a word.
+
+**A stopped p1db run read as a collapse of the output.** After a transient stops short,
+`linearize` pads every vector with zeros up to the planned stop time, so a stop-time check made
+after it passes and the output reads about -60 dB. Fix: the deck checks the time reached at the
+end of every step before anything else and quits non-zero when it is short, and the post script
+refuses an output that is exactly zero over its last period and, with `--step-periods 60`, any step
+that does not last its 60 periods. Tcltest cases cover both.
+
+**The p1db stop check failed on a step that had run to its end.** The deck pauses the transient
+at each step's end with `stop when time > $&pause`, and `$&` prints six digits, so the pause fell
+a few picoseconds before the step's end and the check read the run as short. Fix: each pause lies
+a quarter period past its step's end.
+
+**The last p1db step read as one sample long.** The simulator's steps straddle each power step's
+edge, so `v(amp)` after `linearize` holds one or two blended samples there, and when the table was
+cut at the last step's end those samples formed a step of their own. Fix: the deck writes `amp`
+from the staircase's own expression on the linearized time.
+
+**p1db read 0.02 dB low with the simulator's steps at 1/40 period.** Holding the steps to 1/40 of
+a period halved the run time, and the compression point moved by 0.02 dB only, but the small-signal
+gain read 0.02 dB low and the first rx_series device's share at 15 dBm 7 % low (0.48 against 0.52
+at 1/80, 1/160 and 1/320 period). Fix: the steps are held to 1/80 period, as the written samples.
+The body DC at 15 dBm did not settle with the step (35, 219, 259 and 145 mV for that device at
+1/40, 1/80, 1/160 and 1/320 period at ss_cold), so it is reported with that spread.
+
