@@ -34,30 +34,38 @@ BMIXQ mixq 0 V = v(ant)*cos(2*pi*fc*time)
 * ports and stop test
 .save v(ant) v(mixi) v(mixq)
 
-* inner nodes
-.save v(xdut.xcore.txi) v(xdut.xcore.anti) v(xdut.xcore.rxi)
-+ v(xdut.xcore.xtxsh.n1) v(xdut.xcore.xtxsh.n2) v(xdut.xcore.xrxs.n1) v(xdut.xcore.xrxs.n2)
-+ v(xdut.xcore.xtxsh.b1) v(xdut.xcore.xtxsh.b2) v(xdut.xcore.xtxsh.b3)
-+ v(xdut.xcore.xrxs.b1) v(xdut.xcore.xrxs.b2) v(xdut.xcore.xrxs.b3) v(xdut.xcore.xtxs.b1)
+* inner nodes, by the drawn core's net names (x1/n becomes x1_n)
+.save v(tx) v(rx)
++ v(xdut.xcore.xtxsh_n1) v(xdut.xcore.xtxsh_n2) v(xdut.xcore.xrxs_n1) v(xdut.xcore.xrxs_n2)
++ v(xdut.xcore.xtxsh_b1) v(xdut.xcore.xtxsh_b2) v(xdut.xcore.xtxsh_b3)
++ v(xdut.xcore.xrxs_b1) v(xdut.xcore.xrxs_b2) v(xdut.xcore.xrxs_b3) v(xdut.xcore.xtxs_b1)
 
 .control
 set num_threads=1
 
-* well diodes: no series resistance, depletion charge linear from 0.9 of the built-in potential
+* well diodes, where the netlist has them: no series resistance, depletion charge linear from
+* 0.9 of the built-in potential
+* The judged core is Magic's extraction, whose wells are linear capacitors, so it has none. A
+* configuration whose core carries the kit's pw2dn and ps2dn lists them, by their full instance
+* names, in the variables pw2dn_diodes and ps2dn_diodes ([spice] init).
 * The kit gives pw2dn and ps2dn rs = 900e-12 over an area in um^2, so each diode carries a few
 * picoohm to an inner node of 1e11 S, and Newton stalls whenever a well junction conducts.
 * ngspice also switches the sidewall charge to its linear form at fc times the bottom potential,
 * a step in charge that stopped every run at 24.5 dBm at ss_cold whatever the options. Neither
 * change moves the gain by more than 0.01 dB below 24 dBm. altermod takes one parameter a line.
-foreach well xtxs.xdpw1 xtxsh.xdpw1 xtxsh.xdpw2 xtxsh.xdpw3 xrxs.xdpw1 xrxs.xdpw2 xrxs.xdpw3 xrxsh.xdpw1
-  altermod xdut.xcore.$well:diodeint rs=0
-  altermod xdut.xcore.$well:diodeint fc=0.9
-  altermod xdut.xcore.$well:diodeint fcs=0.9
+if $?pw2dn_diodes
+  foreach well $pw2dn_diodes
+    altermod $well:diodeint rs=0
+    altermod $well:diodeint fc=0.9
+    altermod $well:diodeint fcs=0.9
+  end
 end
-foreach well xtxs.xddn1 xtxsh.xddn1 xtxsh.xddn2 xtxsh.xddn3 xrxs.xddn1 xrxs.xddn2 xrxs.xddn3 xrxsh.xddn1
-  altermod xdut.xcore.$well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-  altermod xdut.xcore.$well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fc=0.9
-  altermod xdut.xcore.$well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fcs=0.9
+if $?ps2dn_diodes
+  foreach well $ps2dn_diodes
+    altermod $well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+    altermod $well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fc=0.9
+    altermod $well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fcs=0.9
+  end
 end
 
 * staircase as in the netlist
@@ -119,21 +127,21 @@ setscale time
 * blended samples, and at the table's end those would read as a step of their own
 let amp = sqrt(0.4*10^((4 + 0.5*floor(time*2.45e9/60))/10))
 let out = v(ant)[0,$keep]
-let vstk_txsh = v(xdut.xcore.txi)[0,$keep]
-let vds_txsh1 = v(xdut.xcore.txi)[0,$keep] - v(xdut.xcore.xtxsh.n1)[0,$keep]
-let vds_txsh2 = v(xdut.xcore.xtxsh.n1)[0,$keep] - v(xdut.xcore.xtxsh.n2)[0,$keep]
-let vds_txsh3 = v(xdut.xcore.xtxsh.n2)[0,$keep]
-let vstk_rxs = v(xdut.xcore.anti)[0,$keep] - v(xdut.xcore.rxi)[0,$keep]
-let vds_rxs1 = v(xdut.xcore.anti)[0,$keep] - v(xdut.xcore.xrxs.n1)[0,$keep]
-let vds_rxs2 = v(xdut.xcore.xrxs.n1)[0,$keep] - v(xdut.xcore.xrxs.n2)[0,$keep]
-let vds_rxs3 = v(xdut.xcore.xrxs.n2)[0,$keep] - v(xdut.xcore.rxi)[0,$keep]
-let vb_txsh1 = v(xdut.xcore.xtxsh.b1)[0,$keep]
-let vb_txsh2 = v(xdut.xcore.xtxsh.b2)[0,$keep]
-let vb_txsh3 = v(xdut.xcore.xtxsh.b3)[0,$keep]
-let vb_rxs1 = v(xdut.xcore.xrxs.b1)[0,$keep]
-let vb_rxs2 = v(xdut.xcore.xrxs.b2)[0,$keep]
-let vb_rxs3 = v(xdut.xcore.xrxs.b3)[0,$keep]
-let vb_txs1 = v(xdut.xcore.xtxs.b1)[0,$keep]
+let vstk_txsh = v(tx)[0,$keep]
+let vds_txsh1 = v(tx)[0,$keep] - v(xdut.xcore.xtxsh_n1)[0,$keep]
+let vds_txsh2 = v(xdut.xcore.xtxsh_n1)[0,$keep] - v(xdut.xcore.xtxsh_n2)[0,$keep]
+let vds_txsh3 = v(xdut.xcore.xtxsh_n2)[0,$keep]
+let vstk_rxs = v(ant)[0,$keep] - v(rx)[0,$keep]
+let vds_rxs1 = v(ant)[0,$keep] - v(xdut.xcore.xrxs_n1)[0,$keep]
+let vds_rxs2 = v(xdut.xcore.xrxs_n1)[0,$keep] - v(xdut.xcore.xrxs_n2)[0,$keep]
+let vds_rxs3 = v(xdut.xcore.xrxs_n2)[0,$keep] - v(rx)[0,$keep]
+let vb_txsh1 = v(xdut.xcore.xtxsh_b1)[0,$keep]
+let vb_txsh2 = v(xdut.xcore.xtxsh_b2)[0,$keep]
+let vb_txsh3 = v(xdut.xcore.xtxsh_b3)[0,$keep]
+let vb_rxs1 = v(xdut.xcore.xrxs_b1)[0,$keep]
+let vb_rxs2 = v(xdut.xcore.xrxs_b2)[0,$keep]
+let vb_rxs3 = v(xdut.xcore.xrxs_b3)[0,$keep]
+let vb_txs1 = v(xdut.xcore.xtxs_b1)[0,$keep]
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.dat amp out vds_txsh1 vds_txsh2 vds_txsh3 vstk_txsh vds_rxs1 vds_rxs2 vds_rxs3 vstk_rxs vb_txsh1 vb_txsh2 vb_txsh3 vb_rxs1 vb_rxs2 vb_rxs3 vb_txs1

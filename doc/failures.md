@@ -119,3 +119,10 @@ at 1/80, 1/160 and 1/320 period). Fix: the steps are held to 1/80 period, as the
 The body DC at 15 dBm did not settle with the step (35, 219, 259 and 145 mV for that device at
 1/40, 1/80, 1/160 and 1/320 period at ss_cold), so it is reported with that spread.
 
+
+**The switching bench stopped on the drawn core.** With the core's merged extraction in place,
+ngspice stopped with "no such vector gvc_txs": the bench probed the gates as
+`v(xdut.xcore.xtxs.g1)`, a name of the hierarchical circuit files, and the extracted core is flat,
+with x1/n written x1_n. Fix: the switching and p1db benches probe the drawn core's names
+(`v(xdut.xcore.xtxs_g1)`), and dcbias reads the ports themselves. Note that this leaves those
+benches for the extracted core only; sweeps/schematic.toml serves the benches that read ports.
