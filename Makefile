@@ -23,9 +23,10 @@ sim:
 # the crossings of the ranges that no sign-off corner takes, once outside CI
 CROSSINGS := ss_cold_res_low,ff_hot_res_high,ss_hot_res_low,ff_hv_hot_res_high,ff_hv_hot_res_low,ff_hv_cold_res_high,ff_hv_cold_res_low
 CROSSING_BENCHES := sparam dcbias p1db switching function idle
+CROSSING_JOBS := 4
 
 crossings:
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 	@echo; cat build/crossings/spec/table.md
 
 # the control driver's GDS, drawn by Magic from the schematic's sizes
