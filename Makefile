@@ -54,7 +54,7 @@ layout: layout-driver
 	tclsh layout/merge_fingers.tcl build/layout/magic/sw_core.spice build/layout/sw_core_merged.spice
 
 # the switch's benches and every configuration read the drawn blocks
-sim signoff: layout
+sim signoff crossings: layout
 
 unit:
 	tclsh tests/all.tcl

@@ -1,53 +1,167 @@
-Design review of the plan: second round
-=======================================
+Design review
+=============
 
-A second reading of the plan and the specification, done without simulation, raised the four
-cases below. Each was then run on the shortest bench that shows it. The first round's findings
-(DR1 to DR13) are tracked, with their tests and status, in the project's review table under docs.
+The plan was reviewed before any circuit (DR1 to DR13), read again without simulation after the
+first circuits (S1 to S4), and reviewed once more before the core was drawn (DR14 to DR18). Each
+row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it with where it stands. "Schematic" and "extracted" say which netlist a figure comes from.
+Runs named "sign-off run" are ``signoff run signoff/spdt.toml`` on this revision; the crossings
+and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 10 36 26
+   :widths: 6 30 10 30 24
 
-   * - Failing case
+   * - Case
+     - Failing case
      - Severity
      - Fix, or the reason for none
-     - Test or run that covers it
-   * - The schematic has no DNW-to-substrate junction, so a DNW tied through 50 kohm follows the
-       bodies freely and the off stacks look better shared than they will be on silicon.
+     - Test or run, and where it stands
+   * - DR1
+     - TX mode at ff_hot and 15 dBm: the off stacks start to conduct at 13.4 to 15.3 dBm by the
+       plan's own figures, because the floating body's forward bias, uneven sharing and mismatch
+       eat the 6 Vt margin.
+     - High (P1dB)
+     - ff_hot is the sizing corner. A hold bench measured one off device and each stack at
+       ff_hot before the stacks were sized; the stacks stayed at three devices.
+     - hold bench at ff_hot; p1db at every corner; p1db_mismatch, 10 samples at ff_hot.
+       PENDING_P1DB
+   * - DR2
+     - The device at the swinging end of a stack takes 0.48 to 0.58 of the stack's voltage,
+       because every body has 30 to 45 fF to a DNW tied hard to VDD.
+     - High (P1dB)
+     - Each DNW is tied to VDD through 50 kohm of res_high_po, so it follows the bodies at RF.
+       Uniform widths, no MIM capacitors.
+     - p1db prints each off device's peak Vds share at 15 dBm. The swinging-end device of the
+       TX shunt takes 0.54 at ff_hot (0.60 with a hard tie), schematic.
+   * - DR3
+     - A short transient measures the bodies at 0 V, while the body self-bias builds over
+       Rb Cbody.
+     - High (P1dB)
+     - One transient per corner with the power stepped upward, each step held at least five bias
+       time constants; two windows must agree within 0.02 dB or the run fails.
+     - p1db settling check and body DC printed at 15 dBm; every step settles at every corner.
+   * - DR4
+     - A grid that stops before compression reports its top, and a failed point inside a loop
+       repeats the previous waveform.
+     - High (P1dB, model)
+     - Search upward in 0.5 dB steps, stop one step past the first 1 dB crossing, print
+       p1db_bounded, check each point's stop time and length.
+     - tcltest cases (never compresses, expansion then compression, truncated file, repeated
+       identical waveform, stopped run). The model bench that must exit non-zero when bounded
+       is not built yet (pending).
+   * - DR5
+     - Gate resistors make before they break: at ff both arms conduct for several ns on a MODE
+       edge.
+     - High (switching, LNA safety)
+     - Each turn-on delayed by a res_high_po on a small internal node ahead of a strong output
+       inverter; both turn-offs start from MODE.
+     - switching bench prints bbm_gap_ns at the gates (own row, every corner, and bbm_gap_mismatch
+       at ff_hot with 10 samples); crossings; hot-switch bench (15 dBm at TX while MODE toggles)
+       records 0.38 V peak at the LNA input at tt, schematic. PENDING_BBM
+   * - DR6
+     - With one tone, the TX-to-RX edge reads 0 ns, so t_switch judges one edge.
+     - Medium
+     - Each edge is timed with the tone of the new mode; the through port must sit below 10 % of
+       its final envelope for 1 ns before the edge, or the run fails.
+     - switching bench; tcltest case of a falling envelope. Met.
+   * - DR7
+     - Two tones at 2.45 GHz share one DFT bin, so the TX leak moves the RX reading by up to
+       1.7 dB.
+     - Medium
+     - Each tone is on only in its mode's windows.
+     - function bench; tcltest cases of two sources in phase and in antiphase. Met.
+   * - DR8
+     - Magic extracts no p-well or DNW junction diode, so the extracted netlist loses the
+       junctions' nonlinearity.
+     - High (P1dB, IL)
+     - LVS reads a view of the circuits without the diodes; the schematic benches keep them.
+       The extracted core is simulated once more with Magic's well capacitors replaced by the
+       kit's pw2dn and ps2dn sized from the drawn wells.
+     - PENDING_DIODES
+   * - DR9
+     - Capacitance-only extraction sees no wiring resistance: 80-finger devices strapped in local
+       interconnect add 4 to 18 ohm.
+     - High (IL)
+     - Every finger strapped in metal, RF paths on wide upper metal, and the core extracted with
+       ``parasitics = "rc"``, so the wiring resistance is inside every extracted figure.
+     - PENDING_WIRING
+   * - DR10
+     - One BSIM instance per finger makes each extracted p1db run 15 to 60 min.
+     - High (CI time)
+     - Few wide fingers; the netlist form chosen from a timed run on one drawn stack (DR17).
+     - PENDING_COMPUTE
+   * - DR11
+     - A standard ESD diode pair at the ANT pad conducts below about -0.6 V and clamps TX near
+       4 dBm.
+     - High (user's chip)
+     - The README's port table states that the ANT ESD must stay off within +-2.6 V; transient
+       benches load ANT with the pad's 100 fF; sparam prints return loss with the pad.
+     - sparam rl_ant_pad_db; 15.5 dB at ss_hot, schematic.
+   * - DR12
+     - RX-mode return loss is 12 to 14 dB, not the 30 dB first written, and the off stacks'
+       floating gates add a loading term.
+     - Medium
+     - Budgets rewritten (shunt at ANT at most 0.45 pF, loading term 0.20 dB in both modes).
+     - sparam prints each budget term; every term within its budget (doc/budget.md).
+   * - DR13
+     - The corner reasons were wrong: res_high_po rises with temperature, and the
+       break-before-make worst case is no sign-off corner.
+     - Medium
+     - Corner comments corrected; the crossings run once outside CI.
+     - ``make crossings``, recorded in doc/crossings.md. PENDING_CROSSINGS
+   * - S1
+     - The schematic had no DNW-to-substrate junction, so a DNW tied through 50 kohm followed the
+       bodies freely and the stacks looked better shared than they are.
      - High (P1dB at ff_hot)
-     - Every DNW carries the kit's ps2dn diode, sized from the DNW planned around its p-well,
-       beside the pw2dn diode of the p-well. With it the swinging-end device of the TX shunt stack
-       takes 0.54 of the stack's peak voltage at 15 dBm and ff_hot; the same run without the ps2dn
-       diodes gives 0.43, so the case held, and a DNW tied hard to VDD gives 0.60. Neither stack
-       reaches its 1 dB point below 24 dBm with the diodes in. The drawn core must keep
-       the diode once: added back per drawn DNW unless Magic already extracts the DNW's area
-       capacitance, which its SKY130 tech does.
-     - hold bench at ff_hot (schematic); p1db and p1db_mismatch rows. The extracted form waits
-       for the layout and is on the pending list.
-   * - The extracted insertion-loss rows would leave out wiring resistance, since extraction
-       gives capacitance only.
-     - High (IL, isolation, once drawn)
-     - Not built yet: the layout script must report the series resistance of each RF path and of
-       the RX shunt's ground return, and every bench that judges the drawn core must insert those
-       resistances in series, so that il_tx, il_rx and iso_tx include them.
-     - The layout rows, on the pending list.
-   * - A res_high_po in series with an output inverter's pull-up charges the switch gates
-       themselves, so the turn-on delay and the gate rise share one time constant, and on the
-       falling MODE edge the break is delayed too.
-     - High (switching time, break-before-make at ff)
-     - Each turn-on delay sits on a small internal node (a res_high_po into the output inverter's
-       own gates) ahead of a low-resistance output inverter; both turn-offs start from MODE, one
-       fast stage at most before the output. The gaps are 2.2 to 5.4 ns and the switching time at
-       most 13.7 ns over the corners and the crossings run.
-     - switching bench: t_switch and the project's bbm_gap row at every corner; crossings run
-       once outside CI.
-   * - DC-coupled 50 ohm ports hide whether the RF nodes are held at 0 V, and the hold resistors
-       had no upper limit.
-     - Medium (gate drive, off-device bias)
-     - A bench with 5 pF DC blocks at TX and ANT, as the user's, holds 15 dBm in TX mode and
-       prints the DC of TX, ANT and RX. The rectified body current shifts TX by about 14 mV at
-       typical. The hold resistors are bounded to 20 to 50 kohm. Note that with both hold
-       resistors deleted the nodes still sit near 30 mV, because the off stacks' inner-node
-       resistors also return them to ground.
-     - dcbias bench and the project's dc_rf row (at most 50 mV, every corner).
+     - Every DNW carries the kit's ps2dn beside the p-well's pw2dn. The swinging-end share at
+       ff_hot rose from 0.43 to 0.54 with it.
+     - hold and p1db benches, schematic.
+   * - S2
+     - Extracted insertion loss would leave out wiring resistance.
+     - High (IL)
+     - As DR9: resistance extraction of the drawn core.
+     - As DR9.
+   * - S3
+     - A res_high_po in series with an output inverter's pull-up charges the switch gates
+       themselves, so the turn-on delay and the gate rise share one time constant.
+     - High (switching, break-before-make)
+     - The delay resistor drives the output inverter's own gates only.
+     - switching bench and the bbm_gap rows, every corner; crossings.
+   * - S4
+     - DC-coupled 50 ohm ports hide whether the RF nodes are held at 0 V.
+     - Medium (gate drive, off bias)
+     - Hold resistors of 20 to 50 kohm; a bench with 5 pF DC blocks at TX and ANT holds 15 dBm in
+       TX mode and prints the DC of TX, ANT and RX.
+     - dcbias bench and the dc_rf row (at most 50 mV, every corner). PENDING_DCRF
+   * - DR14
+     - Once sw_core has its layout view, the netlist is flat and the sparam bench's arm-alone
+       instances stop ngspice.
+     - High (every small-signal row)
+     - Arm-alone terms come from the schematic arms, which the deck includes and says so; benches
+       probe only nets that the extracted netlist still names.
+     - Sign-off run on the extracted core. PENDING_DR14
+   * - DR15
+     - A circuit fault no longer reaches the judged netlist once the core is drawn.
+     - High (faults)
+     - The layout script reads every size from circuits/, and each circuit fault has
+       ``build = "make layout"``.
+     - The rx_series dropped-zero fault in signoff/spdt.toml. PENDING_DR15
+   * - DR16
+     - While P1dB is printed as a bound, no comparison (diode form, merged form, model, fault) can
+       see a difference.
+     - High
+     - The search reaches the real 1 dB point at every corner and sample, and a collapsed step
+       fails the run.
+     - p1db and p1db_mismatch with p1db_bounded printed. PENDING_P1DB
+   * - DR17
+     - Finger-by-finger extraction multiplies a p1db run by about ten.
+     - High (CI time)
+     - One stack drawn and timed first in each netlist form.
+     - PENDING_COMPUTE
+   * - DR18
+     - The drawn whole switch judged by one loose row: top-level routing on ANT or RX adds loss
+       that no row sees.
+     - High (IL)
+     - The top adds no RF routing; its RF pins are the core's.
+     - The top cell is not drawn yet (pending).
