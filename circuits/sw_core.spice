@@ -7,11 +7,11 @@ XRXS ant rx vcb vdd vss rx_series
 XTXSH tx vcb vdd vss tx_shunt
 XRXSH rx vc vdd vss rx_shunt
 
-* DC hold of the RF nodes at 0 V, about 10 kohm each
+* DC hold of the RF nodes at 0 V, about 5 kohm each
 * With TX and ANT DC-blocked, the off stacks' rectified current sets their DC against these
-* holds: 20 kohm left ANT at -127 mV at ss_cold in the drawn core, 10 kohm at -46 mV.
-XRHTX tx vss vss sky130_fd_pr__res_high_po_0p35 l=9
-XRHANT ant vss vss sky130_fd_pr__res_high_po_0p35 l=9
-XRHRX rx vss vss sky130_fd_pr__res_high_po_0p35 l=9
+* holds: 20 kohm left ANT at -127 mV at ss_cold in the drawn core, 5 kohm at -46 mV.
+XRHTX tx vss vss sky130_fd_pr__res_high_po_0p35 l=4.5
+XRHANT ant vss vss sky130_fd_pr__res_high_po_0p35 l=4.5
+XRHRX rx vss vss sky130_fd_pr__res_high_po_0p35 l=4.5
 
 .ends sw_core

@@ -19,6 +19,31 @@ carries about 65 fF against 140 fF on the vcb delay node, so equal resistors gav
 Fix: XR1 raised to 110 kohm and XR3 set to 58 kohm. The gaps are now 2.2 to 5.4 ns over the corners
 and crossings run, and the switching time stays under 14 ns.
 
+**DC of the DC-blocked RF nodes missed its 50 mV on the drawn core.** The dcbias bench (15 dBm in
+TX mode, 5 pF blocks at TX and ANT) read +15 mV at tt on the circuit files, but -81 mV (tt),
+-73 mV (ss_hot), -127 mV (ss_cold) and -28 mV (ff_hot) on the drawn core's merged extraction.
+Cause: the off stacks rectify. Their inner nodes sit at -0.12 to -0.19 V at 15 dBm, and the first
+devices pull current out of TX and ANT, which only the hold resistors return. The drawn core adds
+wiring capacitance to the gates and keeps Magic's linear well capacitors, which are two to four
+times smaller than the kit's junctions: the diode form of the same extraction reads -42 mV at tt.
+Six holding networks were tried on the extracted core (`signoff sim` of a copy of the dcbias
+deck, worst of TX and ANT, in mV):
+
+| holding network | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| RF holds 20 kohm, a hold across each off device 20 kohm (first cut) | 81.0 | 72.9 | 127.4 | 27.9 |
+| RF holds 10 kohm | 49.6 | 50.3 | 60.2 | 13.9 |
+| RF holds 10 kohm, holds across devices 10 kohm | 64.1 | | 97.7 | |
+| RF holds 6.7 kohm | | | 52.0 | |
+| RF holds 5 kohm (kept) | 39.3 | 33.4 | 45.7 | 17.8 |
+| inner nodes held to VSS by 20 kohm, RF holds 20 kohm | 49.3 | 41.6 | 89.1 | 1.7 |
+| inner nodes held to VSS by 20 kohm, RF holds 10 kohm | 40.4 | 33.1 | 67.4 | 2.2 |
+
+Lower holds across the devices made it worse, because they tie the RF nodes harder to the
+negative inner nodes, and holding the inner nodes to VSS helped at three corners but not at
+ss_cold. Fix: the RF holds are 5 kohm (4.5 um), which meets the row at every corner (45.7 mV at
+ss_cold) for about 0.1 dB more insertion loss in each mode.
+
 ## Layout
 
 **Driver LVS failed after its resistors were folded.** The delay resistors were split into 22 um
@@ -39,6 +64,12 @@ metal2 reached over the folded DNW tie of the device above and over its DNW tap.
 two extra resistor ends, and DRC a metal2 spacing error. Fix: a plate keeps at least 3.15 um from a
 device's centre however narrow the fingers are, and its reach into the bank stops short of the
 bank's lowest row. The faulted core now draws clean and LVS matches the faulted circuit file.
+
+**Shorter holds across the devices broke the core's LVS.** In trials of the holding networks
+above, holds across the devices of 9 and 4.5 um left their terminals short of the plates, which
+the drawing reached only at the 19 um length, and LVS found the ports without their resistor ends.
+Fix: none in the kept core, whose holds across the devices keep 19 um. A metal2 strip from each
+terminal to its plate drew clean in one trial and can be added when shorter holds are needed.
 
 ## Benches and measurement
 

@@ -36,8 +36,8 @@ plates, away from the RF plates.
 | vc, vcb, vdd | metal3 | west rails |
 | vss | metal3 | VSS bar, bottom |
 
-The core measures 113.5 x 110.9 um, and the sign-off report gives sw_core.area_um2 = 12,587 um2
-(0.0126 mm2).
+The core measures 112.5 x 110.9 um, and the sign-off report gives sw_core.area_um2 = 12,476 um2
+(0.0125 mm2).
 
 ## Sign-off
 
@@ -50,14 +50,25 @@ vc at the corner's vdd, vcb at 0, 50 ohm ports).
 
 | Corner | il_tx_core (dB), limit 1.8 |
 |---|---|
-| tt | 0.66 |
-| ss_hot | 0.78 |
-| ss_cold | 0.65 |
-| ff_hot | 0.75 |
+| tt | 0.69 |
+| ss_hot | 0.80 |
+| ss_cold | 0.67 |
+| ff_hot | 0.77 |
 
-At ss_hot the same bench reads 0.60 dB on the circuit files without diodes (`--schematic`) and
-0.77 dB on Magic's own RC extraction (`-D extracted=`), so the drawn wiring costs about 0.18 dB.
-Magic finds 1547 fF of wiring capacitance, and the merged form keeps all of it.
+These figures come from `signoff run signoff/sw_core.toml` on the core with its 10 kohm RF holds,
+extracted. Magic finds 1546 fF of wiring capacitance (sw_core.wiring_fF), and the merged form keeps
+all of it. The wiring term of the whole switch, extracted against the circuit files, is in the
+error budget.
+
+## Planted faults
+
+The layout fault (tests/faults/rx_shunt_wrong_rail.patch) draws the RX shunt's gate resistor to the
+vcb rail, a slip of one word in the floorplan that would short RX in RX mode. `make layout`
+refuses it, because the merged netlist is built from signoff's extraction, which runs the match
+first, so signoff/sw_core.toml holds it as a fault whose command must fail and print "the layout
+does not match the schematic". The circuit fault of the whole switch (the third RX series device
+typed 40 um wide) carries `build = "make layout"`, so the drawn core follows the faulty circuit
+file, and il_rx catches it.
 
 ## Netlist form
 
