@@ -13,7 +13,7 @@ sim:
 	@set -e; for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0; \
 	done
-	@echo; echo "Results at $(CORNER), schematic:"; \
+	@echo; echo "Results at $(CORNER), extracted layout:"; \
 	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
 	echo "|---|---|---|---|---|---|---|---|"; \
 	for bench in $(BENCHES); do \

@@ -25,7 +25,7 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - ff_hot is the sizing corner. A hold bench measured one off device and each stack at
        ff_hot before the stacks were sized; the stacks stayed at three devices.
      - hold bench at ff_hot; p1db at every corner; p1db_mismatch, 10 samples at ff_hot.
-       PENDING_P1DB
+       Extracted: 24.49 dBm worst (ff_hot), 24.48 to 24.50 dBm over the samples. Met.
    * - DR2
      - The device at the swinging end of a stack takes 0.48 to 0.58 of the stack's voltage,
        because every body has 30 to 45 fF to a DNW tied hard to VDD.
@@ -33,7 +33,8 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - Each DNW is tied to VDD through 50 kohm of res_high_po, so it follows the bodies at RF.
        Uniform widths, no MIM capacitors.
      - p1db prints each off device's peak Vds share at 15 dBm. The swinging-end device of the
-       TX shunt takes 0.54 at ff_hot (0.60 with a hard tie), schematic.
+       TX shunt takes 0.54 at ff_hot on the schematic (0.60 with a hard tie), 0.49 extracted with
+       Magic's wells and 0.57 at ss_cold in the diode form.
    * - DR3
      - A short transient measures the bodies at 0 V, while the body self-bias builds over
        Rb Cbody.
@@ -58,7 +59,9 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        inverter; both turn-offs start from MODE.
      - switching bench prints bbm_gap_ns at the gates (own row, every corner, and bbm_gap_mismatch
        at ff_hot with 10 samples); crossings; hot-switch bench (15 dBm at TX while MODE toggles)
-       records 0.38 V peak at the LNA input at tt, schematic. PENDING_BBM
+       records 0.39 V peak at the LNA input at tt, extracted (with the 10 kohm RF holds of the
+       revision before). Gap 3.45 ns worst (ff_hot),
+       3.33 to 3.51 ns over the samples, extracted. Met.
    * - DR6
      - With one tone, the TX-to-RX edge reads 0 ns, so t_switch judges one edge.
      - Medium
@@ -78,26 +81,31 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - LVS reads a view of the circuits without the diodes; the schematic benches keep them.
        The extracted core is simulated once more with Magic's well capacitors replaced by the
        kit's pw2dn and ps2dn sized from the drawn wells.
-     - PENDING_DIODES
+     - LVS view and schematic benches as the fix says. The diode form at ss_cold reads
+       P1dB 24.81 dBm against 25.20 dBm in Magic's form and il_rx 1.044 against 1.017 dB; at
+       ff_hot its run stops above 24.0 dBm, short of its 1 dB point (doc/layout.md). Recorded.
    * - DR9
      - Capacitance-only extraction sees no wiring resistance: 80-finger devices strapped in local
        interconnect add 4 to 18 ohm.
      - High (IL)
      - Every finger strapped in metal, RF paths on wide upper metal, and the core extracted with
        ``parasitics = "rc"``, so the wiring resistance is inside every extracted figure.
-     - PENDING_WIRING
+     - sparam on the extracted core against sweeps/schematic.toml (the circuit files
+       without wiring): the drawn wiring costs about 0.2 dB in TX mode and 0.3 dB in RX mode at
+       every corner (doc/budget.md). Rows met; the RX rest term is over its 0.30 dB share.
    * - DR10
      - One BSIM instance per finger makes each extracted p1db run 15 to 60 min.
      - High (CI time)
      - Few wide fingers; the netlist form chosen from a timed run on one drawn stack (DR17).
-     - PENDING_COMPUTE
+     - Timed on the drawn RX series stack: 23.9 s (c), 768 s (rc), 2.8 s (merged); the
+       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores.
    * - DR11
      - A standard ESD diode pair at the ANT pad conducts below about -0.6 V and clamps TX near
        4 dBm.
      - High (user's chip)
      - The README's port table states that the ANT ESD must stay off within +-2.6 V; transient
        benches load ANT with the pad's 100 fF; sparam prints return loss with the pad.
-     - sparam rl_ant_pad_db; 15.5 dB at ss_hot, schematic.
+     - sparam rl_ant_pad_db; 14.9 dB at ss_hot, extracted.
    * - DR12
      - RX-mode return loss is 12 to 14 dB, not the 30 dB first written, and the off stacks'
        floating gates add a loading term.
@@ -109,7 +117,8 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        break-before-make worst case is no sign-off corner.
      - Medium
      - Corner comments corrected; the crossings run once outside CI.
-     - ``make crossings``, recorded in doc/crossings.md. PENDING_CROSSINGS
+     - ``make crossings``, recorded in doc/crossings.md. Run on the drawn core: every row met at every crossing, dc_rf 46.4 mV worst
+       after the RF holds went to 5 kohm, bbm_gap 2.58 ns worst at ff, 1.98 V, 85 C, res low.
    * - S1
      - The schematic had no DNW-to-substrate junction, so a DNW tied through 50 kohm followed the
        bodies freely and the stacks looked better shared than they are.
@@ -133,32 +142,39 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - Medium (gate drive, off bias)
      - Hold resistors of 20 to 50 kohm; a bench with 5 pF DC blocks at TX and ANT holds 15 dBm in
        TX mode and prints the DC of TX, ANT and RX.
-     - dcbias bench and the dc_rf row (at most 50 mV, every corner). PENDING_DCRF
+     - dcbias bench and the dc_rf row (at most 50 mV, every corner). The drawn core read up to 127 mV at ss_cold with 20 kohm holds, so the RF holds
+       are now 5 kohm and the 20 to 50 kohm bound is dropped; 45.7 mV worst in the sign-off
+       run, 46.4 mV at the crossings (Design failures).
    * - DR14
      - Once sw_core has its layout view, the netlist is flat and the sparam bench's arm-alone
        instances stop ngspice.
      - High (every small-signal row)
      - Arm-alone terms come from the schematic arms, which the deck includes and says so; benches
        probe only nets that the extracted netlist still names.
-     - Sign-off run on the extracted core. PENDING_DR14
+     - Sign-off run on the extracted core. Sign-off run on the extracted core: every small-signal row printed at every
+       corner. Met.
    * - DR15
      - A circuit fault no longer reaches the judged netlist once the core is drawn.
      - High (faults)
      - The layout script reads every size from circuits/, and each circuit fault has
        ``build = "make layout"``.
-     - The rx_series dropped-zero fault in signoff/spdt.toml. PENDING_DR15
+     - The rx_series dropped-zero fault in signoff/spdt.toml. The rx_series dropped-zero fault carries ``build = "make layout"`` and is caught
+       by il_rx in the sign-off run. The layout fault (the RX shunt gate drawn to the vcb rail) is
+       refused by ``make layout``, whose extraction runs the match first.
    * - DR16
      - While P1dB is printed as a bound, no comparison (diode form, merged form, model, fault) can
        see a difference.
      - High
      - The search reaches the real 1 dB point at every corner and sample, and a collapsed step
        fails the run.
-     - p1db and p1db_mismatch with p1db_bounded printed. PENDING_P1DB
+     - p1db and p1db_mismatch with p1db_bounded printed: 0 at every corner and sample, the
+       search stopping one step past 1 dB below a 30 dBm top. Met.
    * - DR17
      - Finger-by-finger extraction multiplies a p1db run by about ten.
      - High (CI time)
      - One stack drawn and timed first in each netlist form.
-     - PENDING_COMPUTE
+     - Timed on the drawn RX series stack: 23.9 s (c), 768 s (rc), 2.8 s (merged); the
+       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores.
    * - DR18
      - The drawn whole switch judged by one loose row: top-level routing on ANT or RX adds loss
        that no row sees.

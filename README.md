@@ -13,39 +13,57 @@ arms from one MODE pin.
 
     TX ──[tx_series: 1 device]──┬── ANT ──┬──[rx_series: 3 stacked]──┬── RX
                                 │         │                          │
-                    [tx_shunt: 3 stacked] 20k                  [rx_shunt: 1 device]
+                    [tx_shunt: 3 stacked] 5k                   [rx_shunt: 1 device]
                                 │         │                          │
                                VSS       VSS                        VSS
-    (TX and RX also held at 0 V DC by 20 kohm each)
+    (TX and RX also held at 0 V DC by 5 kohm each)
 ```
 
 ## Results
 
-Schematic figures (circuits/ with estimated wire loads; no layout yet), worst over the corners tt,
-ss_hot, ss_cold and ff_hot unless the row names one corner. The figures come from the sign-off run
-`signoff run signoff/spdt.toml` of 2026-12-24, made by `bash .ci/run` in a clean clone (8 min 50 s
-on 8 cores), which ended SIGNOFF OPEN with only the model's row open.
+Every row is judged on the extracted layout: the core (sw_core) and the control driver
+(ctrl_driver) are drawn in Magic Tcl from the kit's generators, and the whole switch simulates the
+merged form of the core's RC extraction and the driver's RC extraction. Figures are the worst over
+the corners tt, ss_hot, ss_cold and ff_hot unless the row names one corner. They come from the
+sign-off run `signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone (31 min 1 s on
+8 cores for the whole of CI, a minute over the 30 minutes aimed at, which the pending list
+records), which ended SIGNOFF OPEN with only the model's row open.
 
 | Figure | Limit | Result | Corner | From |
 |---|---|---|---|---|
-| TX-mode insertion loss, 2.40 to 2.50 GHz | at most 1.8 dB | 0.65 dB | ss_hot | schematic |
-| RX-mode insertion loss, 2.40 to 2.50 GHz | at most 2.0 dB | 0.98 dB | ss_hot | schematic |
-| TX-to-RX isolation in TX mode | at least 20 dB (stretch 27) | 47.2 dB | ss_hot | schematic |
-| ANT return loss, TX mode | at least 10 dB | 20.5 dB | ss_hot | schematic |
-| ANT return loss, RX mode | at least 10 dB | 17.7 dB | ss_hot | schematic |
-| ANT return loss with the 100 fF pad, RX mode | (not a row) | 15.5 dB | ss_hot | schematic |
-| Input P1dB in TX mode, 2.45 GHz | at least 15 dBm (stretch 18) | 22 dBm or more (no 1 dB point up to the bench's top) | every corner | schematic |
-| Input P1dB, 10 mismatch samples | at least 15 dBm | 22 dBm or more in every sample (the bench's top) | ff_hot | schematic |
-| Switching time, MODE 50 % to 90 % envelope | at most 20 ns | 13.7 ns | ss_cold | schematic |
-| Break-before-make gap at the gates | at least 0 ns (own row) | 2.8 ns | ff_hot | schematic |
-| Static supply current | at most 0.5 uA | 0.0033 uA | tt | schematic |
-| Windows routed by the whole switch (TX, RX, TX, RX) | 4 of 4 | 4 | every corner | schematic |
-| DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV (own row) | 38 mV | ff_hot | schematic |
+| TX-mode insertion loss, 2.40 to 2.50 GHz | at most 1.8 dB | 0.83 dB | ss_hot | extracted |
+| RX-mode insertion loss, 2.40 to 2.50 GHz | at most 2.0 dB | 1.24 dB | ss_hot | extracted |
+| TX-to-RX isolation in TX mode | at least 20 dB (stretch 27) | 38.5 dB | ss_hot | extracted |
+| ANT return loss, TX mode | at least 10 dB | 20.5 dB | ss_hot | extracted |
+| ANT return loss, RX mode | at least 10 dB | 16.9 dB | ss_hot | extracted |
+| Input P1dB in TX mode, 2.45 GHz | at least 15 dBm (stretch 18) | 24.49 dBm | ff_hot | extracted |
+| Input P1dB, 10 mismatch samples | at least 15 dBm | 24.48 to 24.50 dBm | ff_hot | extracted |
+| Switching time, MODE 50 % to 90 % envelope | at most 20 ns | 16.1 ns | ss_cold | extracted |
+| Break-before-make gap at the gates | at least 0 ns (own row) | 3.45 ns | ff_hot | extracted |
+| Break-before-make gap, 10 mismatch samples | at least 0 ns (own row) | 3.33 to 3.51 ns | ff_hot | extracted |
+| Static supply current | at most 0.5 uA | 0.0033 uA | tt | extracted |
+| Windows routed by the whole switch (TX, RX, TX, RX) | 4 of 4 | 4 | every corner | extracted |
+| DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV (own row) | 45.7 mV | ss_cold | extracted |
 | Model P1dB against the transistors | at most 1 dB | not built yet | | |
 
-Each insertion-loss and isolation row of the specification is to be judged on the extracted core;
-the core is not drawn yet, so these stand on the schematic, and the pending list says so. The
-error budget, with every term against the kit's figures, is in doc/budget.md.
+The core alone (signoff/sw_core.toml) and the driver alone (signoff/ctrl_driver.toml) sign off
+with SIGNOFF PASS: no DRC error, LVS matched, and one row each on the extracted block. The
+crossings of the ranges that no sign-off corner takes are run by `make crossings` and recorded in
+doc/crossings.md. The error budget, with every term against the kit's figures and the wiring term
+of the drawn core, is in doc/budget.md.
+
+## Layout
+
+| Block | Size | Area | Sign-off |
+|---|---|---|---|
+| sw_core | 112.5 x 110.9 um | 12,476 um2 | signoff/sw_core.toml, SIGNOFF PASS |
+| ctrl_driver | 28.0 x 34.6 um | 968 um2 | signoff/ctrl_driver.toml, SIGNOFF PASS |
+
+The arms stand in two columns mirrored about ANT, each device in its own p-well and DNW, with TX,
+ANT and RX on metal3 and metal4 (doc/layout.md). The top cell that places both blocks is not drawn
+yet, and the pending list says so.
+
+![sw_core](doc/sw_core.png)
 
 ## Ports
 
@@ -65,20 +83,24 @@ the sign-off command of these machines. Only a run whose last line is SIGNOFF PA
 SIGNOFF OPEN means that all that failed stands on the list in signoff/pending.
 
 ```
-bash .ci/setup && make sim     # install what is missing, then every bench of the whole switch at typical with its table
+bash .ci/setup && make sim     # install what is missing, draw both blocks, then every bench of the whole switch at typical with its table
 make test                      # tcltest suite, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ff_hot` runs the benches at another corner. CI runs `bash .ci/run`, which calls
-`make test`.
+`make sim CORNER=ff_hot` runs the benches at another corner, `make layout` draws and extracts
+both blocks into build/layout/, and `make crossings` runs the crossings outside CI (about 35 min
+on four threads). CI runs `bash .ci/run`, which calls `make test`. The project also needs Magic,
+which draws and extracts the blocks.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt |
+| layout/ | Magic Tcl scripts that draw sw_core and ctrl_driver from the circuit files, the LVS view, the merged netlist form and the picture script |
 | benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model and the bench supply |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
-| signoff/ | the configuration, the locked limits' copy and the pending list |
-| doc/ | error budget, design review table, design failures, layout pictures |
+| signoff/ | the configurations (the whole switch, the core, the driver), the locked limits' copy and the pending list |
+| sweeps/ | configurations outside CI: the crossings, the circuit files alone, the diode form of the extracted core |
+| doc/ | error budget, layout, crossings, design review table, design failures, layout pictures |

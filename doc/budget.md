@@ -1,12 +1,14 @@
 # Error budget
 
 The budget starts from the plan's first-cut device figures, which set the arms' first sizes, and
-each term now carries the kit's figure as the benches measure it. All measured figures here come
-from the schematic (circuits/ with estimated wire loads, no layout yet). Unless a line says
-otherwise they are from the sign-off run `signoff run signoff/spdt.toml` of 2026-12-24 (the run
-behind the README's table; the compression figures of the 24 dBm form are from the run before
-it), and the device, hold, timing and compression-point figures from
-`signoff sim signoff/spdt.toml BENCH --corner CORNER --samples 0` runs of the same day.
+each term now carries the kit's figure as the benches measure it. Figures marked extracted come
+from the drawn core's merged RC extraction and the drawn driver's RC extraction, in the sign-off run
+`signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone on this revision (the run
+behind the README's table). Figures marked schematic come from the circuit files, either in the
+first cut's sign-off run (with estimated wire loads, before the core was drawn) or from
+`signoff sim sweeps/schematic.toml sparam --corner tt,ss_hot,ss_cold,ff_hot --samples 0` on this
+revision (no wiring at all). The device and hold figures are schematic, from
+`signoff sim signoff/spdt.toml BENCH --corner CORNER --samples 0` runs of the first cut.
 
 ## Device figures
 
@@ -36,23 +38,23 @@ arms' junctions and mismatch.
 
 TX mode, worst corner ss_hot (limit 1.8 dB):
 
-| term | equation | hand figure | budget | measured |
-|---|---|---|---|---|
-| series on-resistance (tx_series, W 200 um) | 20 log10(1 + Ron W / W / 100) | 5.5 ohm, 0.46 dB | 0.50 dB | 5.31 ohm, 0.449 dB |
-| off-capacitance of tx_shunt at TX and rx_series at ANT | 10 log10(1 + (25 omega C)^2) | 72 fF, 0.003 dB | 0.15 dB | 0.010 dB |
-| gate and body resistor loading, on and off devices | see below | | 0.20 dB | 0.070 dB |
-| wiring, junctions of the on device, rest | | | 0.30 dB | 0.122 dB |
-| total | | | 1.15 dB | 0.651 dB |
+| term | equation | hand figure | budget | schematic, first cut | extracted |
+|---|---|---|---|---|---|
+| series on-resistance (tx_series, W 200 um) | 20 log10(1 + Ron W / W / 100) | 5.5 ohm, 0.46 dB | 0.50 dB | 5.31 ohm, 0.449 dB | 0.449 dB |
+| off-capacitance of tx_shunt at TX and rx_series at ANT | 10 log10(1 + (25 omega C)^2) | 72 fF, 0.003 dB | 0.15 dB | 0.010 dB | 0.010 dB |
+| gate and body resistor loading, on and off devices | see below | | 0.20 dB | 0.070 dB | 0.070 dB |
+| wiring, junctions of the on device, hold resistors, rest | | | 0.30 dB | 0.122 dB | 0.304 dB |
+| total | | | 1.15 dB | 0.651 dB | 0.833 dB |
 
 RX mode, worst corner ss_hot (limit 2.0 dB):
 
-| term | equation | hand figure | budget | measured |
-|---|---|---|---|---|
-| series on-resistance (rx_series, 3 x 400 um) | 20 log10(1 + 3 Ron W / W / 100) | 8.3 ohm, 0.69 dB | 0.75 dB | 7.97 ohm, 0.666 dB |
-| off-capacitance of tx_series at ANT and rx_shunt at RX | 10 log10(1 + (25 omega C)^2) | 79 fF, 0.004 dB | 0.20 dB | 0.010 dB |
-| gate and body resistor loading | see below | | 0.20 dB | 0.015 dB |
-| wiring, junctions of the three on devices, rest | | | 0.30 dB | 0.287 dB |
-| total | | | 1.45 dB | 0.978 dB |
+| term | equation | hand figure | budget | schematic, first cut | extracted |
+|---|---|---|---|---|---|
+| series on-resistance (rx_series, 3 x 400 um) | 20 log10(1 + 3 Ron W / W / 100) | 8.3 ohm, 0.69 dB | 0.75 dB | 7.97 ohm, 0.666 dB | 0.666 dB |
+| off-capacitance of tx_series at ANT and rx_shunt at RX | 10 log10(1 + (25 omega C)^2) | 79 fF, 0.004 dB | 0.20 dB | 0.010 dB | 0.010 dB |
+| gate and body resistor loading | see below | | 0.20 dB | 0.015 dB | 0.015 dB |
+| wiring, junctions of the three on devices, hold resistors, rest | | | 0.30 dB | 0.287 dB | 0.554 dB |
+| total | | | 1.45 dB | 0.978 dB | 1.245 dB |
 
 Resistor loading. An on device's channel sees its gate resistor through Cg, and the off stacks'
 floating gates and bodies dissipate about sum(k^2) / Rg and sum(k^2) / Rb of the stack voltage,
@@ -61,21 +63,42 @@ Rg >= 20 / (omega Cg): tx_series 10 kohm against 4.3 kohm (Cg 0.30 pF), rx_serie
 2.1 kohm (0.61 pF), tx_shunt 10 kohm against 5.7 kohm (0.23 pF), rx_shunt 20 kohm against 8.6 kohm
 (0.15 pF). The body resistors are 20 kohm each.
 
-The RX-mode rest (0.29 dB) is the largest measured term after Ron, and it is close to its budget:
-it is mostly the junction capacitance of the three wide on devices and their wells. Once the core
-is drawn, the wiring resistance of the RF paths joins this term.
+The on-resistance, off-capacitance and loading terms come from the schematic arms alone (the
+sparam deck includes them), so they read the same in both columns. The rest holds everything
+else: the junction capacitance of the on devices and their wells, the 5 kohm RF holds (about
+0.04 dB a node), and on the drawn core the wiring. Drawn, the RX rest is 0.55 dB against its
+0.30 dB share. The total stays inside its budget (1.245 against 1.45 dB) and the row (2.0 dB),
+because Ron came in under its share.
+
+### Wiring term
+
+The whole switch on the circuit files without any wiring (sweeps/schematic.toml) against the
+same switch with the drawn core, both on this revision:
+
+| corner | il_tx, schematic / extracted (dB) | il_rx, schematic / extracted (dB) | iso_tx (dB) | rl_ant_rx (dB) |
+|---|---|---|---|---|
+| tt | 0.529 / 0.720 | 0.781 / 1.074 | 50.3 / 40.7 | 21.8 / 17.8 |
+| ss_hot | 0.643 / 0.833 | 0.961 / 1.245 | 47.2 / 38.5 | 19.8 / 16.9 |
+| ss_cold | 0.514 / 0.704 | 0.763 / 1.051 | 50.3 / 40.4 | 20.9 / 17.6 |
+| ff_hot | 0.620 / 0.810 | 0.909 / 1.203 | 49.1 / 40.1 | 22.4 / 17.7 |
+
+The drawn core costs 0.19 dB in TX mode and 0.28 to 0.29 dB in RX mode at every corner, 10 dB of
+isolation and 3 to 4 dB of RX-mode return loss. The difference also holds Magic's well capacitors
+in place of the kit's diodes, but the diode form of the same extraction moves il_rx by 0.03 dB
+only (doc/layout.md), so it is nearly all wiring resistance and capacitance.
 
 ## Isolation and return loss
 
 Isolation TX to RX in TX mode (limit 20 dB, stretch 27 dB): the off rx_series stack (about 52 fF,
 1.2 kohm at 2.45 GHz) feeds the on rx_shunt (11 ohm at ss_hot, in parallel with the LNA's 50 ohm),
-so the leak is about 20 log10(9 ohm / 1.2 kohm) = -43 dB by hand. Measured: 47.2 dB at ss_hot,
-the worst corner. The DNW ties and the substrate add their own paths once drawn.
+so the leak is about 20 log10(9 ohm / 1.2 kohm) = -43 dB by hand. Schematic: 47.2 dB at ss_hot,
+the worst corner. Extracted: 38.5 dB at ss_hot, about 9 dB less, from the coupling that the
+drawn wiring adds (next to the wiring term above).
 
 ANT return loss (limit 10 dB): RX mode is the worse mode, because the off tx_series (84 fF at
 ss_hot, from the sparam bench) and the wide on rx_series devices' junctions load ANT. The plan's
-bound of 0.45 pF at ANT gives 12 dB. Measured: 17.7 dB in RX mode and 20.5 dB in TX mode at ss_hot;
-with the 100 fF pad beside ANT, 15.5 dB and 17.6 dB.
+bound of 0.45 pF at ANT gives 12 dB. Extracted: 16.9 dB in RX mode and 20.5 dB in TX mode at
+ss_hot; with the 100 fF pad beside ANT, 14.9 dB and 17.6 dB.
 
 ## Compression point
 
@@ -102,8 +125,21 @@ swinging-end device of tx_shunt carries about 0.54 x 1.83 V = 0.99 V against a 2
 hold-resistor and body time constants (Rb Cbody about 5 ns) are covered by 60 periods (24.5 ns) a
 power step, and the settling check (two windows within 0.02 dB) passes at every step.
 
-The whole switch in the p1db bench reaches its 1 dB point between 24.3 and 25.1 dBm, lowest at
-ff_hot, and every one of the ten mismatch samples at ff_hot lies within 0.01 dB of the corner:
+The whole switch in the p1db bench reaches its 1 dB point between 24.5 and 25.4 dBm on the drawn
+core, lowest at ff_hot, and the ten mismatch samples at ff_hot lie within 0.02 dB of the corner:
+
+| corner | P1dB, extracted (dBm) | small-signal gain, extracted (dB) | share of the first tx_shunt / rx_series device at 15 dBm |
+|---|---|---|---|
+| tt | 25.24 | -0.76 | 0.49 / 0.45 |
+| ss_hot | 25.42 | -0.88 | 0.48 / 0.44 |
+| ss_cold | 25.23 | -0.75 | 0.48 / 0.47 |
+| ff_hot | 24.49 | -0.85 | 0.49 / 0.45 |
+| ff_hot, 10 mismatch samples | 24.48 to 24.50 | | |
+
+The extracted core has Magic's linear well capacitors, smaller than the kit's junctions; with the
+kit's diodes put back (doc/layout.md) the 1 dB point at ss_cold falls by 0.4 dB to 24.8 dBm and
+the first tx_shunt device's share rises to 0.57. The schematic runs of the first cut's circuit
+files (before the core was drawn, 20 kohm RF holds) gave:
 
 | corner | P1dB (dBm) | small-signal gain (dB) | run, one core |
 |---|---|---|---|
@@ -114,7 +150,8 @@ ff_hot, and every one of the ten mismatch samples at ff_hot lies within 0.01 dB 
 | ff_hot, 10 mismatch samples | 24.277 to 24.289 | -0.654 to -0.651 | 9 min 1 s for all 11 runs on 2 cores |
 
 The staircase climbs from 4 dBm in 0.5 dB steps and stops after the first step that is 1.02 dB
-down, so a run holds 42 to 44 steps. The off stacks share the swing at 15 dBm as on the hold bench:
+down, so a run holds 42 to 44 steps. On the schematic the off stacks share the swing at 15 dBm as
+on the hold bench:
 
 | corner | tx_shunt shares, TX end first | rx_series shares, ANT end first |
 |---|---|---|
@@ -141,25 +178,15 @@ ln(VDD / (VDD - Vt)) Rg Cg. RgCg is about 3.0 ns for tx_series, rx_series and rx
 for tx_shunt. The driver delays each turn-on on a small internal node (110 kohm for vc, 58 kohm for
 vcb, into the output inverter's own gates) and starts each turn-off from MODE.
 
-| figure | budget | measured |
+| figure | budget | extracted, drawn core and driver |
 |---|---|---|
-| switching time, worst edge | 20 ns | 9.6 (ff_hot) to 13.7 ns (ss_cold) |
-| break-before-make gap at the gates | 0 ns or more | 2.8 (ff_hot) to 5.0 ns (ss_cold); 2.2 ns at ff, 1.98 V, 85 C, res low |
+| switching time, worst edge | 20 ns | 11.0 (ff_hot) to 16.1 ns (ss_cold) |
+| break-before-make gap at the gates | 0 ns or more | 3.45 (ff_hot) to 6.28 ns (ss_cold); 3.33 to 3.51 ns over 10 mismatch samples at ff_hot |
 
-The crossings outside CI were run once for this bench, from copies of its run deck with the
-corner's header edited by hand (not kept in the project):
-
-| crossing | t_switch rise / fall (ns) | gap rise / fall (ns) |
-|---|---|---|
-| ff, 1.98 V, 85 C, res high | 10.97 / 11.60 | 2.92 / 2.77 |
-| ff, 1.98 V, 85 C, res low | 8.42 / 8.81 | 2.23 / 2.17 |
-| ff, 1.98 V, -40 C, res high | 10.15 / 11.03 | 3.08 / 2.97 |
-| ff, 1.98 V, -40 C, res low | 7.78 / 8.55 | 2.33 / 2.30 |
-| ss, 1.62 V, 85 C, res low | 8.59 / 9.63 | 3.03 / 3.32 |
-
-These figures were computed by a scratch script that takes the gates' one-period means and the
-envelope before the tone swap; at tt and ss_hot its figures agree with the post script's to the
-digits shown.
+The drawn blocks slow both edges: on the first cut's schematic the
+switching time was 9.6 to 13.7 ns and the gap 2.8 to 5.0 ns. At the crossings (doc/crossings.md)
+the switching time reaches 14.4 ns (ff, 1.62 V, 85 C, res high) and the gap falls to 2.58 ns (ff,
+1.98 V, 85 C, res low).
 
 Two corner reasons of the plan turned out otherwise: the slowest switching corner is ss_cold, not
 ss_hot (the PMOS pull-ups are weakest cold at 1.62 V), and the smallest gap is with res low, because
@@ -171,14 +198,38 @@ No resistor carries DC: every res_high_po ends on nodes at the same DC potential
 inverters leak 0.0033 uA at tt (budget 0.05 uA, limit 0.5 uA); at ff_hot it is 0.55 uA, which no
 row limits.
 
-With TX and ANT DC-blocked, as in use, rectified body current flows out through the RF nodes into
-the hold resistors (20 kohm each). At 15 dBm the nodes sit at 14 mV (tt), 32 mV (ss_hot), 38 mV
-(ff_hot) and -6 mV (ss_cold), from the dcbias bench; the project limits this to 50 mV. The hold
-resistors are therefore bounded to 20 to 50 kohm.
+With TX and ANT DC-blocked, as in use, the off stacks rectify and the hold resistors alone return
+the current. On the drawn core the nodes sit at -39 mV (tt), -33 mV (ss_hot), -46 mV (ss_cold) and
+-18 mV (ff_hot) at 15 dBm, from the dcbias bench with the RF holds at 5 kohm; the project limits
+this to 50 mV. With the first cut's 20 kohm the drawn core read up to -127 mV at ss_cold (see
+Design failures), although the schematic had read within 38 mV.
+
+## Area
+
+The drawn core takes 12,476 um2 and the driver 968 um2, 0.0134 mm2 together before the top cell
+places them. The comparison table of published 2.4 GHz series-shunt CMOS switches in "Design of a
+nanoswitch in 130 nm CMOS technology for 2.4 GHz wireless terminals" (Section 3, Table 2) gives:
+
+| Design | Process | Area (mm2) |
+|---|---|---|
+| its reference [8], 2001 | 0.18 um | 0.45, with pads |
+| its references [9] and [10], 2001 and 2004 | 0.18 um | 0.28 |
+| its reference [14], 2006 | 0.18 um | 0.03 |
+| its reference [11], 2004 | 0.35 um | 0.026 |
+| that paper's own switch, 2014 | 0.13 um | 0.0071 |
+| this core and driver, drawn | sky130 | 0.0134 |
+
+Our area goes mostly to the isolated wells and the bias resistors: every one of the eight devices
+has its own DNW with the kit's ring, neighbouring DNWs keep 6.3 um apart, and the resistor banks
+beside the two columns take more than half the core's width.
 
 ## Compute
 
 A p1db run is at most 53 steps x 60 periods x 80 samples, stopped one step past 1 dB (42 to 44
-steps), on the whole switch. A run takes 90 to 102 s wall at one corner, and the 14 p1db runs of
-a sign-off (four corners and ten mismatch samples) take about 22 CPU-minutes. Before the well
-diodes' series resistance was dropped, the 37-step form up to 22 dBm took 13.5 min at tt alone. Every other bench runs in seconds: switching about 10 s, function 7 s, dcbias about 1 min, sparam and idle about 1 s.
+steps), on the whole switch. On the drawn core's merged extraction a run takes about 7.5 CPU-minutes
+(four corners took 30 CPU-minutes, `signoff sim signoff/spdt.toml p1db --corner
+tt,ss_hot,ss_cold,ff_hot --samples 0 -j 4`), against 90 to 102 s on the circuit files; Magic's own
+RC netlist would take well over an hour (doc/layout.md). The 14 p1db runs of a sign-off (four
+corners and ten mismatch samples) are most of the whole CI run, which took 31 min 1 s on 8 cores
+(219 CPU-minutes), just over the 30 minutes aimed at. The other benches on the drawn core take
+about 1 min (switching), 4 min (dcbias) and seconds (sparam, idle, function).

@@ -107,3 +107,39 @@ Neither change touches the RF path or the plates.
 The core is therefore signed off on the merged form of Magic's RC extraction, which `make layout`
 writes to build/layout/sw_core_merged.spice, and signoff/sw_core.toml names it as the cell's
 extracted netlist. `-D extracted=` runs the same configuration on Magic's own netlist.
+
+## Well junctions: Magic's form and the diode form
+
+Magic extracts each p-well and DNW only as linear capacitors (p-well to DNW, DNW to substrate),
+which LVS needs, while the circuit files carry the kit's pw2dn and ps2dn diodes. The sign-off
+judges Magic's form. To show what that leaves out, sweeps/diode_form.tcl writes a copy of the
+merged netlist in which those capacitors are replaced by pw2dn and ps2dn sized from the wells drawn
+in the GDS (8 wells, 24 capacitors, named by their body so that a deck can reach them), and
+sweeps/diodes.toml runs the benches on it:
+
+```
+tclsh sweeps/diode_form.tcl --netlist build/layout/sw_core_merged.spice --gds build/layout/sw_core.gds --out build/diodes/sw_core.spice
+signoff sim sweeps/diodes.toml p1db sparam --corner ss_cold,ff_hot --samples 0 -j 1
+```
+
+Both forms were run on the core with 10 kohm RF holds (the revision before the holds went to
+5 kohm, which does not touch the wells), the Magic form by
+`signoff sim signoff/spdt.toml sparam p1db ... --corner tt,ss_hot,ss_cold,ff_hot --samples 0`.
+
+| Figure | ss_cold, Magic | ss_cold, diodes | ff_hot, Magic | ff_hot, diodes |
+|---|---|---|---|---|
+| il_tx (dB) | 0.670 | 0.675 | 0.769 | 0.769 |
+| il_rx (dB) | 1.017 | 1.044 | 1.162 | 1.169 |
+| iso_tx (dB) | 40.4 | 41.3 | 40.1 | 40.4 |
+| rl_ant_rx (dB) | 17.4 | 16.2 | 17.6 | 17.1 |
+| P1dB (dBm) | 25.20 | 24.81 | 24.45 | above 24.0, run stopped at 24.5 |
+| share of the first tx_shunt device at 15 dBm | 0.47 | 0.57 | 0.49 | |
+| share of the first rx_series device at 15 dBm | 0.47 | 0.48 | 0.44 | |
+
+The kit's junctions are two to four times Magic's capacitance, so with them the first tx_shunt
+device takes more of the stack's swing and the 1 dB point falls by 0.4 dB at ss_cold. Every row
+keeps its margin in both forms (P1dB at least 15 dBm). At ff_hot the diode form stops with a time
+step too small at the RX shunt's drain at 1.004 us, in the step at 24.5 dBm, after 24.0 dBm was
+passed without 1 dB of compression. It stopped at the same time point with the default options,
+with `method=gear` and with `reltol=1e-4`, on both revisions of the holds, so its 1 dB point there
+is known only to lie above 24.0 dBm.
