@@ -228,7 +228,7 @@ beside the two columns take more than half the core's width.
 A p1db run is at most 53 steps x 60 periods x 80 samples, stopped one step past 1 dB (42 to 44
 steps), on the whole switch. On the drawn core's merged extraction a run takes about 7.5 CPU-minutes
 (four corners took 30 CPU-minutes, `signoff sim signoff/spdt.toml p1db --corner
-tt,ss_hot,ss_cold,ff_hot --samples 0 -j 4`), against 90 to 102 s on the circuit files; Magic's own
+tt,ss_hot,ss_cold,ff_hot --samples 0 -j 4`, on the revision with 20 kohm RF holds), against 90 to 102 s on the circuit files; Magic's own
 RC netlist would take well over an hour (doc/layout.md). The 14 p1db runs of a sign-off (four
 corners and ten mismatch samples) are most of the whole CI run, which took 31 min 1 s on 8 cores
 (219 CPU-minutes), just over the 30 minutes aimed at. The other benches on the drawn core take

@@ -71,6 +71,14 @@ the drawing reached only at the 19 um length, and LVS found the ports without th
 Fix: none in the kept core, whose holds across the devices keep 19 um. A metal2 strip from each
 terminal to its plate drew clean in one trial and can be added when shorter holds are needed.
 
+**The diode form of the extracted core stopped at ff_hot.** With Magic's well capacitors replaced
+by the kit's pw2dn and ps2dn, the p1db run at ff_hot stopped with a time step too small at the RX
+shunt's drain in the 24.5 dBm step, after 24.0 dBm had passed without 1 dB of compression. It
+stopped at the same time point with the default options, with `method=gear` and with
+`reltol=1e-4`, with the RF holds at 20 and at 10 kohm. Cause: not found; the well-diode settings
+of the p1db deck (rs = 0, fc = 0.9) were applied. Fix: none yet. The comparison at ff_hot is
+recorded as a bound (above 24.0 dBm), and the judged form, Magic's, runs through.
+
 ## Benches and measurement
 
 **Switching time read 60 ns at ss_hot.** The rising edge's final envelope was taken over the 5 ns

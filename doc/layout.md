@@ -50,13 +50,13 @@ vc at the corner's vdd, vcb at 0, 50 ohm ports).
 
 | Corner | il_tx_core (dB), limit 1.8 |
 |---|---|
-| tt | 0.69 |
-| ss_hot | 0.80 |
-| ss_cold | 0.67 |
-| ff_hot | 0.77 |
+| tt | 0.72 |
+| ss_hot | 0.83 |
+| ss_cold | 0.71 |
+| ff_hot | 0.81 |
 
-These figures come from `signoff run signoff/sw_core.toml` on the core with its 10 kohm RF holds,
-extracted. Magic finds 1546 fF of wiring capacitance (sw_core.wiring_fF), and the merged form keeps
+These figures come from `signoff run signoff/sw_core.toml` in the CI run of the whole project in a
+clean clone, on the core with its 5 kohm RF holds, extracted. Magic finds 1546 fF of wiring capacitance (sw_core.wiring_fF), and the merged form keeps
 all of it. The wiring term of the whole switch, extracted against the circuit files, is in the
 error budget.
 
