@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit signoff pending crossings clean layout-driver layout
+.PHONY: all sim test unit model-test signoff pending crossings clean layout-driver layout
 
 all: sim
 
@@ -59,6 +59,12 @@ sim signoff crossings: layout
 unit:
 	tclsh tests/all.tcl
 
+# the envelope model's own testbench, on round test parameters
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/spdt_tb tests/cases/spdt_parameters.sv models/spdt.sv models/spdt_tb.sv
+	vvp -n build/model/spdt_tb
+
 signoff:
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
@@ -68,7 +74,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit signoff pending
+test: unit model-test signoff pending
 
 clean:
 	rm -rf build

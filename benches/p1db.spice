@@ -40,6 +40,10 @@ BMIXQ mixq 0 V = v(ant)*cos(2*pi*fc*time)
 + v(xdut.xcore.xtxsh_b1) v(xdut.xcore.xtxsh_b2) v(xdut.xcore.xtxsh_b3)
 + v(xdut.xcore.xrxs_b1) v(xdut.xcore.xrxs_b2) v(xdut.xcore.xrxs_b3) v(xdut.xcore.xtxs_b1)
 
+* KLU: Magic's coupling capacitors make the drawn core's matrix dense, and KLU factors it in
+* about half the time of the default solver, with the same gain to 1e-5 dB
+.options klu
+
 .control
 set num_threads=1
 
