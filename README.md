@@ -44,7 +44,7 @@ records), which ended SIGNOFF OPEN with only the model's row open.
 | Static supply current | at most 0.5 uA | 0.0033 uA | tt | extracted |
 | Windows routed by the whole switch (TX, RX, TX, RX) | 4 of 4 | 4 | every corner | extracted |
 | DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV (own row) | 45.7 mV | ss_cold | extracted |
-| Model P1dB against the transistors | at most 1 dB | not built yet | | |
+| Model P1dB against the transistors | at most 1 dB | not built yet: the model exists, its fitting bench does not | | |
 
 The core alone (signoff/sw_core.toml) and the driver alone (signoff/ctrl_driver.toml) sign off
 with SIGNOFF PASS: no DRC error, LVS matched, and one row each on the extracted block. The
@@ -78,13 +78,14 @@ yet, and the pending list says so.
 
 ## Running it
 
-The project needs ngspice 45, the sky130A kit under PDK_ROOT, Tcl 8.6 with tcllib, and `signoff`,
+The project needs ngspice 45, the sky130A kit under PDK_ROOT, Tcl 8.6 with tcllib, Icarus Verilog for
+the envelope model, and `signoff`,
 the sign-off command of these machines. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that all that failed stands on the list in signoff/pending.
 
 ```
 bash .ci/setup && make sim     # install what is missing, draw both blocks, then every bench of the whole switch at typical with its table
-make test                      # tcltest suite, signoff run on every configuration, then signoff/pending
+make test                      # tcltest suite, the model's testbench, signoff run on every configuration, then signoff/pending
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another corner, `make layout` draws and extracts
@@ -99,6 +100,7 @@ which draws and extracts the blocks.
 | circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt |
 | layout/ | Magic Tcl scripts that draw sw_core and ctrl_driver from the circuit files, the LVS view, the merged netlist form and the picture script |
 | benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model and the bench supply |
+| models/ | the real-number SystemVerilog envelope model and its testbench (doc/model.md) |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
 | signoff/ | the configurations (the whole switch, the core, the driver), the locked limits' copy and the pending list |

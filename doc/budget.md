@@ -226,10 +226,25 @@ beside the two columns take more than half the core's width.
 ## Compute
 
 A p1db run is at most 53 steps x 60 periods x 80 samples, stopped one step past 1 dB (42 to 44
-steps), on the whole switch. On the drawn core's merged extraction a run takes about 7.5 CPU-minutes
-(four corners took 30 CPU-minutes, `signoff sim signoff/spdt.toml p1db --corner
-tt,ss_hot,ss_cold,ff_hot --samples 0 -j 4`, on the revision with 20 kohm RF holds), against 90 to 102 s on the circuit files; Magic's own
-RC netlist would take well over an hour (doc/layout.md). The 14 p1db runs of a sign-off (four
-corners and ten mismatch samples) are most of the whole CI run, which took 31 min 1 s on 8 cores
-(219 CPU-minutes), just over the 30 minutes aimed at. The other benches on the drawn core take
-about 1 min (switching), 4 min (dcbias) and seconds (sparam, idle, function).
+steps), on the whole switch. On the drawn core's merged extraction a run first took about 7.5
+CPU-minutes (four corners took 30 CPU-minutes, `signoff sim signoff/spdt.toml p1db --corner
+tt,ss_hot,ss_cold,ff_hot --samples 0 -j 4`, on the revision with 20 kohm RF holds), against 90 to
+102 s on the circuit files; Magic's own RC netlist would take well over an hour (doc/layout.md).
+With the default solver the 14 p1db runs of a sign-off were most of a whole CI run of 31 min 1 s on
+8 cores (219 CPU-minutes).
+
+ngspice's statistics (`rusage all`) on the first three steps at ff_hot showed 32 of 43 s in matrix
+factoring: Magic's coupling capacitors tie the drawn core's 175 nets densely together. With
+`.options klu` the same three steps took 21 s and gave the same step gains to 1e-5 dB, so the long
+transient benches (p1db, switching, dcbias, function, idle, hotswitch) use KLU. One bench at one
+corner on an idle machine, `signoff sim signoff/spdt.toml BENCH --corner C --samples 0 -j 1`:
+
+| Bench, corner | Default solver (CI run, 8 jobs) | KLU | Figure, default / KLU |
+|---|---|---|---|
+| p1db, ff_hot | 695 s | 345 s | 24.4905 / 24.4907 dBm |
+| switching, ss_cold | 141 s | 55 s | t_switch 16.1081 / 16.1081 ns |
+| dcbias, ss_cold | 234 s | 144 s | 45.7 / 45.6 mV |
+| function, tt | 133 s | 79 s | 4 / 4 windows |
+
+The default solver's times come from a loaded machine (eight runs at once), so they overstate the
+gain somewhat.

@@ -42,5 +42,5 @@ and `make model-test` runs it in Icarus as part of `make test`. It checks the sm
 in TX mode, a gain that falls at every step of a 40-step drive ramp and ends more than 1 dB down,
 both MODE edges (each path before and after its break, the new path still off before its make, 90 %
 of the new envelope at make + tau ln 10 within 0.12 ns), and that neither output is ever non-finite
-after MODE is driven. Three edits of the model were tried against it by hand-made copies (tau
-doubled, the TX-to-RX edge given the rise's make time, the Rapp output doubled), and each failed it.
+after MODE is driven. Three edited copies of the model (tau doubled, the TX-to-RX edge given the
+rise's make time, the Rapp output doubled) were run against it once, and each failed it.
