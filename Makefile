@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit signoff pending crossings clean layout-driver layout
+.PHONY: all sim test unit signoff pending crossings clean layout-driver layout layout-top
 
 all: sim
 
@@ -52,6 +52,15 @@ layout: layout-driver
 	tclsh layout/lvs_view.tcl build/layout/sw_core.cdl $(CORE_CIRCUITS)
 	signoff extract signoff/sw_core.toml -D extracted= -j 1 --to build/layout/magic --out build/layout/extract
 	tclsh layout/merge_fingers.tcl build/layout/magic/sw_core.spice build/layout/sw_core_merged.spice
+
+# the whole switch: both blocks placed and wired, and its LVS view
+layout-top: layout
+	rm -f build/layout/spdt.gds build/layout/spdt.cdl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/spdt.tcl < /dev/null > build/layout/spdt.log 2>&1 \
+	    || { tail -n 3 build/layout/spdt.log; false; }
+	@grep "^spdt:" build/layout/spdt.log
+	@test -s build/layout/spdt.gds
+	tclsh layout/lvs_view.tcl build/layout/spdt.cdl build/layout/sw_core.cdl circuits/ctrl_driver.spice circuits/spdt.spice
 
 # the switch's benches and every configuration read the drawn blocks
 sim signoff crossings: layout
