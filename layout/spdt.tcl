@@ -63,6 +63,7 @@ lassign [at 23.03 8.57] vcb_pin_x vcb_y
 lassign [at 6.8 8.57] vcb_x -
 via via2 $vcb_pin_x $vcb_y 0.14
 via via3 $vcb_pin_x $vcb_y 0.16
+rect m3 [expr {$vcb_pin_x - 0.3}] [expr {$vcb_y - 0.3}] [expr {$vcb_pin_x + 0.3}] [expr {$vcb_y + 0.3}]
 via via3 $vcb_x $vcb_y 0.16
 rect m4 $vcb_x [expr {$vcb_y - 0.3}] $vcb_pin_x [expr {$vcb_y + 0.3}]
 

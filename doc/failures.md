@@ -79,6 +79,10 @@ stopped at the same time point with the default options, with `method=gear` and 
 of the p1db deck (rs = 0, fc = 0.9) were applied. Fix: none yet. The comparison at ff_hot is
 recorded as a bound (above 24.0 dBm), and the judged form, Magic's, runs through.
 
+**The top cell failed met3.6 at the driver's vcb pin.** The via2 and via3 stacked there left a
+metal3 pad of less than 0.24 um², because nothing else on metal3 touches that point. Fix: a
+0.6 um square of metal3 is painted over the stack.
+
 ## Benches and measurement
 
 **Switching time read 60 ns at ss_hot.** The rising edge's final envelope was taken over the 5 ns

@@ -60,6 +60,23 @@ clean clone, on the core with its 5 kohm RF holds, extracted. Magic finds 1546 f
 all of it. The wiring term of the whole switch, extracted against the circuit files, is in the
 error budget.
 
+## Top cell
+
+The whole switch (layout/spdt.tcl, `make layout-top`) reads the two drawn blocks from their GDS
+and places the control driver above the core's west rails, with a channel of about 6.5 um
+between them. Each of vss, vdd, vcb and vc leaves the driver on its own metal3 drop and crosses
+the channel on its own metal4 level to the core's metal3 rail, which is carried up to meet it.
+The drops stay west of the driver's own metal3 and metal4. The driver's vcb output sits at its
+east side, so it first runs west on metal4 over the driver. MODE is brought up on metal3 out of
+the driver's top edge and labelled there. We add no RF wiring: the tx, ant and rx ports are
+labelled on the core's own plates, so the blocks' extracted RF figures stand for the top. Both
+blocks tap the substrate through their vss, which the top joins into one ground.
+
+The LVS view (build/layout/spdt.cdl) holds the core's view, the driver's schematic and the spdt
+subcircuit. signoff/spdt_top.toml checks the top cell and runs the function bench on it at tt.
+
+![spdt](spdt.png)
+
 ## Planted faults
 
 The layout fault (tests/faults/rx_shunt_wrong_rail.patch) draws the RX shunt's gate resistor to the
