@@ -58,10 +58,11 @@ of the drawn core, is in doc/budget.md.
 |---|---|---|---|
 | sw_core | 112.5 x 110.9 um | 12,476 um2 | signoff/sw_core.toml, SIGNOFF PASS |
 | ctrl_driver | 28.0 x 34.6 um | 968 um2 | signoff/ctrl_driver.toml, SIGNOFF PASS |
+| spdt (top) | 112.5 x 152.0 um | 17,095 um2 | signoff/spdt_top.toml, SIGNOFF OPEN: DRC and LVS pass, the function row waits for a mended merged netlist |
 
 The arms stand in two columns mirrored about ANT, each device in its own p-well and DNW, with TX,
-ANT and RX on metal3 and metal4 (doc/layout.md). The top cell that places both blocks is not drawn
-yet, and the pending list says so.
+ANT and RX on metal3 and metal4 (doc/layout.md). The top cell places the driver above the core's
+control rails and adds no RF wiring of its own.
 
 ![sw_core](doc/sw_core.png)
 
@@ -98,11 +99,11 @@ which draws and extracts the blocks.
 | Folder | Content |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt |
-| layout/ | Magic Tcl scripts that draw sw_core and ctrl_driver from the circuit files, the LVS view, the merged netlist form and the picture script |
+| layout/ | Magic Tcl scripts that draw sw_core and ctrl_driver from the circuit files and place both in the top cell spdt, the LVS view, the merged netlist form and the picture script |
 | benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model and the bench supply |
 | models/ | the real-number SystemVerilog envelope model and its testbench (doc/model.md) |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
-| signoff/ | the configurations (the whole switch, the core, the driver), the locked limits' copy and the pending list |
+| signoff/ | the configurations (the whole switch, the core, the driver, the drawn top), the locked limits' copy and the pending list |
 | sweeps/ | configurations outside CI: the crossings, the circuit files alone, the diode form of the extracted core |
 | doc/ | error budget, layout, crossings, design review table, design failures, layout pictures |

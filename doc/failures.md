@@ -79,6 +79,10 @@ stopped at the same time point with the default options, with `method=gear` and 
 of the p1db deck (rs = 0, fc = 0.9) were applied. Fix: none yet. The comparison at ff_hot is
 recorded as a bound (above 24.0 dBm), and the judged form, Magic's, runs through.
 
+**The top cell failed met3.6 at the driver's vcb pin.** The via2 and via3 stacked there left a
+metal3 pad of less than 0.24 um², because nothing else on metal3 touches that point. Fix: a
+0.6 um square of metal3 is painted over the stack.
+
 ## Benches and measurement
 
 **Switching time read 60 ns at ss_hot.** The rising edge's final envelope was taken over the 5 ns
@@ -165,3 +169,11 @@ ngspice stopped with "no such vector gvc_txs": the bench probed the gates as
 with x1/n written x1_n. Fix: the switching and p1db benches probe the drawn core's names
 (`v(xdut.xcore.xtxs_g1)`), and dcbias reads the ports themselves. Note that this leaves those
 benches for the extracted core only; sweeps/schematic.toml serves the benches that read ports.
+
+**The merged netlist of the top cell is refused.** layout/merge_fingers.tcl, run on the top's
+RC extraction, leaves the body of one driver nfet (X178 in Magic's netlist, on the vss piece
+vss__label5xt25) on a node, vss__m11, that no resistor joins to vss, so signoff's pex check counts
+42 nets against the schematic's 41. The script was written and checked on the core alone, where
+every device body is a named well net. Fix: not made yet; the function row of the top stays
+pending until the script joins such terminals to their net.
+
