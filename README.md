@@ -25,9 +25,8 @@ Every row is judged on the extracted layout: the core (sw_core) and the control 
 (ctrl_driver) are drawn in Magic Tcl from the kit's generators, and the whole switch simulates the
 merged form of the core's RC extraction and the driver's RC extraction. Figures are the worst over
 the corners tt, ss_hot, ss_cold and ff_hot unless the row names one corner. They come from the
-sign-off run `signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone (31 min 1 s on
-8 cores for the whole of CI, a minute over the 30 minutes aimed at, which the pending list
-records), which ended SIGNOFF OPEN with only the model's row open.
+sign-off run `signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone of 7e79d85
+(15 min 49 s on 8 cores for the whole of CI), which ended SIGNOFF OPEN with only the model's row open.
 
 | Figure | Limit | Result | Corner | From |
 |---|---|---|---|---|
@@ -43,7 +42,7 @@ records), which ended SIGNOFF OPEN with only the model's row open.
 | Break-before-make gap, 10 mismatch samples | at least 0 ns (own row) | 3.33 to 3.51 ns | ff_hot | extracted |
 | Static supply current | at most 0.5 uA | 0.0033 uA | tt | extracted |
 | Windows routed by the whole switch (TX, RX, TX, RX) | 4 of 4 | 4 | every corner | extracted |
-| DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV (own row) | 45.7 mV | ss_cold | extracted |
+| DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV (own row) | 45.6 mV | ss_cold | extracted |
 | Model P1dB against the transistors | at most 1 dB | not built yet: the model exists, its fitting bench does not | | |
 
 The core alone (signoff/sw_core.toml) and the driver alone (signoff/ctrl_driver.toml) sign off

@@ -247,4 +247,5 @@ corner on an idle machine, `signoff sim signoff/spdt.toml BENCH --corner C --sam
 | function, tt | 133 s | 79 s | 4 / 4 windows |
 
 The default solver's times come from a loaded machine (eight runs at once), so they overstate the
-gain somewhat.
+gain somewhat. With KLU the whole CI run of 7e79d85 in a clean clone took 15 min 49 s on 8 cores, with
+the same figures as before to the table's digits (dc_rf 45.6 mV against 45.7 mV).
