@@ -74,7 +74,8 @@ blocks tap the substrate through their vss, which the top joins into one ground.
 
 The LVS view (build/layout/spdt.cdl) holds the core's view, the driver's schematic and the spdt
 subcircuit. signoff/spdt_top.toml checks the top cell and runs the function bench on it at tt.
-The top (112.5 x 152.0 um, 17,095 um2) passes DRC and LVS there (53 devices, 6 ports). The
+The top (112.5 x 152.0 um, 17,095 um2) passes DRC and LVS there (53 devices, 6 ports) in the
+CI run of 7e79d85. The
 function row has no figure yet. Its bench reads the merged form of the top's extraction, which
 layout/merge_fingers.tcl builds as it does for the core, but on the top it leaves one driver
 nfet's body on a net of its own (vss__m11), so signoff refuses the netlist as an extraction of
