@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit model-test signoff pending crossings clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test signoff pending crossings iso-terms clean layout-driver layout layout-top
 
 all: sim
 
@@ -28,6 +28,15 @@ CROSSING_JOBS := 4
 crossings:
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 	@echo; cat build/crossings/spec/table.md
+
+# isolation's budget terms at every corner, on the circuit files and on the drawn core
+ISO_CORNERS := tt,ss_hot,ss_cold,ff_hot
+
+iso-terms:
+	signoff sim sweeps/iso_terms_schematic.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms_schematic
+	signoff sim sweeps/iso_terms.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms
+	@echo; echo "Schematic:"; cat build/iso_terms_schematic/spec/table.md
+	@echo; echo "Drawn core:"; cat build/iso_terms/spec/table.md
 
 # the control driver's GDS, drawn by Magic from the schematic's sizes
 layout-driver:
@@ -65,7 +74,7 @@ layout-top: layout
 	tclsh layout/merge_fingers.tcl build/layout/top_magic/spdt.spice build/layout/spdt_merged.spice
 
 # the switch's benches and every configuration read the drawn blocks
-sim crossings: layout
+sim crossings iso-terms: layout
 signoff: layout-top
 
 unit:
