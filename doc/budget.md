@@ -89,11 +89,68 @@ only (doc/layout.md), so it is nearly all wiring resistance and capacitance.
 
 ## Isolation and return loss
 
-Isolation TX to RX in TX mode (limit 20 dB, stretch 27 dB): the off rx_series stack (about 52 fF,
-1.2 kohm at 2.45 GHz) feeds the on rx_shunt (11 ohm at ss_hot, in parallel with the LNA's 50 ohm),
-so the leak is about 20 log10(9 ohm / 1.2 kohm) = -43 dB by hand. Schematic: 47.2 dB at ss_hot,
-the worst corner. Extracted: 38.5 dB at ss_hot, about 9 dB less, from the coupling that the
-drawn wiring adds (next to the wiring term above).
+Isolation TX to RX in TX mode (limit 20 dB, stretch 27 dB) is a divider. ANT, driven from TX
+through the on tx_series and loaded by the antenna, leaks through the off rx_series stack (the
+series element, an admittance Y) into the on rx_shunt in parallel with the LNA's 50 ohm (the shunt
+element). The leak is about |Y| (Ron || 50 ohm), and in dB it splits into one term for each
+element, each counted as isolation it adds:
+
+    iso = -20 log10(|Y| 50 ohm) + 20 log10(1 + 50 ohm / Ron) + rest
+
+The iso_terms bench measures the terms on the arms alone, as the sparam bench does for insertion
+loss, at 2.50 GHz, the band's worst point for a capacitive leak. The series term is the off
+rx_series' transfer admittance (ANT end driven, RX end grounded) on a copy of the arm whose gate
+and body resistors are taken as ideal (1 H chokes, open at RF and shorts at DC), written as a
+capacitance. The shunt term uses the on rx_shunt's resistance at DC. The resistor loading is how
+far the arm as drawn moves from that copy. The control and supply term is the whole switch against
+the core alone with ideal vc, vcb and VDD. The rest is what is left of the core's isolation: the
+on tx_series' resistance, the junctions at ANT and RX and the RF holds. The wiring term is the drawn
+core's rest less the circuit files' rest.
+
+The plan gives isolation three leaks, added in phase: the divider at -38 dB (hand figure -43 dB),
+VDD and the DNW ties at -32 dB, and the wiring and substrate once drawn at -30 dB, -23 dB together
+against the 20 dB limit. The budget below keeps that sum. The divider's 38 dB is split between its
+two elements, each keeping about half of the 4.7 dB between the hand figures and 38 dB. Added in
+phase to the divider, the second leak costs 9.5 dB of isolation and the third 5.3 dB. The plan
+gives no share inside the second leak, so we set one here: 1.0 dB for the resistor loading (every
+gate resistor is at least twice its floor, so by hand the loading moves |Y| by a few percent),
+3.0 dB for the control and supply path and 5.5 dB for the rest.
+
+TX mode, worst corner ss_hot:
+
+| term | equation | hand figure | budget | schematic | extracted |
+|---|---|---|---|---|---|
+| off-capacitance of rx_series, ideal resistors | -20 log10(omega C 50 ohm) | 52 fF, 27.8 dB | at least 25.5 dB (68 fF) | 35.2 fF, 31.17 dB | 35.2 fF, 31.16 dB |
+| on-resistance of rx_shunt, with the LNA | 20 log10(1 + 50 ohm / Ron) | 11 ohm, 14.9 dB | at least 12.5 dB (15.5 ohm) | 10.67 ohm, 15.10 dB | 10.67 ohm, 15.10 dB |
+| gate and body resistor loading of rx_series | 20 log10(\|Y ideal\| / \|Y\|) | | at least -1.0 dB | 0.17 dB | 0.18 dB |
+| control and supply path | whole switch less the core with ideal controls | | at least -3.0 dB | 0.003 dB | 0.029 dB |
+| rest: tx_series Ron, junctions, RF holds | what is left of the core | 0.47 dB (tx_series Ron) | at least -5.5 dB | 0.81 dB | 0.81 dB |
+| wiring | rest, drawn less circuit files | | at least -5.3 dB | | -8.82 dB |
+| total (iso_tx) | | 43.1 dB | at least 23.2 dB | 47.25 dB | 38.46 dB |
+
+Every corner, circuit files / drawn core where the two runs differ (dB unless marked):
+
+| corner | C (fF) | off-capacitance | Ron (ohm) | on-resistance | resistor loading | control and supply | rest | wiring | iso_tx |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 32.4 | 31.88 | 7.60 | 17.59 | 0.18 | 0.004 | 0.61 | -9.61 | 50.28 / 40.67 |
+| ss_hot | 35.2 | 31.17 / 31.16 | 10.67 | 15.10 | 0.17 / 0.18 | 0.003 / 0.029 | 0.81 | -8.82 | 47.25 / 38.46 |
+| ss_cold | 33.0 | 31.72 | 7.43 | 17.76 | 0.19 | 0.004 / 0.001 | 0.60 | -9.82 | 50.27 / 40.45 |
+| ff_hot | 31.4 / 31.3 | 32.16 / 32.19 | 9.45 | 15.98 | 0.26 / 0.23 | 0.004 / 0.016 | 0.74 | -9.01 | 49.14 / 40.14 |
+
+The divider gives 46.3 dB at ss_hot against its 38 dB budget, 3.6 dB more than by hand, because
+the stack passes 35 fF rather than the 52 fF of three Coff in series: the inner nodes' capacitance
+to the substrate (bodies, wells, the holds' poly) sends part of the leak to ground before it
+reaches RX. The gate and body resistors add 0.2 dB for the same reason, and the driver and supply
+add nothing measurable. The wiring, 8.8 to 9.8 dB, is over its 5.3 dB share, but the divider's
+surplus covers it, and the drawn switch keeps 38.5 dB against the 23.2 dB budget and the 27 dB
+stretch. The terms of the arms alone read the same in both runs to within 0.03 dB. That is the
+solver's scatter on the ideal copy at the hot corners (see Design failures), so the loading term is
+known to about 0.03 dB.
+
+The figures come from `make iso-terms`, which runs `signoff sim sweeps/iso_terms_schematic.toml
+iso_terms --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 1` (circuit files, no wiring) and the same
+on sweeps/iso_terms.toml (drawn core), on this revision. The totals agree with the sparam bench's
+iso_tx in the Wiring term table to its digits.
 
 ANT return loss (limit 10 dB): RX mode is the worse mode, because the off tx_series (84 fF at
 ss_hot, from the sparam bench) and the wide on rx_series devices' junctions load ANT. The plan's
