@@ -193,6 +193,22 @@ core, lowest at ff_hot, and the ten mismatch samples at ff_hot lie within 0.02 d
 | ff_hot | 24.49 | -0.85 | 0.49 / 0.45 |
 | ff_hot, 10 mismatch samples | 24.48 to 24.50 | | |
 
+At 15 dBm and ff_hot each off device keeps at least 6.9 dB of headroom on the drawn core. The
+table takes each device's peak Vds over the settled last 8 periods of the 15 dBm step and sets it
+against the 2.0 V hold of one off device from the hold bench, as 20 log10(2.0 V / peak). The hold
+was measured on a W 100 um device and is taken as the same for the wider ones, since it is a
+voltage per device. The figures come from p1db.dat of `signoff sim signoff/spdt.toml p1db --corner
+ff_hot --samples 0 -j 1 --out build/p1db_ff_hot` on this revision (P1dB 24.49 dBm):
+
+| off device, ff_hot, 15 dBm | share of its stack | peak Vds (V) | headroom (dB) |
+|---|---|---|---|
+| tx_shunt 1 (TX end), stack peak 1.84 V | 0.492 | 0.904 | 6.9 |
+| tx_shunt 2 | 0.320 | 0.588 | 10.6 |
+| tx_shunt 3 (ground end) | 0.317 | 0.582 | 10.7 |
+| rx_series 1 (ANT end), stack peak 1.60 V | 0.446 | 0.715 | 8.9 |
+| rx_series 2 | 0.325 | 0.521 | 11.7 |
+| rx_series 3 (RX end) | 0.335 | 0.537 | 11.4 |
+
 The extracted core has Magic's linear well capacitors, smaller than the kit's junctions; with the
 kit's diodes put back (doc/layout.md) the 1 dB point at ss_cold falls by 0.4 dB to 24.8 dBm and
 the first tx_shunt device's share rises to 0.57. The schematic runs of the first cut's circuit
