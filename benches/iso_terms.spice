@@ -6,19 +6,20 @@
 .include circuits/rx_shunt.spice
 
 * RX series arm with ideal gate and body resistors: the stack's own capacitance alone
-* 1 H chokes replace the kit's res_high_po: open at RF and shorts at DC. Plain 1 Gohm resistors
-* leave each body's DC to the junction leakage, and the result then moved with the solver options.
+* Each resistor keeps its DC value and is 1 Tohm in the ac runs (ngspice's ac= value). Plain
+* 10 Mohm let the DNW's leakage lift the bodies to 0.37 V at ss_hot, and 1 H chokes scattered the
+* admittance by 0.3 % with the solver.
 .subckt rx_series_ideal a b ctl vdd vss
 XM1 a g1 n1 b1 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 XM2 n1 g2 n2 b2 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 XM3 n2 g3 b b3 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 
-LG1 ctl g1 1
-LG2 ctl g2 1
-LG3 ctl g3 1
-LB1 b1 vss 1
-LB2 b2 vss 1
-LB3 b3 vss 1
+RG1 ctl g1 5k ac=1e12
+RG2 ctl g2 5k ac=1e12
+RG3 ctl g3 5k ac=1e12
+RB1 b1 vss 20k ac=1e12
+RB2 b2 vss 20k ac=1e12
+RB3 b3 vss 20k ac=1e12
 
 XRH1 a n1 vss sky130_fd_pr__res_high_po_0p35 l=19
 XRH2 n1 n2 vss sky130_fd_pr__res_high_po_0p35 l=19

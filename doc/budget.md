@@ -100,7 +100,7 @@ element, each counted as isolation it adds:
 The iso_terms bench measures the terms on the arms alone, as the sparam bench does for insertion
 loss, at 2.50 GHz, the band's worst point for a capacitive leak. The series term is the off
 rx_series' transfer admittance (ANT end driven, RX end grounded) on a copy of the arm whose gate
-and body resistors are taken as ideal (1 H chokes, open at RF and shorts at DC), written as a
+and body resistors are taken as ideal (their DC values, but 1 Tohm in the ac runs), written as a
 capacitance. The shunt term uses the on rx_shunt's resistance at DC. The resistor loading is how
 far the arm as drawn moves from that copy. The control and supply term is the whole switch against
 the core alone with ideal vc, vcb and VDD. The rest is what is left of the core's isolation: the
@@ -120,22 +120,22 @@ TX mode, worst corner ss_hot:
 
 | term | equation | hand figure | budget | schematic | extracted |
 |---|---|---|---|---|---|
-| off-capacitance of rx_series, ideal resistors | -20 log10(omega C 50 ohm) | 52 fF, 27.8 dB | at least 25.5 dB (68 fF) | 35.2 fF, 31.17 dB | 35.2 fF, 31.16 dB |
+| off-capacitance of rx_series, ideal resistors | -20 log10(omega C 50 ohm) | 52 fF, 27.8 dB | at least 25.5 dB (68 fF) | 35.2 fF, 31.17 dB | 35.2 fF, 31.17 dB |
 | on-resistance of rx_shunt, with the LNA | 20 log10(1 + 50 ohm / Ron) | 11 ohm, 14.9 dB | at least 12.5 dB (15.5 ohm) | 10.67 ohm, 15.10 dB | 10.67 ohm, 15.10 dB |
-| gate and body resistor loading of rx_series | 20 log10(\|Y ideal\| / \|Y\|) | | at least -1.0 dB | 0.17 dB | 0.18 dB |
+| gate and body resistor loading of rx_series | 20 log10(\|Y ideal\| / \|Y\|) | | at least -1.0 dB | 0.17 dB | 0.17 dB |
 | control and supply path | whole switch less the core with ideal controls | | at least -3.0 dB | 0.003 dB | 0.029 dB |
 | rest: tx_series Ron, junctions, RF holds | what is left of the core | 0.47 dB (tx_series Ron) | at least -5.5 dB | 0.81 dB | 0.81 dB |
-| wiring | rest, drawn less circuit files | | at least -5.3 dB | | -8.82 dB |
+| wiring | rest, drawn less circuit files | | at least -5.3 dB | | -8.81 dB |
 | total (iso_tx) | | 43.1 dB | at least 23.2 dB | 47.25 dB | 38.46 dB |
 
 Every corner, circuit files / drawn core where the two runs differ (dB unless marked):
 
 | corner | C (fF) | off-capacitance | Ron (ohm) | on-resistance | resistor loading | control and supply | rest | wiring | iso_tx |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 32.4 | 31.88 | 7.60 | 17.59 | 0.18 | 0.004 | 0.61 | -9.61 | 50.28 / 40.67 |
-| ss_hot | 35.2 | 31.17 / 31.16 | 10.67 | 15.10 | 0.17 / 0.18 | 0.003 / 0.029 | 0.81 | -8.82 | 47.25 / 38.46 |
-| ss_cold | 33.0 | 31.72 | 7.43 | 17.76 | 0.19 | 0.004 / 0.001 | 0.60 | -9.82 | 50.27 / 40.45 |
-| ff_hot | 31.4 / 31.3 | 32.16 / 32.19 | 9.45 | 15.98 | 0.26 / 0.23 | 0.004 / 0.016 | 0.74 | -9.01 | 49.14 / 40.14 |
+| tt | 32.5 | 31.87 | 7.60 | 17.59 | 0.20 | 0.004 | 0.61 | -9.61 | 50.28 / 40.67 |
+| ss_hot | 35.2 | 31.17 | 10.67 | 15.10 | 0.17 | 0.003 / 0.029 | 0.81 | -8.81 | 47.25 / 38.46 |
+| ss_cold | 33.0 | 31.72 | 7.43 | 17.76 | 0.19 | 0.004 / 0.003 | 0.60 | -9.82 | 50.27 / 40.45 |
+| ff_hot | 31.3 | 32.20 | 9.45 | 15.98 | 0.23 | 0.004 / 0.016 | 0.74 | -9.01 | 49.14 / 40.14 |
 
 The divider gives 46.3 dB at ss_hot against its 38 dB budget, 3.6 dB more than by hand, because
 the stack passes 35 fF rather than the 52 fF of three Coff in series: the inner nodes' capacitance
@@ -143,9 +143,9 @@ to the substrate (bodies, wells, the holds' poly) sends part of the leak to grou
 reaches RX. The gate and body resistors add 0.2 dB for the same reason, and the driver and supply
 add nothing measurable. The wiring, 8.8 to 9.8 dB, is over its 5.3 dB share, but the divider's
 surplus covers it, and the drawn switch keeps 38.5 dB against the 23.2 dB budget and the 27 dB
-stretch. The terms of the arms alone read the same in both runs to within 0.03 dB. That is the
-solver's scatter on the ideal copy at the hot corners (see Design failures), so the loading term is
-known to about 0.03 dB.
+stretch. Note that the ideal copy holds its bodies at DC: with plain 10 Mohm resistors the DNW's
+leakage lifts the bodies to 0.37 V at ss_hot, and the stack then passes 25 % more, so the body
+resistors must stay small enough to hold the bodies down as well as large enough to float them.
 
 The figures come from `make iso-terms`, which runs `signoff sim sweeps/iso_terms_schematic.toml
 iso_terms --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 1` (circuit files, no wiring) and the same

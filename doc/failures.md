@@ -163,19 +163,19 @@ The body DC at 15 dBm did not settle with the step (35, 219, 259 and 145 mV for 
 1/40, 1/80, 1/160 and 1/320 period at ss_cold), so it is reported with that spread.
 
 
-**The ideal-resistor copy of rx_series read 8 % off.** With its gate and body resistors as plain
-1 Gohm, and again at 10 Mohm, one body of the copy settled at 0.53 V in one configuration and at
-0 V in the other, because junction leakage alone set its DC. Fix: 1 H chokes, open at 2.5 GHz and
-shorts at DC.
+**The ideal-resistor copy of rx_series read off.** With its gate and body resistors as plain 1 Gohm
+or 10 Mohm, the DNW's leakage alone set the bodies' DC (up to 0.53 V), and the stack's admittance
+read 8 to 25 % above a copy whose bodies sit at 0 V. With 1 H chokes in their place the DC was
+right, but the admittance scattered by 0.3 % with the solver and the rest of the deck. Fix: each
+resistor keeps its DC value and takes 1 Tohm in the ac runs (ngspice's `ac=` value), which reads
+the same to six digits in every configuration.
 
 **The arm-alone isolation terms moved with the rest of the deck.** The port sources drive during
 the `ac` runs as well, and the arm copies' DNW ties shared the bench supply with the switch, so
-each loaded the other (0.02 dB on iso_tx). With the default tolerances the copies' admittances
-also scattered by 0.2 % with the drawn or schematic core beside them, through a loosely settled
-operating point. Fix: the copies have their own ideal supply, and the iso_terms deck runs with
-reltol 1e-6, vntol 1e-9 and abstol 1e-15. Up to 0.3 % (0.03 dB) remains on the ideal copy at
-ss_hot and ff_hot, and the default and KLU solvers differ by as much, so the terms are quoted to
-that.
+each loaded the other (0.02 dB on iso_tx). With the default tolerances the drawn arm's admittance
+also moved by 0.2 % with the core beside it, through a loosely settled operating point. Fix: the
+copies have their own ideal supply, and the iso_terms deck runs with reltol 1e-6, vntol 1e-9 and
+abstol 1e-15.
 
 **The switching bench stopped on the drawn core.** With the core's merged extraction in place,
 ngspice stopped with "no such vector gvc_txs": the bench probed the gates as
