@@ -138,9 +138,9 @@ Every corner, circuit files / drawn core where the two runs differ (dB unless ma
 | ff_hot | 31.3 | 32.20 | 9.45 | 15.98 | 0.23 | 0.004 / 0.016 | 0.74 | -9.01 | 49.14 / 40.14 |
 
 The divider gives 46.3 dB at ss_hot against its 38 dB budget, 3.6 dB more than by hand, because
-the stack passes 35 fF rather than the 52 fF of three Coff in series: the inner nodes' capacitance
-to the substrate (bodies, wells, the holds' poly) sends part of the leak to ground before it
-reaches RX. The gate and body resistors add 0.2 dB for the same reason, and the driver and supply
+the stack passes 35 fF rather than the 52 fF of three Coff in series. Its inner nodes' capacitance
+to the substrate (junctions, wells, the holds' poly) takes part of the leak to ground before it
+reaches RX: the sparam bench sees 85 fF at the same arm's ANT end, of which 35 fF arrives at RX. The gate and body resistors add 0.2 dB for the same reason, and the driver and supply
 add nothing measurable. The wiring, 8.8 to 9.8 dB, is over its 5.3 dB share, but the divider's
 surplus covers it, and the drawn switch keeps 38.5 dB against the 23.2 dB budget and the 27 dB
 stretch. Note that the ideal copy holds its bodies at DC: with plain 10 Mohm resistors the DNW's
