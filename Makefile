@@ -35,8 +35,6 @@ ISO_CORNERS := tt,ss_hot,ss_cold,ff_hot
 iso-terms:
 	signoff sim sweeps/iso_terms_schematic.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms_schematic
 	signoff sim sweeps/iso_terms.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms
-	@echo; echo "Schematic:"; cat build/iso_terms_schematic/spec/table.md
-	@echo; echo "Drawn core:"; cat build/iso_terms/spec/table.md
 
 # the control driver's GDS, drawn by Magic from the schematic's sizes
 layout-driver:
