@@ -72,9 +72,26 @@ if {$header eq "" || [llength $fingers] == 0} {
 }
 set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
 
+# Terminal groups
+# Each device has one group per net for its terminal pieces. A node that is a terminal of two
+# devices joins their groups, because Magic gives one name to a tap that serves several devices
+# (the driver's nfets share their substrate taps in the top cell).
+set parent {}
+set member {}
+proc root {group} {
+    global parent
+    while {[dict get $parent $group] ne $group} { set group [dict get $parent $group] }
+    return $group
+}
+proc join_groups {first second} {
+    global parent
+    set first [root $first]
+    set second [root $second]
+    if {$first ne $second} { dict set parent $second $first }
+}
+
 # Fingers to devices
 set devices {}
-set shorted {}
 foreach words $fingers {
     lassign $words name drain gate source body
     set params {}
@@ -105,23 +122,32 @@ foreach words $fingers {
     }
     dict set devices $key $device
     foreach node [list $drain $gate $source $body] {
-        dict set shorted $node "[net_of $node]__m$index"
+        set group "[net_of $node]__m$index"
+        if {![dict exists $parent $group]} { dict set parent $group $group }
+        if {[dict exists $member $node]} {
+            join_groups [dict get $member $node] $group
+        } else {
+            dict set member $node $group
+        }
     }
 }
 
 # A terminal that holds the net's bare name keeps it, so that benches can probe inner nets
-set renamed {}
-dict for {node group} $shorted {
-    if {$node eq [net_of $node]} { dict set renamed $group $node }
+set name {}
+dict for {group -} $parent {
+    set top [root $group]
+    dict set name $top $top
 }
-dict for {node group} $shorted {
-    if {[dict exists $renamed $group]} { dict set shorted $node [dict get $renamed $group] }
+dict for {node group} $member {
+    if {$node eq [net_of $node]} { dict set name [root $group] $node }
+}
+set shorted {}
+dict for {node group} $member {
+    dict set shorted $node [dict get $name [root $group]]
 }
 proc terminal {net index} {
-    global renamed
-    set group "${net}__m$index"
-    if {[dict exists $renamed $group]} { return [dict get $renamed $group] }
-    return $group
+    global name
+    dict get $name [root "${net}__m$index"]
 }
 
 proc node {name} {
