@@ -1,50 +1,63 @@
 # Whole switch: the core with the control driver above its west rails
 
+source layout/draw.tcl
 set out build/layout
 gds read $out/sw_core.gds
 gds read $out/ctrl_driver.gds
 
-load spdt
-
-proc box_um {x1 y1 x2 y2} {
-    box values [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 proc via {kind x y half} {
-    box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
     sky130::${kind}_draw
 }
 
-proc port_label {name layer x1 y1 x2 y2 index} {
+proc port_on {name layer x1 y1 x2 y2 index} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
 
-# Instances, placed by the lower left corner of their bounding boxes
-proc place {cell x y} {
+proc bbox_of {cell} {
     load $cell
     select top cell
-    set bbox [box values]
-    load spdt
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell
-    return [lmap value $bbox {expr {$value * 0.005}}]
+    lmap value [box values] {expr {$value * 0.005}}
 }
 
-set core_bbox [place sw_core -51.45 -105.32]
+# A cell's label as x1 y1 x2 y2 in its own um
+proc label_of {cell name} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $name
+    set found [lmap value [box values] {expr {$value * 0.005}}]
+    if {$found eq {0.0 0.0 0.0 0.0}} { error "no label $name in $cell" }
+    return $found
+}
+
+proc centre_of {area} {
+    lassign $area x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+# Instances, placed by the lower left corner of their bounding boxes
+proc place_corner {cell x y} {
+    set bbox [bbox_of $cell]
+    load spdt
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell
+    return $bbox
+}
+
+# The core keeps its own coordinates, so its labels hold in the top cell too
+foreach name {tx ant rx vss vdd vcb vc} {
+    set core_label($name) [label_of sw_core $name]
+}
+set core_bbox [place_corner sw_core {*}[lrange [bbox_of sw_core] 0 1]]
 lassign $core_bbox - - - core_top
 
 # driver origin in the top cell
 set dx -46.0
 set dy 29.0
-set driver_bbox [place ctrl_driver [expr {$dx - 0.5}] [expr {$dy - 16.95}]]
+set driver_bbox [place_corner ctrl_driver [expr {$dx - 0.5}] [expr {$dy - 16.95}]]
 puts "spdt: core $core_bbox, driver $driver_bbox"
 proc at {x y} { list [expr {$x + $::dx}] [expr {$y + $::dy}] }
 
@@ -67,14 +80,13 @@ rect m3 [expr {$vcb_pin_x - 0.3}] [expr {$vcb_y - 0.3}] [expr {$vcb_pin_x + 0.3}
 via via3 $vcb_x $vcb_y 0.16
 rect m4 $vcb_x [expr {$vcb_y - 0.3}] $vcb_pin_x [expr {$vcb_y + 0.3}]
 
-# Channel levels and the core's rail centres
-set rail_half 0.4
-set rails {
-    vss -51.05 7.0
-    vdd -49.75 8.2
-    vcb -48.45 9.4
-    vc  -47.15 10.6
-}
+# Channel levels and the core's west rails
+# The vss label spans the core's bottom bar, whose west end is the vss rail's outer edge.
+set rails [list \
+    vss [expr {[lindex $core_label(vss) 0] + $rail_half}] 7.0 \
+    vdd [lindex [centre_of $core_label(vdd)] 0] 8.2 \
+    vcb [lindex [centre_of $core_label(vcb)] 0] 9.4 \
+    vc [lindex [centre_of $core_label(vc)] 0] 10.6]
 foreach {net rail_x level} $rails {
     set drop_x [set ${net}_x]
     set drop_y [set ${net}_y]
@@ -102,16 +114,19 @@ rect m3 [expr {$mode_x - 0.2}] $mode_y [expr {$mode_x + 0.2}] $mode_top
 # Ports
 # The RF labels sit on the core's own plates, where the core has its labels.
 set port_index 1
-foreach {name layer x1 y1 x2 y2} [list \
-    tx m4 -11.035 -24.26 -10.635 -23.86 \
-    ant m4 -0.2 -0.2 0.2 0.2 \
-    rx m4 15.435 -72.38 15.835 -71.98 \
-    mode m3 [expr {$mode_x - 0.4}] [expr {$mode_top - 1.0}] [expr {$mode_x + 0.4}] $mode_top \
-    vdd m3 -50.15 -48.62 -49.35 -47.62 \
-    vss m3 4.3 -104.32 5.3 -103.32] {
-    port_label $name $layer $x1 $y1 $x2 $y2 $port_index
+foreach name {tx ant rx} {
+    lassign [centre_of $core_label($name)] x y
+    port_on $name m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $port_index
     incr port_index
 }
+port_on mode m3 [expr {$mode_x - 0.4}] [expr {$mode_top - 1.0}] [expr {$mode_x + 0.4}] $mode_top $port_index
+incr port_index
+lassign [centre_of $core_label(vdd)] x -
+lassign $core_label(vdd) - y1 - y2
+port_on vdd m3 [expr {$x - $rail_half}] $y1 [expr {$x + $rail_half}] $y2 $port_index
+incr port_index
+lassign [centre_of $core_label(vss)] x y
+port_on vss m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] $port_index
 
 select top cell
 puts "spdt: [lmap value [box values] {format %.2f [expr {$value * 0.005}]}]"
