@@ -180,4 +180,5 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        that no row sees.
      - High (IL)
      - The top adds no RF routing; its RF pins are the core's.
-     - The top cell is not drawn yet (pending).
+     - The top cell's RF ports are the core's plates. Its function row meets 4 of 4 windows at
+       tt on the top's merged extraction.

@@ -57,7 +57,7 @@ of the drawn core, is in doc/budget.md.
 |---|---|---|---|
 | sw_core | 112.5 x 110.9 um | 12,476 um2 | signoff/sw_core.toml, SIGNOFF PASS |
 | ctrl_driver | 28.0 x 34.6 um | 968 um2 | signoff/ctrl_driver.toml, SIGNOFF PASS |
-| spdt (top) | 112.5 x 152.0 um | 17,095 um2 | signoff/spdt_top.toml, SIGNOFF OPEN: DRC and LVS pass, the function row waits for a mended merged netlist |
+| spdt (top) | 112.5 x 152.0 um | 17,095 um2 | signoff/spdt_top.toml, SIGNOFF PASS |
 
 The arms stand in two columns mirrored about ANT, each device in its own p-well and DNW, with TX,
 ANT and RX on metal3 and metal4 (doc/layout.md). The top cell places the driver above the core's

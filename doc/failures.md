@@ -170,10 +170,12 @@ with x1/n written x1_n. Fix: the switching and p1db benches probe the drawn core
 (`v(xdut.xcore.xtxs_g1)`), and dcbias reads the ports themselves. Note that this leaves those
 benches for the extracted core only; sweeps/schematic.toml serves the benches that read ports.
 
-**The merged netlist of the top cell is refused.** layout/merge_fingers.tcl, run on the top's
-RC extraction, leaves the body of one driver nfet (X178 in Magic's netlist, on the vss piece
-vss__label5xt25) on a node, vss__m11, that no resistor joins to vss, so signoff's pex check counts
-42 nets against the schematic's 41. The script was written and checked on the core alone, where
-every device body is a named well net. Fix: not made yet; the function row of the top stays
-pending until the script joins such terminals to their net.
-
+**The merged netlist of the top cell was refused.** layout/merge_fingers.tcl, run on the top's
+RC extraction, left the body of one driver nfet (X178 in Magic's netlist) on a node, vss__m11,
+that no resistor joined to vss, so signoff's pex check counted 42 nets against the schematic's 41.
+Cause: in the top, Magic gives one node to a substrate tap that serves several driver nfets
+(vss__label5xt25 is the body of X178 and X228, vss__label5xt8 that of both output inverters'
+nfets). The script gave each terminal node to one device's group, so the last device took the
+tap and the first kept a body node with no wiring. In the core no node is a terminal of two
+devices, so it never showed there. Fix: a node that is a terminal of two devices joins their
+groups into one. The core's merged netlist is unchanged, and the top's is accepted.

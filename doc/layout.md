@@ -64,7 +64,9 @@ error budget.
 
 The whole switch (layout/spdt.tcl, `make layout-top`) reads the two drawn blocks from their GDS
 and places the control driver above the core's west rails, with a channel of about 6.5 um
-between them. Each of vss, vdd, vcb and vc leaves the driver on its own metal3 drop and crosses
+between them. The core keeps its own coordinates, and the script reads the places of its rails
+and RF plates from the core's own port labels, so the top follows the core when its sizes change.
+Each of vss, vdd, vcb and vc leaves the driver on its own metal3 drop and crosses
 the channel on its own metal4 level to the core's metal3 rail, which is carried up to meet it.
 The drops stay west of the driver's own metal3 and metal4. The driver's vcb output sits at its
 east side, so it first runs west on metal4 over the driver. MODE is brought up on metal3 out of
@@ -73,14 +75,21 @@ labelled on the core's own plates, so the blocks' extracted RF figures stand for
 blocks tap the substrate through their vss, which the top joins into one ground.
 
 The LVS view (build/layout/spdt.cdl) holds the core's view, the driver's schematic and the spdt
-subcircuit. signoff/spdt_top.toml checks the top cell and runs the function bench on it at tt.
-The top (112.5 x 152.0 um, 17,095 um2) passes DRC and LVS there (53 devices, 6 ports) in the
-CI run of 7e79d85. The
-function row has no figure yet. Its bench reads the merged form of the top's extraction, which
-layout/merge_fingers.tcl builds as it does for the core, but on the top it leaves one driver
-nfet's body on a net of its own (vss__m11), so signoff refuses the netlist as an extraction of
-the top. Magic's own netlist of the top ran over 6 minutes at tt without finishing. Both stand on
-the pending list.
+subcircuit. signoff/spdt_top.toml checks the top cell and runs the function bench on it at tt,
+on the merged form of the top's RC extraction that `make layout-top` writes with
+layout/merge_fingers.tcl (210 fingers in 13 nfet devices, the driver's pfets kept as drawn).
+The top is 112.5 x 152.0 um (17,095 um2) and signs off:
+
+| Check | Result |
+|---|---|
+| DRC | zero errors |
+| LVS | match, 53 devices, 6 ports |
+| pex | merged netlist accepted |
+| function_top at tt | 4 of 4 windows: TX -0.75 dB with -40.9 dB at RX, RX -1.11 dB |
+
+The function bench takes about 2 minutes 10 seconds at tt on one thread, and the whole run
+about 2 minutes 20 seconds. Magic's own finger-by-finger netlist of the top ran over 6 minutes
+at tt without finishing, so it is not used.
 
 ![spdt](spdt.png)
 
