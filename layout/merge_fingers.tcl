@@ -133,21 +133,21 @@ foreach words $fingers {
 }
 
 # A terminal that holds the net's bare name keeps it, so that benches can probe inner nets
-set name {}
+set group_name {}
 dict for {group -} $parent {
     set top [root $group]
-    dict set name $top $top
+    dict set group_name $top $top
 }
 dict for {node group} $member {
-    if {$node eq [net_of $node]} { dict set name [root $group] $node }
+    if {$node eq [net_of $node]} { dict set group_name [root $group] $node }
 }
 set shorted {}
 dict for {node group} $member {
-    dict set shorted $node [dict get $name [root $group]]
+    dict set shorted $node [dict get $group_name [root $group]]
 }
 proc terminal {net index} {
-    global name
-    dict get $name [root "${net}__m$index"]
+    global group_name
+    dict get $group_name [root "${net}__m$index"]
 }
 
 proc node {name} {
