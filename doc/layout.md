@@ -87,8 +87,8 @@ The top is 112.5 x 152.0 um (17,095 um2) and signs off:
 | pex | merged netlist accepted |
 | function_top at tt | 4 of 4 windows: TX -0.75 dB with -40.9 dB at RX, RX -1.11 dB |
 
-The function bench takes about 2 minutes 10 seconds at tt on one thread, and the whole run
-about 2 minutes 20 seconds. Magic's own finger-by-finger netlist of the top ran over 6 minutes
+The function bench takes about 2 minutes at tt on one thread (120 to 126 s in ngspice), and
+`signoff run signoff/spdt_top.toml -j 1` about 2 minutes 15 seconds. Magic's own finger-by-finger netlist of the top ran over 6 minutes
 at tt without finishing, so it is not used.
 
 ![spdt](spdt.png)
