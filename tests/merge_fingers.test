@@ -1,0 +1,75 @@
+# Merged form of an extracted netlist
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval merge_test {
+    variable script [file join $meas_test::root layout merge_fingers.tcl]
+}
+
+# One finger of a tail device and two of an inverter nfet, all three bodies on the tap piece
+# vss__t5, which is the tail device's only piece of vss
+variable merge_test::shared_tap {
+    "X0 tail__t8 out__t9 mid vss__t5 sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1 l=0.15"
+    "X1 out__t1 in__t2 vss__t3 vss__t5 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15"
+    "X2 out__t6 in__t7 vss__t4 vss__t5 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15"
+    "R0 vss__t3 vss 10"
+    "R1 vss__t4 vss 10"
+    "R2 vss__t5 vss 100"
+    "R3 out__t1 out 5"
+    "R4 out__t6 out 5"
+    "R5 out__t9 out 20"
+    "R6 in__t2 in 1"
+    "R7 in__t7 in 1"
+    "R8 tail__t8 tail 1"
+    "C0 out vss 1e-15"
+}
+
+# The merged file's element lines
+proc merge_test::run {lines} {
+    variable script
+    set folder [meas_test::folder]
+    set input [file join $folder extracted.spice]
+    set output [file join $folder merged.spice]
+    set channel [open $input w]
+    puts $channel "* cell, extracted\n.subckt cell in out mid tail vss"
+    puts $channel [join $lines \n]
+    puts $channel ".ends"
+    close $channel
+    exec [info nameofexecutable] $script $input $output
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    lmap line [split $text \n] {
+        if {![regexp {^[XRC]} $line]} continue
+        set line
+    }
+}
+
+# Body node of each merged device
+proc merge_test::bodies {lines} {
+    lmap line $lines {
+        if {![string match XM* $line]} continue
+        lindex $line 4
+    }
+}
+
+test merge-fingers-count {fingers on the same four nets become one instance} -body {
+    lmap line [merge_test::run $merge_test::shared_tap] {
+        if {![string match XM* $line]} continue
+        regexp {nf=(\d+)} $line -> nf
+        list [lindex $line 0] $nf
+    }
+} -result {{XM0 1} {XM1 2}}
+
+test merge-fingers-shared-tap {a tap piece that is the body of two devices is one node for both} -body {
+    lsort -unique [merge_test::bodies [merge_test::run $merge_test::shared_tap]]
+} -result vss__m0
+
+test merge-fingers-shared-tap-wired {every body stays joined to its net} -body {
+    set lines [merge_test::run $merge_test::shared_tap]
+    lmap body [merge_test::bodies $lines] {
+        llength [lmap line $lines {
+            if {![string match Rw* $line] || $body ni [lrange $line 1 2]} continue
+            set line
+        }]
+    }
+} -result {1 1}
