@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit model-test signoff pending crossings iso-terms clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test model-parameters signoff pending crossings iso-terms clean layout-driver layout layout-top
 
 all: sim
 
@@ -78,11 +78,17 @@ signoff: layout-top
 unit:
 	tclsh tests/all.tcl
 
-# the envelope model's own testbench, on round test parameters
+# the envelope model's own testbench on round test parameters, and the typical set compiled
 model-test:
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/spdt_tb tests/cases/spdt_parameters.sv models/spdt.sv models/spdt_tb.sv
 	vvp -n build/model/spdt_tb
+	iverilog -g2012 -o build/model/spdt_sweep models/spdt_parameters.sv models/spdt.sv models/spdt_sweep.sv
+
+# the typical parameter set beside the model, written by the model bench at tt
+model-parameters: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model/tt
+	cp build/model/tt/spec/model/tt/spdt_parameters.sv models/spdt_parameters.sv
 
 signoff:
 	@set -e; for config in signoff/*.toml; do \

@@ -48,19 +48,7 @@ meas::run_post compress_post {
         }
         meas::check_step_length $table $steps $frequency $step_periods
     }
-    set points {}
-    set number 0
-    foreach step $steps {
-        incr number
-        set amplitude [dict get $step amplitude]
-        set power [meas::available_dbm $amplitude]
-        set label "$number (amp $amplitude V, [format %.3f $power] dBm)"
-        set settled [meas::check_settled $table out $frequency \
-                [dict get $step start] [dict get $step end] $periods $label]
-        set gain [expr {[meas::load_dbm [dict get $settled amplitude]] - $power}]
-        set waveform [lrange [meas::column $table out] [dict get $step first] [dict get $step last]]
-        lappend points [list $power $gain $waveform]
-    }
+    set points [meas::step_gains $table out $frequency $steps $periods]
     set result [meas::compression_point $points]
 
     # measurement windows

@@ -68,6 +68,26 @@ proc meas::compression_point {points} {
             below $last above $last fraction 0.0]
 }
 
+# Settled gain of each step
+# result: {power_dbm gain_db waveform} a step, as meas::compression_point takes them
+proc meas::step_gains {table name frequency steps periods} {
+    set values [meas::column $table $name]
+    set points {}
+    set number 0
+    foreach step $steps {
+        incr number
+        set amplitude [dict get $step amplitude]
+        set power [meas::available_dbm $amplitude]
+        set label "$number (amp $amplitude V, [format %.3f $power] dBm)"
+        set settled [meas::check_settled $table $name $frequency \
+                [dict get $step start] [dict get $step end] $periods $label]
+        set gain [expr {[meas::load_dbm [dict get $settled amplitude]] - $power}]
+        set waveform [lrange $values [dict get $step first] [dict get $step last]]
+        lappend points [list $power $gain $waveform]
+    }
+    return $points
+}
+
 # Equal common tails
 proc meas::same_tail {first second} {
     set length [expr {min([llength $first], [llength $second])}]

@@ -60,31 +60,6 @@ proc switch_time {table port frequency edge window_end label} {
     error "$label edge: $port never reaches 90 % of its final envelope"
 }
 
-# One-period mean of a column, centred
-# A gate carries the carrier's ripple through its Cgs and Cgd; its level is the mean over a period.
-proc period_mean {table name frequency} {
-    set values [meas::column $table $name]
-    set count [llength $values]
-    set width [expr {int(round(1.0 / ($frequency * [dict get $table spacing])))}]
-    if {$width < 2 || $width > $count} {
-        error "[dict get $table path]: $width samples a period, cannot average $name over one"
-    }
-    set half [expr {$width / 2}]
-    set sums [list 0.0]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-        lappend sums $sum
-    }
-    set means {}
-    for {set index 0} {$index < $count} {incr index} {
-        set first [expr {max(0, min($count - $width, $index - $half))}]
-        set last [expr {$first + $width}]
-        lappend means [expr {([lindex $sums $last] - [lindex $sums $first]) / $width}]
-    }
-    return $means
-}
-
 # Gate crossing of vth, on the gate's one-period mean
 proc gate_crossing {table gate threshold direction from to pick label} {
     set times {}
@@ -155,7 +130,7 @@ meas::run_post switching_post {
 
     # gates per edge
     foreach gate [concat $transmit_gates $receive_gates] {
-        dict set table columns mean_$gate [period_mean $table $gate $frequency]
+        dict set table columns mean_$gate [meas::period_mean $table $gate $frequency]
     }
     # Each edge's gates are searched from half-way to the edge before (or the start) to half-way
     # to the edge after (or the end), away from any start-up transient.

@@ -73,3 +73,28 @@ proc meas::peak {table name from to} {
     }
     return $peak
 }
+
+# One-period mean of a column, centred
+# A gate carries the carrier's ripple through its Cgs and Cgd; its level is the mean over a period.
+proc meas::period_mean {table name frequency} {
+    set values [meas::column $table $name]
+    set count [llength $values]
+    set width [expr {int(round(1.0 / ($frequency * [dict get $table spacing])))}]
+    if {$width < 2 || $width > $count} {
+        error "[dict get $table path]: $width samples a period, cannot average $name over one"
+    }
+    set half [expr {$width / 2}]
+    set sums [list 0.0]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+        lappend sums $sum
+    }
+    set means {}
+    for {set index 0} {$index < $count} {incr index} {
+        set first [expr {max(0, min($count - $width, $index - $half))}]
+        set last [expr {$first + $width}]
+        lappend means [expr {([lindex $sums $last] - [lindex $sums $first]) / $width}]
+    }
+    return $means
+}
