@@ -1,0 +1,61 @@
+* RX-mode noise figure at 2.45 GHz: ANT from 50 ohm, RX into a noiseless 50 ohm load
+.include circuits/spdt.spice
+.include benches/supply.spice
+
+* supply and mode (RX)
+XSUP vdd 0 supply
+VMODE modein 0 0
+RMODE modein mode 500
+
+XDUT tx ant rx mode vdd 0 spdt
+
+* ANT from 50 ohm; TX held by a noiseless 50 ohm, as the PA's output
+VANT emf 0 dc 0 ac 1
+RS emf ant 50
+RTX tx 0 50 noisy=0
+
+* The load is noiseless, so the figure counts the switch's noise alone. The LNA input model is
+* left out because its 50 ohm would add its own noise.
+RLOAD rx 0 50 noisy=0
+IRX 0 rx dc 0 ac 0
+
+* No KLU here: it breaks .noise.
+
+.control
+set num_threads=1
+
+* noise referred to the source EMF against the source resistor's own
+noise v(rx) vant lin 1 2.45e9 2.45e9
+setplot noise1
+let tk = @rs[temp] + 273.15
+let f_t = inoise_spectrum^2/(4*1.380649e-23*tk*50)
+set tk = "$&tk"
+set f_t = "$&f_t"
+
+* transducer gain from ANT, then the output's match for the available gain
+ac lin 1 2.45e9 2.45e9
+let gain_t = 4*mag(v(rx))^2
+set gain_t = "$&gain_t"
+alter vant acmag = 0
+alter irx acmag = 1
+ac lin 1 2.45e9 2.45e9
+let zout = 1/(1/v(rx) - 1/50)
+let gout = mag((zout - 50)/(zout + 50))
+let gain_a = $gain_t/(1 - gout^2)
+
+* A passive network at one temperature has F = 1/GA at that temperature, so nf_t_db must equal
+* la_rx_db, the available loss.
+let nf_t_db = 10*log10($f_t)
+let nf_db = 10*log10(1 + ($tk/290)*($f_t - 1))
+let il_db = -10*log10($gain_t)
+let la_db = -10*log10(gain_a)
+let rl_rx_db = -20*log10(gout)
+let temp_k = $tk
+echo "temp_k = $&temp_k"
+echo "nf_db = $&nf_db"
+echo "nf_t_db = $&nf_t_db"
+echo "il_rx_db = $&il_db"
+echo "la_rx_db = $&la_db"
+echo "rl_rx_db = $&rl_rx_db"
+.endc
+.end
