@@ -4,7 +4,7 @@ CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 
-.PHONY: all sim test unit model-test signoff pending crossings clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test signoff pending crossings datasheet clean layout-driver layout layout-top
 
 all: sim
 
@@ -28,6 +28,47 @@ CROSSING_JOBS := 4
 crossings:
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 	@echo; cat build/crossings/spec/table.md
+
+# the datasheet's runs, its summary table and plots, on the drawn blocks already in build/layout
+DATASHEET := build/datasheet
+DATASHEET_CONFIG := sweeps/datasheet.toml
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_hot
+DATASHEET_BENCHES := band harmonics noise hotswitch
+DATASHEET_JOBS := 2
+PYTHON := build/venv/bin/python
+# run folders of the model bench, each with am_am_transistors.dat and am_am_model.dat
+GAIN_RUNS :=
+
+$(PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install matplotlib
+
+datasheet: $(PYTHON)
+	@test -s build/layout/sw_core_merged.spice && test -s build/layout/ctrl_driver.gds \
+	    || { echo "datasheet: build/layout holds no drawn blocks, run make layout"; false; }
+	@mkdir -p $(DATASHEET)
+	@set -e; for bench in $(DATASHEET_BENCHES); do \
+	    echo "signoff sim $(DATASHEET_CONFIG) $$bench --corner $(DATASHEET_CORNERS)"; \
+	    signoff sim $(DATASHEET_CONFIG) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) \
+	        --out $(DATASHEET)/$$bench > $(DATASHEET)/$$bench.log 2>&1 \
+	        || { cat $(DATASHEET)/$$bench.log; false; }; \
+	    cat $(DATASHEET)/$$bench.log; \
+	done
+	@echo "signoff sim $(DATASHEET_CONFIG) switching --corner ss_cold"
+	@signoff sim $(DATASHEET_CONFIG) switching --corner ss_cold --samples 0 -j 1 \
+	    --out $(DATASHEET)/switching > $(DATASHEET)/switching.log 2>&1 \
+	    || { cat $(DATASHEET)/switching.log; false; }
+	@cat $(DATASHEET)/switching.log
+	$(PYTHON) datasheet/band.py $(DATASHEET)/band/spec/band doc/band.png
+	$(PYTHON) datasheet/switching.py $(DATASHEET)/switching/spec/switching/ss_cold/switching.dat doc/switching.png \
+	    --title "MODE toggled at ss_cold, 0 dBm tones, extracted"
+	@if [ -n "$(GAIN_RUNS)" ]; then \
+	    echo "$(PYTHON) datasheet/gain.py doc/gain.png $(GAIN_RUNS)"; \
+	    $(PYTHON) datasheet/gain.py doc/gain.png $(GAIN_RUNS); \
+	else \
+	    echo "datasheet: no GAIN_RUNS given, doc/gain.png not drawn"; \
+	fi
+	python3 datasheet/summary.py $(DATASHEET) $(DATASHEET)/summary.md $(DATASHEET_BENCHES) switching
 
 # the control driver's GDS, drawn by Magic from the schematic's sizes
 layout-driver:

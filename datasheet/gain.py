@@ -1,0 +1,52 @@
+"""Plot gain against input power, transistors and model: python3 plots/gain.py OUT.png RUN [RUN ...]"""
+
+import argparse
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+COLOURS = {"tt": "tab:green", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": "tab:orange"}
+
+
+def read(path):
+    # a header line, then pin_dbm gain_db
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] < 2 or len(data) == 0:
+        sys.exit(f"{path}: no pin_dbm and gain_db columns")
+    return data[:, 0], data[:, 1]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot the AM-AM curves of the model bench's runs.")
+    parser.add_argument("png")
+    parser.add_argument("runs", nargs="+",
+                        help="run folders, each with am_am_transistors.dat and am_am_model.dat; "
+                             "the folder's name is the corner")
+    args = parser.parse_args()
+
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    for index, run in enumerate(map(pathlib.Path, args.runs)):
+        corner = run.name
+        colour = COLOURS.get(corner, f"C{index}")
+        pin, gain = read(run / "am_am_transistors.dat")
+        axes.plot(pin, gain, color=colour, label=f"{corner} transistors")
+        pin, gain = read(run / "am_am_model.dat")
+        axes.plot(pin, gain, color=colour, linestyle="--", label=f"{corner} model")
+
+    axes.set_xlabel("available input power at TX (dBm)")
+    axes.set_ylabel("gain TX to ANT (dB)")
+    axes.set_title("TX mode at 2.45 GHz, solid transistors, dashed model", fontsize=9)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(args.png)
+    print(f"{args.png}: {len(args.runs)} runs")
+
+
+if __name__ == "__main__":
+    main()
