@@ -43,8 +43,10 @@ let zout = 1/(1/v(rx) - 1/50)
 let gout = mag((zout - 50)/(zout + 50))
 let gain_a = $gain_t/(1 - gout^2)
 
-* A passive network at one temperature has F = 1/GA at that temperature, so nf_t_db must equal
-* la_rx_db, the available loss.
+* A passive network at one temperature has F = 1/GA at that temperature, so nf_t_db should equal
+* la_rx_db, the available loss. It reads about 0.1 dB low, because the kit's nfet_01v8 makes only
+* 0.79 of the thermal noise of its own resistance at Vds = 0 (10 um device, tt). The poly resistors
+* are noisy in the kit's combined models.
 let nf_t_db = 10*log10($f_t)
 let nf_db = 10*log10(1 + ($tk/290)*($f_t - 1))
 let il_db = -10*log10($gain_t)
