@@ -39,11 +39,12 @@ PYTHON := build/venv/bin/python
 # run folders of the model bench, each with am_am_transistors.dat and am_am_model.dat
 GAIN_RUNS :=
 
-$(PYTHON):
+build/venv/matplotlib.done:
 	python3 -m venv build/venv
 	build/venv/bin/pip install matplotlib
+	touch $@
 
-datasheet: $(PYTHON)
+datasheet: build/venv/matplotlib.done
 	@test -s build/layout/sw_core_merged.spice && test -s build/layout/ctrl_driver.gds \
 	    || { echo "datasheet: build/layout holds no drawn blocks, run make layout"; false; }
 	@mkdir -p $(DATASHEET)

@@ -43,14 +43,14 @@ let zout = 1/(1/v(rx) - 1/50)
 let gout = mag((zout - 50)/(zout + 50))
 let gain_a = $gain_t/(1 - gout^2)
 
-* A passive network at one temperature has F = 1/GA at that temperature, so nf_t_db should equal
-* la_rx_db, the available loss. It reads about 0.1 dB low, because the kit's nfet_01v8 makes only
-* 0.79 of the thermal noise of its own resistance at Vds = 0 (10 um device, tt). The poly resistors
-* are noisy in the kit's combined models.
+* A passive network at one temperature has F = 1/GA, so nf_t_db should equal la_rx_db. It reads
+* about 0.1 dB low because the kit's nfet_01v8 makes only 0.79 of its resistance's thermal noise at
+* Vds = 0, so nf_la_db, from the available loss, is the figure to quote.
 let nf_t_db = 10*log10($f_t)
 let nf_db = 10*log10(1 + ($tk/290)*($f_t - 1))
 let il_db = -10*log10($gain_t)
 let la_db = -10*log10(gain_a)
+let nf_la_db = 10*log10(1 + ($tk/290)*(1/gain_a - 1))
 let rl_rx_db = -20*log10(gout)
 let temp_k = $tk
 echo "temp_k = $&temp_k"
@@ -58,6 +58,7 @@ echo "nf_db = $&nf_db"
 echo "nf_t_db = $&nf_t_db"
 echo "il_rx_db = $&il_db"
 echo "la_rx_db = $&la_db"
+echo "nf_la_db = $&nf_la_db"
 echo "rl_rx_db = $&rl_rx_db"
 .endc
 .end
