@@ -44,7 +44,7 @@ def main():
     through.set_title("Insertion, solid TX mode, dashed RX mode", fontsize=9)
     match.set_ylabel("ANT return loss (dB)")
     match.set_title("ANT return loss", fontsize=9)
-    through.legend(fontsize=6, ncol=2, loc="lower left")
+    match.legend(fontsize=6, ncol=2, loc="center")
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"{args.png}: {', '.join(found)}")

@@ -72,7 +72,7 @@ def main():
              "| Bench | Figure | Value | Unit | Corner | Run time (s) | Run folder |",
              "|---|---|---|---|---|---|---|"]
     for bench, name, value, corner, folder, seconds in rows:
-        time = f"{seconds:.0f}" if seconds is not None else ""
+        time = f"{seconds:.1f}" if seconds is not None else ""
         lines.append(f"| {bench} | {name} | {value} | {unit_of(name)} | {corner} | {time} | {folder} |")
     if problems:
         lines += ["", "## Runs that failed", ""] + [f"- {problem}" for problem in problems]
