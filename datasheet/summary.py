@@ -74,6 +74,9 @@ def main():
     for bench, name, value, corner, folder, seconds in rows:
         time = f"{seconds:.1f}" if seconds is not None else ""
         lines.append(f"| {bench} | {name} | {value} | {unit_of(name)} | {corner} | {time} | {folder} |")
+    curves = sorted(root.glob("*/spec/*/*/*.dat"))
+    if curves:
+        lines += ["", "## Curves", ""] + [f"- {path}" for path in curves]
     if problems:
         lines += ["", "## Runs that failed", ""] + [f"- {problem}" for problem in problems]
     pathlib.Path(args.out).write_text("\n".join(lines) + "\n")
