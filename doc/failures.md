@@ -112,7 +112,7 @@ are `lt`, `ge`, `le`, `eq` and `ne`. Fix: the node is `gvt`. In the same way `>`
 output in a control line, so comparisons are written as words.
 
 **Noise figure read under the available loss.** A passive network at one temperature has
-F = 1/GA, yet the noise bench read 0.91 dB at tt against 1.01 dB of available loss, and 0.06 to
+F = 1/GA, yet the noise bench read 0.91 dB at tt against 1.01 dB of available loss, and 0.09 to
 0.11 dB under it at every corner. Cause: the kit's nfet_01v8 makes 0.79 of the thermal noise of its
 own terminal resistance at Vds = 0 (one 10 um device at tt: 75.6 ohm, 0.99 nV/rtHz against
 1.12 nV/rtHz). The poly resistors and the extracted wiring are noisy as they should be. Fix: none in
