@@ -3,8 +3,9 @@
 CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
+comma   := ,
 
-.PHONY: all sim test unit model-test model-parameters signoff pending crossings iso-terms clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test model-parameters signoff pending crossings iso-terms datasheet clean layout-driver layout layout-top
 
 all: sim
 
@@ -35,6 +36,45 @@ ISO_CORNERS := tt,ss_hot,ss_cold,ff_hot
 iso-terms:
 	signoff sim sweeps/iso_terms_schematic.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms_schematic
 	signoff sim sweeps/iso_terms.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms
+
+# the datasheet's runs, its summary table and plots, on the drawn blocks
+DATASHEET := build/datasheet
+DATASHEET_CONFIG := sweeps/datasheet.toml
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_hot
+DATASHEET_BENCHES := band harmonics noise hotswitch
+DATASHEET_JOBS := 2
+PYTHON := build/venv/bin/python
+
+build/venv/plot.done:
+	python3 -m venv build/venv
+	build/venv/bin/pip install matplotlib klayout
+	touch $@
+
+datasheet: build/venv/plot.done
+	@mkdir -p $(DATASHEET)
+	@set -e; for bench in $(DATASHEET_BENCHES); do \
+	    echo "signoff sim $(DATASHEET_CONFIG) $$bench --corner $(DATASHEET_CORNERS)"; \
+	    signoff sim $(DATASHEET_CONFIG) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) \
+	        --out $(DATASHEET)/$$bench > $(DATASHEET)/$$bench.log 2>&1 \
+	        || { cat $(DATASHEET)/$$bench.log; false; }; \
+	    cat $(DATASHEET)/$$bench.log; \
+	done
+	@echo "signoff sim $(DATASHEET_CONFIG) switching --corner ss_cold"
+	@signoff sim $(DATASHEET_CONFIG) switching --corner ss_cold --samples 0 -j 1 \
+	    --out $(DATASHEET)/switching > $(DATASHEET)/switching.log 2>&1 \
+	    || { cat $(DATASHEET)/switching.log; false; }
+	@cat $(DATASHEET)/switching.log
+	@echo "signoff sim $(CONFIG) model --corner $(DATASHEET_CORNERS)"
+	@signoff sim $(CONFIG) model --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) \
+	    --out $(DATASHEET)/model > $(DATASHEET)/model.log 2>&1 \
+	    || { cat $(DATASHEET)/model.log; false; }
+	@cat $(DATASHEET)/model.log
+	$(PYTHON) datasheet/band.py $(DATASHEET)/band/spec/band doc/band.png
+	$(PYTHON) datasheet/switching.py $(DATASHEET)/switching/spec/switching/ss_cold/switching.dat doc/switching.png \
+	    --title "MODE toggled at ss_cold, 0 dBm tones, extracted"
+	$(PYTHON) datasheet/gain.py doc/gain.png $(foreach corner,$(subst $(comma), ,$(DATASHEET_CORNERS)),$(DATASHEET)/model/spec/model/$(corner))
+	$(PYTHON) layout/plot.py build/layout/spdt.gds doc/spdt.png
+	python3 datasheet/summary.py $(DATASHEET) $(DATASHEET)/summary.md $(DATASHEET_BENCHES) switching model
 
 # the control driver's GDS, drawn by Magic from the schematic's sizes
 layout-driver:
@@ -73,7 +113,7 @@ layout-top: layout
 
 # the switch's benches and every configuration read the drawn blocks
 sim crossings iso-terms: layout
-signoff: layout-top
+signoff datasheet: layout-top
 
 unit:
 	tclsh tests/all.tcl
