@@ -1,4 +1,4 @@
-"""Plot S21 and ANT return loss of both modes at every corner: python3 plots/band.py RUNS OUT.png"""
+"""Plot S21 and ANT return loss of both modes at every corner: python3 datasheet/band.py RUNS OUT.png"""
 
 import argparse
 import pathlib

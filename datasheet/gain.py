@@ -1,4 +1,4 @@
-"""Plot gain against input power, transistors and model: python3 plots/gain.py OUT.png RUN [RUN ...]"""
+"""Plot gain against input power, transistors and model: python3 datasheet/gain.py OUT.png RUN [RUN ...]"""
 
 import argparse
 import pathlib
@@ -34,13 +34,14 @@ def main():
         corner = run.name
         colour = COLOURS.get(corner, f"C{index}")
         pin, gain = read(run / "am_am_transistors.dat")
-        axes.plot(pin, gain, color=colour, label=f"{corner} transistors")
+        axes.plot(pin, gain, color=colour, marker="o", markersize=2.5, linewidth=1.2,
+                  label=f"{corner} transistors")
         pin, gain = read(run / "am_am_model.dat")
-        axes.plot(pin, gain, color=colour, linestyle="--", label=f"{corner} model")
+        axes.plot(pin, gain, color=colour, linestyle="--", linewidth=1.0, label=f"{corner} model")
 
     axes.set_xlabel("available input power at TX (dBm)")
     axes.set_ylabel("gain TX to ANT (dB)")
-    axes.set_title("TX mode at 2.45 GHz, solid transistors, dashed model", fontsize=9)
+    axes.set_title("TX mode at 2.45 GHz, transistors (dots, extracted core) and the fitted model (dashed)", fontsize=9)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()

@@ -1,4 +1,4 @@
-"""Plot the RF envelope and the switch gates over both MODE edges: python3 plots/switching.py switching.dat OUT.png"""
+"""Plot the RF envelope and the switch gates over both MODE edges: python3 datasheet/switching.py switching.dat OUT.png"""
 
 import argparse
 import sys
