@@ -1,7 +1,12 @@
 # Drawing procedures for the switch core: devices in their own DNW, resistor banks, plates, rails
 
-# Finger pitch of the kit's nfet_01v8 generator at minimum contact spacing
-proc finger_pitch {l} { expr {$l + 0.33} }
+# Finger pitch of the kit's nfet_01v8 generator at minimum contact spacing. The generator
+# stretches a gate shorter than 0.185 um to that length for the pitch, and rounds half the gate
+# up to the 5 nm grid, so l = 0.15 gives 0.48 um and l = 1.5 gives 1.79 um.
+proc finger_pitch {l} {
+    set half [expr {ceil(max($l, 0.185) / 0.01 - 1e-6) * 0.005}]
+    expr {2 * $half + 0.29}
+}
 
 # Pitch of resistors side by side, and the clearance from a DNW's n-well ring to a resistor
 set res_pitch 1.6
