@@ -1,12 +1,8 @@
 # Drawing procedures for the switch core: devices in their own DNW, resistor banks, plates, rails
 
-# Finger pitch of the kit's nfet_01v8 generator at minimum contact spacing. The generator
-# stretches a gate shorter than 0.185 um to that length for the pitch, and rounds half the gate
-# up to the 5 nm grid, so l = 0.15 gives 0.48 um and l = 1.5 gives 1.79 um.
-proc finger_pitch {l} {
-    set half [expr {ceil(max($l, 0.185) / 0.01 - 1e-6) * 0.005}]
-    expr {2 * $half + 0.29}
-}
+# Finger pitch of the kit's nfet_01v8 generator at minimum contact spacing. For the pitch, the
+# generator stretches a gate shorter than 0.185 um to 0.19 um on the grid, so l = 0.15 gives 0.48.
+proc finger_pitch {l} { expr {max($l, 0.19) + 0.29} }
 
 # Pitch of resistors side by side, and the clearance from a DNW's n-well ring to a resistor
 set res_pitch 1.6
