@@ -86,8 +86,8 @@ metal3 pad of less than 0.24 um², because nothing else on metal3 touches that p
 **A long-channel TX series device broke the core's LVS.** With the TX series device at L 1.5 um
 the drawing still placed its source and drain strips at a pitch of L + 0.33 um, which holds only
 for the minimum gate length. The kit's generator draws the fingers at L + 0.29 um once L is
-0.19 um or more, so the strips missed the contacts beyond the first few fingers and LVS found 16
-devices in place of 8. Fix: the finger pitch is max(L, 0.19) + 0.29 um, and the device, its DNW
+0.19 um or more, so the outer strips slid off their contacts and the gate ring's ends landed on
+the body ring. LVS found the gate shorted to the body and 16 devices in place of 8. Fix: the finger pitch is max(L, 0.19) + 0.29 um, and the device, its DNW
 and the column widths all follow it. The core draws clean and matches from 0.15 to 2 um. A gate
 length off the 10 nm grid is drawn rounded by the generator (0.205 um comes out at 0.21), which
 LVS reports.
