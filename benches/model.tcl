@@ -74,117 +74,11 @@ proc staircase_points {file periods} {
     }]
 }
 
-# Rapp compression in dB at an output-referred linear level
-proc rapp_db {level saturation smoothness} {
-    return [expr {-10.0 / $smoothness * log10(1.0 + ($level / $saturation) ** (2.0 * $smoothness))}]
-}
-
-# EMF peak of a 50 ohm source, V
-proc emf {dbm} {
-    return [expr {sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** ($dbm / 10.0))}]
-}
-
-# Least-squares Rapp fit on a log grid, refined three times around the best
-# The small-signal gain in dB is free, so only the curve's shape is fitted.
-proc fit_rapp {points gain} {
-    set levels [lmap point $points { expr {$gain * [emf [lindex $point 0]]} }]
-    set gains [lmap point $points { lindex $point 1 }]
-    set best {}
-    set saturation_range {0.2 50.0}
-    set smoothness_range {0.2 10.0}
-    foreach round {1 2 3 4} {
-        lassign $saturation_range saturation_low saturation_high
-        lassign $smoothness_range smoothness_low smoothness_high
-        set count 60
-        for {set i 0} {$i <= $count} {incr i} {
-            set saturation [expr {$saturation_low * ($saturation_high / $saturation_low) ** (double($i) / $count)}]
-            for {set j 0} {$j <= $count} {incr j} {
-                set smoothness [expr {$smoothness_low * ($smoothness_high / $smoothness_low) ** (double($j) / $count)}]
-                set compressions [lmap level $levels { rapp_db $level $saturation $smoothness }]
-                set offset 0.0
-                foreach measured $gains compression $compressions {
-                    set offset [expr {$offset + $measured - $compression}]
-                }
-                set offset [expr {$offset / [llength $gains]}]
-                set squares 0.0
-                foreach measured $gains compression $compressions {
-                    set squares [expr {$squares + ($measured - $offset - $compression) ** 2}]
-                }
-                if {$best eq "" || $squares < [lindex $best 0]} {
-                    set best [list $squares $saturation $smoothness $offset]
-                }
-            }
-        }
-        lassign $best squares saturation smoothness
-        set saturation_range [list [expr {$saturation / 1.3 ** (1.0 / $round)}] [expr {$saturation * 1.3 ** (1.0 / $round)}]]
-        set smoothness_range [list [expr {$smoothness / 1.3 ** (1.0 / $round)}] [expr {$smoothness * 1.3 ** (1.0 / $round)}]]
-    }
-    lassign $best squares saturation smoothness
-    foreach {value edge} [list $saturation 0.2 $saturation 50.0 $smoothness 0.2 $smoothness 10.0] {
-        if {abs($value / $edge - 1.0) < 0.01} {
-            error "Rapp fit ends on the edge of its range (VSAT $saturation V, P $smoothness)"
-        }
-    }
-    return [dict create saturation $saturation smoothness $smoothness \
-            rms [expr {sqrt($squares / [llength $gains])}]]
-}
-
-# Envelope 90 % time of the new path after an edge
-proc reach_time {table port edge window_end label} {
-    global frequency
-    set nanosecond 1e-9
-    set envelope [meas::envelope $table $port $frequency -from [expr {$edge - $nanosecond}] -to $window_end]
-    set times [dict get $envelope times]
-    set amplitudes [dict get $envelope amplitudes]
-    set final_sum 0.0
-    set final_count 0
-    foreach time $times amplitude $amplitudes {
-        if {$time >= $window_end - 5 * $nanosecond} {
-            set final_sum [expr {$final_sum + $amplitude}]
-            incr final_count
-        }
-    }
-    set final [expr {$final_sum / $final_count}]
-    if {$final <= 0} {
-        error "$label edge: $port holds no tone at the end of its window"
-    }
-    set target [expr {0.9 * $final}]
-    set previous {}
-    foreach time $times amplitude $amplitudes {
-        if {$time > $edge && $amplitude >= $target && $previous ne ""} {
-            lassign $previous previous_time previous_amplitude
-            return [expr {$previous_time + ($target - $previous_amplitude)
-                    / ($amplitude - $previous_amplitude) * ($time - $previous_time) - $edge}]
-        }
-        set previous [list $time $amplitude]
-    }
-    error "$label edge: $port never reaches 90 % of its final envelope"
-}
-
-# Gates' crossing of the threshold after an edge, the latest fall or the earliest rise
-proc gate_time {table gates direction edge to label} {
-    global frequency gate_threshold
-    set found {}
-    foreach gate $gates {
-        dict set table columns mean_$gate [meas::period_mean $table $gate $frequency]
-        set times {}
-        foreach crossing [meas::crossings $table mean_$gate $gate_threshold $edge $to] {
-            if {[lindex $crossing 1] eq $direction} { lappend times [lindex $crossing 0] }
-        }
-        if {[llength $times] == 0} {
-            error "$label edge: gate $gate never goes $direction through $gate_threshold V"
-        }
-        lappend found [expr {$direction eq "falling" ? [lindex $times end] : [lindex $times 0]}]
-    }
-    set pick [expr {$direction eq "falling" ? "max" : "min"}]
-    return [expr {[tcl::mathfunc::$pick {*}$found] - $edge}]
-}
-
 # Break, make and tau of both MODE edges
 # Break and make are the gates' crossings of the break-before-make threshold, so the model keeps
 # the gates' gap; tau then puts the model's 90 % point on the transistors' own.
 proc switching_delays {file} {
-    global run_folder rise_end
+    global run_folder rise_end frequency gate_threshold
     set table [meas::read_table [file join $run_folder $file] -require {mode out_rise out_fall}]
     set edges [meas::crossings $table mode [meas::middle_level $table mode]]
     if {[llength $edges] != 2 || [lindex $edges 0 1] ne "rising" || [lindex $edges 1 1] ne "falling"} {
@@ -202,9 +96,9 @@ proc switching_delays {file} {
     foreach {label edge port window_end new_gates old_gates} [list \
             rise $rise out_rise $rise_end $transmit_gates $receive_gates \
             fall $fall out_fall $end $receive_gates $transmit_gates] {
-        set reach [reach_time $table $port $edge $window_end $label]
-        set break [gate_time $table $old_gates falling $edge $window_end $label]
-        set make [gate_time $table $new_gates rising $edge $window_end $label]
+        set reach [meas::reach_time $table $port $frequency $edge $window_end $label]
+        set break [meas::gate_time $table $old_gates $gate_threshold falling $frequency $edge $window_end $label]
+        set make [meas::gate_time $table $new_gates $gate_threshold rising $frequency $edge $window_end $label]
         if {!($reach > $make)} {
             error "$label edge: the envelope reaches 90 % at [format %.3f [expr {1e9 * $reach}]] ns,\
                     before the gates make at [format %.3f [expr {1e9 * $make}]] ns"
@@ -226,38 +120,6 @@ proc write_points {file header points} {
         puts $channel [format "%.4f %.6f" {*}$point]
     }
     close $channel
-}
-
-# The model's output, strictly
-# Every line after the header must hold the expected count of finite numbers.
-proc read_model_file {file header fields} {
-    global run_folder
-    set path [file join $run_folder $file]
-    if {![file exists $path]} {
-        error "the model wrote no $file"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    if {[lindex $lines 0] ne $header} {
-        error "$file line 1: header '[lindex $lines 0]', expected '$header'"
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $fields} {
-            error "$file line $number: [llength $values] fields, expected $fields: '$line'"
-        }
-        foreach value $values {
-            if {![regexp $meas::number_pattern $value]} {
-                error "$file line $number: '$value' is not a finite number"
-            }
-        }
-        lappend rows $values
-    }
-    return $rows
 }
 
 # Parameter package for one corner
@@ -309,7 +171,7 @@ meas::run_post model {
         error "core_am: the core alone never compresses by 1 dB up to\
                 [format %.1f [lindex $coarse end 0]] dBm (DR4)"
     }
-    set fit [fit_rapp $coarse $g_tx_on]
+    set fit [meas::fit_rapp $coarse $g_tx_on]
 
     # switching, whole switch
     run_deck switching benches/switching.spice switching.dat
@@ -345,11 +207,11 @@ meas::run_post model {
             error "the model printed '$line'"
         }
     }
-    set model_points [read_model_file am_am_model.dat "pin_dbm gain_db" 2]
+    set model_points [meas::read_columns [file join $run_folder am_am_model.dat] "pin_dbm gain_db" 2]
     if {[llength $model_points] != 53} {
         error "am_am_model.dat: [llength $model_points] points, expected 53 (4 to 30 dBm)"
     }
-    set record [read_model_file model_switching.dat "time_ns mode ant_out_v rx_out_v" 4]
+    set record [meas::read_columns [file join $run_folder model_switching.dat] "time_ns mode ant_out_v rx_out_v" 4]
     if {[llength $record] != 16000} {
         error "model_switching.dat: [llength $record] samples, expected 16000"
     }

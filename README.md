@@ -79,8 +79,8 @@ control rails and adds no RF wiring of its own.
 ## Running it
 
 The project needs ngspice 45, the sky130A kit under PDK_ROOT, Tcl 8.6 with tcllib, Icarus Verilog for
-the envelope model, Python 3 with matplotlib for the datasheet's plots (`make datasheet` installs
-matplotlib into build/venv), and `signoff`,
+the envelope model, Python 3 with matplotlib and the klayout module for the datasheet's plots (`make datasheet`
+installs both into build/venv), and `signoff`,
 the sign-off command of these machines. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that all that failed stands on the list in signoff/pending.
 
@@ -89,12 +89,12 @@ bash .ci/setup && make sim     # install what is missing, draw both blocks, then
 make test                      # tcltest suite, the model's testbench, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ff_hot` runs the benches at another corner, `make datasheet` runs the datasheet's
-benches (sweeps/datasheet.toml) on the drawn blocks already in build/layout, writes their figures to
-build/datasheet/summary.md and redraws the plots in doc/ (the gain plot when GAIN_RUNS names the
-model bench's run folders), `make layout` draws and extracts
-both blocks into build/layout/, and `make crossings` runs the crossings outside CI (about 35 min
-on four threads). CI runs `bash .ci/run`, which calls `make test`. The project also needs Magic,
+`make sim CORNER=ff_hot` runs the benches at another corner. `make datasheet` runs the
+datasheet's benches (sweeps/datasheet.toml) and the model bench at every corner, writes their
+figures to build/datasheet/summary.md and redraws the plots in doc/ (doc/datasheet.md). `make
+model-parameters` writes the model's typical parameter set, `make iso-terms` measures isolation's
+budget terms, `make layout` draws and extracts both blocks into build/layout/, and `make crossings`
+runs the crossings outside CI (about 35 min on four threads). CI runs `bash .ci/run`, which calls `make test`. The project also needs Magic,
 which draws and extracts the blocks.
 
 ## Layout of the repository
@@ -103,11 +103,11 @@ which draws and extracts the blocks.
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt |
 | layout/ | Magic Tcl scripts that draw sw_core and ctrl_driver from the circuit files and place both in the top cell spdt, the LVS view, the merged netlist form and the picture script |
-| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model and the bench supply, and the datasheet's band, harmonics and noise |
-| models/ | the real-number SystemVerilog envelope model and its testbench (doc/model.md) |
+| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model and the bench supply; the model bench (model.tcl) and its core decks; the datasheet's band, harmonics and noise; the isolation terms |
+| models/ | the real-number SystemVerilog envelope model, its typical parameter set, its testbench and the sweep that the model bench runs (doc/model.md) |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
 | signoff/ | the configurations (the whole switch, the core, the driver, the drawn top), the locked limits' copy and the pending list |
 | sweeps/ | configurations outside CI: the crossings, the circuit files alone, the diode form of the extracted core, the datasheet's benches |
 | datasheet/ | Python scripts for the datasheet's plots and its summary table |
-| doc/ | error budget, layout, crossings, design review table, design failures, layout pictures |
+| doc/ | datasheet, error budget, model, layout, crossings, design review table, design failures, plots |

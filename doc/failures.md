@@ -210,3 +210,20 @@ nfets). The script gave each terminal node to one device's group, so the last de
 tap and the first kept a body node with no wiring. In the core no node is a terminal of two
 devices, so it never showed there. Fix: a node that is a terminal of two devices joins their
 groups into one. The core's merged netlist is unchanged, and the top's is accepted.
+
+## Model
+
+**The model bench's first deck wrote its data into the project's root.** The bench runs in the
+project's root, as signoff starts it, and ngspice wrote core_am.dat into its working folder, so the
+bench found none in its run folder. Fix: each deck runs with the run folder as its working folder,
+and the decks' relative includes are made absolute.
+
+**The coarse staircase stopped short of its last step.** The transient ended exactly at the last
+step's end, where the loop's pause also lay, so the last check saw a run that stopped before it.
+Fix: the transient runs a quarter period past the last step.
+
+**Make read from the envelope came before break.** The first fit put make and tau on the new
+path's 10 % and 90 % points. On the RX-to-TX edge ANT's envelope passes 10 % already when the TX
+shunt turns off, through the off series device, so make came 2.6 ns before the old path's break.
+Fix: break and make are the gates' crossings of 0.3 V, as the break-before-make row takes them, and
+tau puts the model's 90 % point on the transistors'.

@@ -30,10 +30,64 @@ known MODE is taken as settled, and an unknown MODE holds both paths where they 
 | BREAK_RISE, MAKE_RISE, TAU_RISE | RX to TX edge, ns from the MODE edge |
 | BREAK_FALL, MAKE_FALL, TAU_FALL | TX to RX edge, ns from the MODE edge |
 
-The parameters are read from a package `spdt_parameters`. A corner's package is to be written by
-the model bench from block simulations of the drawn core and driver at that corner. That bench is
-not built yet, so there is no fitted parameter set, and the model's agreement with the transistors
-on P1dB (the model_p1db row) is still on the pending list.
+The parameters are read from a package `spdt_parameters`. models/spdt_parameters.sv holds the
+typical corner's set. It is written by the model bench, never by hand, and `make model-parameters`
+copies it from a run of the bench at tt.
+
+## Fitting
+
+The model bench (benches/model.tcl, the command bench `model` of signoff/spdt.toml) fits one
+package at each corner from simulations of the drawn blocks at that corner, then runs the model in
+Icarus and compares its input P1dB with the transistors'. It runs four ngspice decks in its run
+folder, each on the corner's models and the extracted sw_core and ctrl_driver:
+
+| Deck | What it gives |
+|---|---|
+| benches/core_sp.spice | sw_core alone with DC controls, S-parameters at 2.45 GHz in both modes: every G is the |S|/2 of its path (the voltage from a 50 ohm source's EMF to a 50 ohm load) |
+| benches/core_am.spice | sw_core alone in TX mode, a coarse staircase from 16 dBm in 1 dB steps to 2 dB of compression: VSAT and P |
+| benches/switching.spice | the whole switch's switching transient: break, make and tau of each edge |
+| benches/p1db.spice | the whole switch's own P1dB staircase (4 dBm upward in 0.5 dB steps), the figure the model is judged against |
+
+VSAT and P come from a least-squares fit of the Rapp curve to the coarse staircase's gains in dB,
+with the small-signal gain left free so that only the curve's shape is fitted. The search runs on
+a logarithmic grid, refined three times, and fails if the best point lies on the grid's edge. Break
+and make are the times, from the MODE edge, at which the last gate of the path turning off falls
+through 0.3 V and the first gate of the path turning on rises through it (the switching bench's
+break-before-make threshold, so the model keeps the gates' gap). tau then puts the model's 90 %
+point at the transistors' own: tau = (t90 - make) / ln 10. The shape between make and t90 is
+the model's, not the transistors'. The fit, the edge times and the strict reader of the model's
+output are in meas/model_fit.tcl, with known-answer tests in tests/model_fit.test.
+
+The model is then compiled with the corner's package and models/spdt_sweep.sv, which drives it up
+the same staircase as the p1db bench (4 to 30 dBm in 0.5 dB steps) and writes its AM-AM curve,
+and then toggles MODE 40 times at 100 ns with 0 dBm at TX and -20 dBm at ANT. Both P1dB figures
+come from the same search (meas::compression_point). The bench prints the model_p1db row's figure
+p1db_error_db, both P1dB figures and every fitted parameter. It exits non-zero when a deck fails
+or prints an error, when the core alone or either P1dB curve never reaches its 1 dB point, and when
+the model writes anything but finite numbers.
+
+A run leaves in its folder the package (spdt_parameters.sv), the transistors' and the model's gain
+curves (am_am_transistors.dat and am_am_model.dat, columns pin_dbm and gain_db) and the model's long
+switching record (model_switching.dat). The long record comes from the model alone: a transistor
+run of 4 us would not fit in CI.
+
+The figures below come from `signoff sim signoff/spdt.toml model --corner tt,ss_hot,ss_cold,ff_hot
+--samples 0 -j 4` on revision 414be2c, with the extracted blocks. The committed typical set is the
+tt run's package.
+
+| Corner | P1dB, transistors | P1dB, model | Error (limit 1 dB) | VSAT | P | Fit rms | G_TX_ON | Break / make / tau, RX to TX | Break / make / tau, TX to RX |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 25.24 dBm | 24.97 dBm | 0.28 dB | 8.04 V | 1.24 | 0.033 dB | -0.72 dB | 4.86 / 8.55 / 0.99 ns | 5.07 / 8.74 / 1.22 ns |
+| ss_hot | 25.42 dBm | 25.27 dBm | 0.15 dB | 7.91 V | 1.30 | 0.039 dB | -0.83 dB | 5.16 / 9.92 / 1.27 ns | 5.39 / 10.31 / 1.82 ns |
+| ss_cold | 25.23 dBm | 25.00 dBm | 0.23 dB | 7.87 V | 1.28 | 0.052 dB | -0.70 dB | 4.68 / 10.96 / 1.51 ns | 4.92 / 11.45 / 2.02 ns |
+| ff_hot | 24.49 dBm | 24.26 dBm | 0.23 dB | 7.14 V | 1.28 | 0.027 dB | -0.81 dB | 4.37 / 7.82 / 1.04 ns | 4.47 / 7.98 / 1.31 ns |
+
+The model's 1 dB point lies 0.15 to 0.28 dB below the transistors' at every corner. Most of that
+is the Rapp form: its knee is softer than the switch's, whose gain holds flat to about 18 dBm and
+then falls faster, so a fit that follows the curve up to 2 dB of compression passes the 1 dB level
+a little early (doc/gain.png). The core alone, with its controls held at DC, is not the cause: at
+tt its gain matches the whole switch's to 0.002 dB at every step from 16 to 25 dBm. A run takes
+about 8 minutes at one corner on one core, of which the whole switch's staircase is 5.3 minutes.
 
 ## Testbench
 
