@@ -137,7 +137,7 @@ signoff:
 	done
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "  (none)"; fi
 
 test: unit model-test signoff pending
 

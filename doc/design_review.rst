@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit (DR1 to DR13), read again without simulation after the
-first circuits (S1 to S4), and reviewed once more before the core was drawn (DR14 to DR18). Each
-row gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it with where it stands. "Schematic" and "extracted" say which netlist a figure comes from.
+first circuits (S1 to S4), and reviewed once more before the core was drawn (DR14 to DR18, and
+DR19, a case the specification asks for that the plan had left open). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it with where
+it stands. "Schematic" and "extracted" say which netlist a figure comes from.
 Runs named "sign-off run" are ``signoff run signoff/spdt.toml`` on this revision; the crossings
 and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
 
@@ -49,8 +50,9 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - Search upward in 0.5 dB steps, stop one step past the first 1 dB crossing, print
        p1db_bounded, check each point's stop time and length.
      - tcltest cases (never compresses, expansion then compression, truncated file, repeated
-       identical waveform, stopped run). The model bench that must exit non-zero when bounded
-       is not built yet (pending).
+       identical waveform, stopped run). The model bench exits non-zero when the core alone, the
+       whole switch or the model never reaches its 1 dB point; its coarse sweep runs to 2 dB of
+       compression, past every corner's knee. Met.
    * - DR5
      - Gate resistors make before they break: at ff both arms conduct for several ns on a MODE
        edge.
@@ -98,7 +100,7 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - High (CI time)
      - Few wide fingers; the netlist form chosen from a timed run on one drawn stack (DR17).
      - Timed on the drawn RX series stack: 23.9 s (c), 768 s (rc), 2.8 s (merged); the
-       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores.
+       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85).
    * - DR11
      - A standard ESD diode pair at the ANT pad conducts below about -0.6 V and clamps TX near
        4 dBm.
@@ -151,16 +153,19 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - High (every small-signal row)
      - Arm-alone terms come from the schematic arms, which the deck includes and says so; benches
        probe only nets that the extracted netlist still names.
-     - Sign-off run on the extracted core. Sign-off run on the extracted core: every small-signal row printed at every
-       corner. Met.
+     - Sign-off run on the extracted core: every small-signal row printed at every corner. Met.
    * - DR15
      - A circuit fault no longer reaches the judged netlist once the core is drawn.
      - High (faults)
      - The layout script reads every size from circuits/, and each circuit fault has
        ``build = "make layout"``.
-     - The rx_series dropped-zero fault in signoff/spdt.toml. The rx_series dropped-zero fault carries ``build = "make layout"`` and is caught
-       by il_rx in the sign-off run. The layout fault (the RX shunt gate drawn to the vcb rail) is
-       refused by ``make layout``, whose extraction runs the match first.
+     - The rx_series dropped-zero fault carries ``build = "make layout"`` and is caught by il_rx
+       in the sign-off run (3.70 dB at ss_hot). The model's fault, the TX series device typed
+       with L 1.5 um, is drawn as typed (the finger pitch follows L) and caught by il_tx (3.22 dB
+       at ss_hot). The model's TX gain falls with it: the model bench's core_sp deck on the
+       patched core at tt gives G_TX_ON 0.376 (-2.48 dB) against 0.460 (-0.72 dB). The layout
+       fault (the RX shunt gate drawn to the vcb rail) is refused by ``make layout``, whose
+       extraction runs the match first.
    * - DR16
      - While P1dB is printed as a bound, no comparison (diode form, merged form, model, fault) can
        see a difference.
@@ -174,7 +179,7 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - High (CI time)
      - One stack drawn and timed first in each netlist form.
      - Timed on the drawn RX series stack: 23.9 s (c), 768 s (rc), 2.8 s (merged); the
-       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores.
+       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85).
    * - DR18
      - The drawn whole switch judged by one loose row: top-level routing on ANT or RX adds loss
        that no row sees.
@@ -182,3 +187,11 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - The top adds no RF routing; its RF pins are the core's.
      - The top cell's RF ports are the core's plates. Its function row meets 4 of 4 windows at
        tt on the top's merged extraction.
+   * - DR19
+     - Isolation's split into on-resistance, off-capacitance and resistor loading has only a hand
+       figure, so a term over its share would go unseen while the total passes.
+     - Medium (isolation, datasheet)
+     - Each term measured on the arms alone, as insertion loss's are, with a budget per term.
+     - ``make iso-terms`` at every corner on the circuit files and the drawn core
+       (doc/budget.md). The wiring takes 8.8 to 9.8 dB against its 5.3 dB share; the divider's
+       surplus covers it and the total keeps 38.5 dB against 23.2 dB. Met in total.

@@ -1,0 +1,237 @@
+# SPDT T/R switch, 2.4 GHz, SKY130: datasheet
+
+The switch connects one antenna to the PA (TX mode) or to the LNA (RX mode) of a low-power 2.4 GHz
+ISM radio. It is a series-shunt switch of nfet_01v8 devices with resistive body floating: each
+device sits in its own p-well inside its own deep n-well, its body returns to ground and its gate
+to the control rail through res_high_po resistors, and each DNW is tied to VDD through 50 kohm so
+that it floats at RF. The TX path has one series device and a shunt stack of three; the RX path has
+a series stack of three and one shunt device. A break-before-make inverter driver (ctrl_driver)
+makes the two control rails from MODE. The switch draws no DC current in either mode apart from the
+driver's leakage, and it has no trim.
+
+Every figure below is from transistors, on the drawn blocks: the merged RC extraction of the switch
+core (sw_core) and the RC extraction of the driver, at the sign-off corners. Where a figure comes
+from the model, it says so.
+
+## Ports
+
+| Port | Kind | Note |
+|---|---|---|
+| TX | RF, 50 ohm | from the PA; held at 0 V DC inside by 5 kohm |
+| ANT | RF, 50 ohm | to the antenna; held at 0 V DC inside by 5 kohm |
+| RX | RF | to the LNA input; held at 0 V DC inside by 5 kohm |
+| MODE | 1.8 V CMOS input | 1 is TX (TX to ANT on, RX shunted), 0 is RX (ANT to RX on, TX shunted) |
+| VDD | supply | control driver and every DNW tie |
+| VSS | ground | substrate, bodies and bias-resistor returns |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Band | 2.40 to 2.50 GHz (judged), 2.30 to 2.60 GHz (plotted) |
+| Source and load | 50 ohm at TX and ANT; RX into the LNA input model (14 nH, 300 fF, 50 ohm) |
+| Input power at TX | up to 15 dBm available, in TX mode; the 1 dB point is 24.5 dBm or more |
+| MODE | 0 V or VDD; after an edge the new path is at 90 % of its envelope within 20 ns |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, res and cap high), ss_cold
+(1.62 V, -40 C, res and cap high) and ff_hot (1.62 V, 85 C, res and cap low). The crossings that no
+corner takes (ff at 1.98 V, res high or low, hot and cold, and ss with res low) were run once
+outside CI and are in doc/crossings.md.
+
+## Performance
+
+Each row of the specification, with the limit that signoff holds it to. Results are the worst over
+the four corners unless the row names fewer, and the margin is the distance from the limit in the
+row's unit. The last column names the configuration and the run. "CI of 7e79d85" is `bash .ci/run`
+in a clean clone of 7e79d85; the drawn blocks have not changed since (the core's GDS is the same
+shape for shape). The model row is `signoff sim signoff/spdt.toml model --corner
+tt,ss_hot,ss_cold,ff_hot --samples 0` on 414be2c, and the top cell's row is `signoff run
+signoff/spdt_top.toml` on 197e6a7.
+
+| Row | Limit | Result | Margin | Worst corner | From | Run |
+|---|---|---|---|---|---|---|
+| TX-mode insertion loss, TX to ANT, 2.40 to 2.50 GHz | at most 1.8 dB | 0.833 dB | 0.97 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
+| RX-mode insertion loss, ANT to RX, 2.40 to 2.50 GHz | at most 2.0 dB | 1.245 dB | 0.76 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
+| TX-to-RX isolation in TX mode, 2.40 to 2.50 GHz | at least 20 dB | 38.46 dB | 18.5 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
+| isolation, stretch | at least 27 dB | 38.46 dB | 11.5 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
+| ANT return loss, TX mode | at least 10 dB | 20.50 dB | 10.5 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
+| ANT return loss, RX mode | at least 10 dB | 16.90 dB | 6.9 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
+| input P1dB in TX mode at 2.45 GHz | at least 15 dBm | 24.49 dBm | 9.5 dB | ff_hot | extracted | spdt, CI of 7e79d85 |
+| input P1dB, stretch | at least 18 dBm | 24.49 dBm | 6.5 dB | ff_hot | extracted | spdt, CI of 7e79d85 |
+| input P1dB, 10 mismatch samples | at least 15 dBm | 24.48 dBm (24.48 to 24.50) | 9.5 dB | ff_hot, sample 5 | extracted | spdt, CI of 7e79d85 |
+| switching time, MODE edge to 90 % of the RF envelope | at most 20 ns | 16.11 ns | 3.9 ns | ss_cold | extracted | spdt, CI of 7e79d85 |
+| static supply current, 1.8 V, 27 C | at most 0.5 uA | 0.0033 uA | 0.50 uA | tt | extracted | spdt, CI of 7e79d85 |
+| whole switch routes its four windows, typical | 4 of 4 | 4 | 0 | tt | extracted | spdt, CI of 7e79d85 |
+| whole switch routes its four windows, every corner | 4 of 4 | 4 | 0 | every corner | extracted | spdt, CI of 7e79d85 |
+| whole switch drawn (top cell) routes its four windows | 4 of 4 | 4 | 0 | tt | extracted top cell | spdt_top, 197e6a7 |
+| model P1dB against the transistors | at most 1 dB | 0.28 dB | 0.72 dB | tt | model against transistors, extracted | model bench, 414be2c |
+| break-before-make gap at the gates (own row) | at least 0 ns | 3.45 ns | 3.45 ns | ff_hot | extracted | spdt, CI of 7e79d85 |
+| break-before-make gap, 10 mismatch samples (own row) | at least 0 ns | 3.33 ns (3.33 to 3.51) | 3.33 ns | ff_hot, sample 8 | extracted | spdt, CI of 7e79d85 |
+| DC of the RF nodes at 15 dBm, DC-blocked ports (own row) | at most 50 mV | 45.6 mV | 4.4 mV | ss_cold | extracted | spdt, CI of 7e79d85 |
+| TX-mode insertion loss of the core alone (sw_core) | at most 1.8 dB | 0.834 dB | 0.97 dB | ss_hot | extracted core | sw_core, CI of 7e79d85 |
+| break-before-make gap, driver alone into the core's gates (ctrl_driver) | at least 0 ns | 3.71 ns | 3.71 ns | ff_hot | extracted driver, schematic core | ctrl_driver, CI of 7e79d85 |
+
+The model row compares two P1dB figures at each corner. Both come from the model bench's run: the
+transistors' from the whole switch's own power staircase, the model's from the envelope model
+fitted at that corner (doc/model.md). The transistors' figures equal the p1db row's to its digits.
+
+| Corner | P1dB, transistors | P1dB, model | Difference |
+|---|---|---|---|
+| tt | 25.24 dBm | 24.97 dBm | 0.28 dB |
+| ss_hot | 25.42 dBm | 25.27 dBm | 0.15 dB |
+| ss_cold | 25.23 dBm | 25.00 dBm | 0.23 dB |
+| ff_hot | 24.49 dBm | 24.26 dBm | 0.23 dB |
+
+
+## Budgets
+
+The error budget (doc/budget.md) splits insertion loss and isolation among on-resistance,
+off-capacitance of the stacks, and gate and body resistor loading. Each term here is measured, at
+ss_hot, the worst corner for both.
+
+Insertion loss, TX mode (limit 1.8 dB), from the sparam bench:
+
+| Term | Budget | Measured, extracted |
+|---|---|---|
+| on-resistance of tx_series | 0.50 dB | 0.449 dB |
+| off-capacitance of tx_shunt and rx_series | 0.15 dB | 0.010 dB |
+| gate and body resistor loading | 0.20 dB | 0.070 dB |
+| wiring, junctions of the on device, RF holds | 0.30 dB | 0.304 dB |
+| total | 1.15 dB | 0.833 dB |
+
+Insertion loss, RX mode (limit 2.0 dB):
+
+| Term | Budget | Measured, extracted |
+|---|---|---|
+| on-resistance of the rx_series stack | 0.75 dB | 0.666 dB |
+| off-capacitance of tx_series and rx_shunt | 0.20 dB | 0.010 dB |
+| gate and body resistor loading | 0.20 dB | 0.015 dB |
+| wiring, junctions of the three on devices, RF holds | 0.30 dB | 0.554 dB |
+| total | 1.45 dB | 1.245 dB |
+
+The RX path's wiring and junctions take 0.55 dB against a 0.30 dB share. The on-resistance came
+in under its own share, so the total stays 0.2 dB inside its budget and 0.76 dB inside the limit.
+
+Isolation, TX to RX in TX mode (limit 20 dB), from `make iso-terms`. Each term is the isolation
+it adds, so the terms sum to the total:
+
+| Term | Budget | Measured, extracted |
+|---|---|---|
+| off-capacitance of the rx_series stack (35.2 fF) | at least 25.5 dB | 31.17 dB |
+| on-resistance of rx_shunt with the LNA (10.7 ohm) | at least 12.5 dB | 15.10 dB |
+| gate and body resistor loading of rx_series | at least -1.0 dB | 0.17 dB |
+| control and supply path | at least -3.0 dB | 0.03 dB |
+| rest of the core (tx_series, junctions, RF holds) | at least -5.5 dB | 0.81 dB |
+| wiring of the drawn core | at least -5.3 dB | -8.81 dB |
+| total | at least 23.2 dB | 38.46 dB |
+
+The drawn wiring costs more isolation than its share, but the series stack leaks less than the
+budget allowed, so the total keeps 15 dB over the budget and 18.5 dB over the limit.
+
+ANT return loss is 20.5 dB in TX mode and 16.9 dB in RX mode at ss_hot (limit 10 dB). RX mode is
+the worse one, because the off tx_series and the wide rx_series junctions load ANT. A 100 fF pad
+beside ANT brings them to 17.6 and 14.9 dB.
+
+### Compression headroom
+
+At 15 dBm in TX mode the off stacks hold the swing: tx_shunt at TX and rx_series at ANT. One off
+device holds 2.0 V peak before it compresses (hold bench, ff_hot). At ff_hot, the lowest 1 dB
+point, each device carries:
+
+| Off device, ff_hot, 15 dBm | Share of its stack | Peak Vds | Headroom |
+|---|---|---|---|
+| tx_shunt 1 (TX end) | 0.492 | 0.904 V | 6.9 dB |
+| tx_shunt 2 | 0.320 | 0.588 V | 10.6 dB |
+| tx_shunt 3 (ground end) | 0.317 | 0.582 V | 10.7 dB |
+| rx_series 1 (ANT end) | 0.446 | 0.715 V | 8.9 dB |
+| rx_series 2 | 0.325 | 0.521 V | 11.7 dB |
+| rx_series 3 (RX end) | 0.335 | 0.537 V | 11.4 dB |
+
+The whole switch reaches its 1 dB point at 24.49 dBm (ff_hot) to 25.42 dBm (ss_hot).
+
+### Switching, break-before-make and static current
+
+| Figure | Budget or limit | Result |
+|---|---|---|
+| switching time, MODE 50 % to 90 % of the new envelope | at most 20 ns | 16.1 ns at ss_cold (RX to TX 14.4 ns, TX to RX 16.1 ns); 11.0 ns at ff_hot |
+| break-before-make gap at the gates | 0 ns or more | 3.45 ns (ff_hot) to 6.28 ns (ss_cold) |
+| static supply current | 0.05 uA budget, 0.5 uA limit | 0.0033 uA at tt; 0.55 uA at ff_hot, which no row limits |
+
+The break-before-make gap is timed at the gates, from the last gate of the old path falling
+through 0.3 V to the first gate of the new path rising through it.
+
+## Datasheet runs
+
+These figures come from runs of `make datasheet` (sweeps/datasheet.toml) with the decks of
+9ed23eb, on transistors with the drawn core, at every corner. They are not rows of the
+specification, so CI does not run them.
+
+Harmonics at ANT, TX mode, 15 dBm available at TX, ANT into 50 ohm:
+
+| Corner | Fundamental at ANT | H2 | H3 |
+|---|---|---|---|
+| tt | 14.22 dBm | -61.0 dBc (-46.8 dBm) | -65.8 dBc (-51.5 dBm) |
+| ss_hot | 14.10 dBm | -58.0 dBc (-43.9 dBm) | -64.6 dBc (-50.5 dBm) |
+| ss_cold | 14.24 dBm | -59.5 dBc (-45.3 dBm) | -70.2 dBc (-56.0 dBm) |
+| ff_hot | 14.11 dBm | -61.6 dBc (-47.5 dBm) | -58.1 dBc (-44.0 dBm) |
+
+RX-mode noise figure at 2.45 GHz, ANT from 50 ohm, RX into a noiseless 50 ohm. For a passive
+network the noise figure equals its available loss at 290 K, so the table gives the figure from
+ngspice's .noise beside the available loss and the figure that the loss implies at the corner's
+temperature:
+
+| Corner | Insertion loss | Available loss | NF from .noise | NF implied by the loss |
+|---|---|---|---|---|
+| tt | 1.07 dB | 1.01 dB | 0.94 dB | 1.04 dB |
+| ss_hot | 1.24 dB | 1.16 dB | 1.28 dB | 1.40 dB |
+| ss_cold | 1.05 dB | 0.98 dB | 0.72 dB | 0.81 dB |
+| ff_hot | 1.20 dB | 1.14 dB | 1.26 dB | 1.37 dB |
+
+The .noise figure reads 0.09 to 0.12 dB under the figure that the loss implies, at every corner. The kit's nfet_01v8 makes
+only 0.79 of the thermal noise of its own channel resistance at Vds = 0 (one 10 um device at tt:
+0.99 against 1.12 nV/rtHz), so we quote the figure implied by the loss. The res_high_po
+resistors and the extracted wiring resistors appear among ngspice's noise contributions, so the
+poly resistors do make noise in this run. Note that the kit's other model form
+(libs.tech/ngspice/sky130.lib.spice) turns res_high_po into behavioural sources that make none.
+
+Hot switching, with 15 dBm held at TX while MODE goes TX, RX, TX: the largest peak at the LNA input
+model in the 20 ns after an edge is 0.39 V at ff_hot (0.38 V at tt, 0.32 to 0.34 V at the slow
+corners), against 0.02 V in steady TX mode and 0.05 to 0.08 V in steady RX mode.
+
+## Plots
+
+S21 and ANT return loss of both modes from 2.3 to 2.6 GHz at every corner, extracted (`make
+datasheet`, band bench):
+
+![S21 and return loss](band.png)
+
+Gain against available input power in TX mode at every corner, the transistors' staircase with the
+fitted model beside it (the model bench's run on 414be2c):
+
+![Gain against input power](gain.png)
+
+The RF envelopes at ANT and RX and the switch gates over both MODE edges at ss_cold, the slowest
+corner (`make datasheet`, switching bench):
+
+![Switching at ss_cold](switching.png)
+
+The whole switch as drawn, 112.5 x 152.0 um (17,095 um2): the core below, the driver above its
+control rails (doc/layout.md):
+
+![Layout](spdt.png)
+
+## Notes for the radio's designers
+
+- The PA's output must be DC-blocked. TX, ANT and RX sit at 0 V DC, each held by 5 kohm to VSS,
+  and the DC shift of any RF node at 15 dBm stays under 50 mV (45.6 mV worst, ss_cold).
+- ANT swings about 0 V, 1.78 V peak at 15 dBm into 50 ohm. The chip's ANT ESD must stay off within
+  +-2.6 V, for example with three or more of the kit's diodes in series each way. A single diode
+  pair would clamp the swing and compress TX near 4 to 5 dBm.
+- The LNA input sees up to 0.39 V peak for a few ns at each MODE edge when the PA is left on at
+  15 dBm. Turn the PA off across the edge if the LNA can't take that.
+- Allow 20 ns after a MODE edge before the new path is used.
+- A pad capacitance at ANT lowers return loss (100 fF gives 14.9 dB in RX mode at ss_hot).
+- For system simulation, models/spdt.sv is a real-number model of the whole switch, with its
+  parameters fitted per corner by the model bench and the typical set in models/spdt_parameters.sv.
