@@ -100,7 +100,7 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - High (CI time)
      - Few wide fingers; the netlist form chosen from a timed run on one drawn stack (DR17).
      - Timed on the drawn RX series stack: 23.9 s (c), 768 s (rc), 2.8 s (merged); the
-       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85).
+       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85), 22 min 11 s with the model bench (8718cb8).
    * - DR11
      - A standard ESD diode pair at the ANT pad conducts below about -0.6 V and clamps TX near
        4 dBm.
@@ -179,7 +179,7 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - High (CI time)
      - One stack drawn and timed first in each netlist form.
      - Timed on the drawn RX series stack: 23.9 s (c), 768 s (rc), 2.8 s (merged); the
-       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85).
+       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85), 22 min 11 s with the model bench (8718cb8).
    * - DR18
      - The drawn whole switch judged by one loose row: top-level routing on ANT or RX adds loss
        that no row sees.

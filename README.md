@@ -25,11 +25,10 @@ Every row is judged on the extracted layout: the core (sw_core) and the control 
 (ctrl_driver) are drawn in Magic Tcl from the kit's generators, and the whole switch simulates the
 merged form of the core's RC extraction and the driver's RC extraction. Figures are the worst over
 the corners tt, ss_hot, ss_cold and ff_hot unless the row names one corner. They come from the
-sign-off run `signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone of 7e79d85
-(15 min 49 s on 8 cores for the whole of CI), which ended SIGNOFF OPEN with only the model's row open
-before the model bench was built. The model's row comes from `signoff sim signoff/spdt.toml model
---corner tt,ss_hot,ss_cold,ff_hot --samples 0` on 414be2c; doc/datasheet.md gives every row with its
-margin and run, and each budget term against its budget.
+sign-off run `signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone of 8718cb8
+(22 min 11 s on 8 cores for the whole of CI), which ended SIGNOFF PASS on every configuration with
+nothing pending. doc/datasheet.md gives every row with its margin, and each budget term against its
+budget.
 
 | Figure | Limit | Result | Corner | From |
 |---|---|---|---|---|
@@ -46,7 +45,7 @@ margin and run, and each budget term against its budget.
 | Static supply current | at most 0.5 uA | 0.0033 uA | tt | extracted |
 | Windows routed by the whole switch (TX, RX, TX, RX) | 4 of 4 | 4 | every corner | extracted |
 | DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV (own row) | 45.6 mV | ss_cold | extracted |
-| Model P1dB against the transistors | at most 1 dB | 0.28 dB (model 24.97, transistors 25.24 dBm) | tt | model against extracted, run on 414be2c |
+| Model P1dB against the transistors | at most 1 dB | 0.28 dB (model 24.97, transistors 25.24 dBm) | tt | model against extracted |
 
 The core alone (signoff/sw_core.toml) and the driver alone (signoff/ctrl_driver.toml) sign off
 with SIGNOFF PASS: no DRC error, LVS matched, and one row each on the extracted block. The

@@ -44,36 +44,34 @@ outside CI and are in doc/crossings.md.
 
 Each row of the specification, with the limit that signoff holds it to. Results are the worst over
 the four corners unless the row names fewer, and the margin is the distance from the limit in the
-row's unit. The last column names the configuration and the run. "CI of 7e79d85" is `bash .ci/run`
-in a clean clone of 7e79d85; the drawn blocks have not changed since (the core's GDS is the same
-shape for shape). The model row is `signoff sim signoff/spdt.toml model --corner
-tt,ss_hot,ss_cold,ff_hot --samples 0` on 414be2c, and the top cell's row is `signoff run
-signoff/spdt_top.toml` on 197e6a7.
+row's unit. Every row comes from the sign-off runs of `bash .ci/run` in a clean clone of 8718cb8
+(22 min 11 s on 8 cores, every configuration SIGNOFF PASS); the last column names the
+configuration.
 
-| Row | Limit | Result | Margin | Worst corner | From | Run |
+| Row | Limit | Result | Margin | Worst corner | From | Configuration |
 |---|---|---|---|---|---|---|
-| TX-mode insertion loss, TX to ANT, 2.40 to 2.50 GHz | at most 1.8 dB | 0.833 dB | 0.97 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
-| RX-mode insertion loss, ANT to RX, 2.40 to 2.50 GHz | at most 2.0 dB | 1.245 dB | 0.76 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
-| TX-to-RX isolation in TX mode, 2.40 to 2.50 GHz | at least 20 dB | 38.46 dB | 18.5 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
-| isolation, stretch | at least 27 dB | 38.46 dB | 11.5 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
-| ANT return loss, TX mode | at least 10 dB | 20.50 dB | 10.5 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
-| ANT return loss, RX mode | at least 10 dB | 16.90 dB | 6.9 dB | ss_hot | extracted | spdt, CI of 7e79d85 |
-| input P1dB in TX mode at 2.45 GHz | at least 15 dBm | 24.49 dBm | 9.5 dB | ff_hot | extracted | spdt, CI of 7e79d85 |
-| input P1dB, stretch | at least 18 dBm | 24.49 dBm | 6.5 dB | ff_hot | extracted | spdt, CI of 7e79d85 |
-| input P1dB, 10 mismatch samples | at least 15 dBm | 24.48 dBm (24.48 to 24.50) | 9.5 dB | ff_hot, sample 5 | extracted | spdt, CI of 7e79d85 |
-| switching time, MODE edge to 90 % of the RF envelope | at most 20 ns | 16.11 ns | 3.9 ns | ss_cold | extracted | spdt, CI of 7e79d85 |
-| static supply current, 1.8 V, 27 C | at most 0.5 uA | 0.0033 uA | 0.50 uA | tt | extracted | spdt, CI of 7e79d85 |
-| whole switch routes its four windows, typical | 4 of 4 | 4 | 0 | tt | extracted | spdt, CI of 7e79d85 |
-| whole switch routes its four windows, every corner | 4 of 4 | 4 | 0 | every corner | extracted | spdt, CI of 7e79d85 |
-| whole switch drawn (top cell) routes its four windows | 4 of 4 | 4 | 0 | tt | extracted top cell | spdt_top, 197e6a7 |
-| model P1dB against the transistors | at most 1 dB | 0.28 dB | 0.72 dB | tt | model against transistors, extracted | model bench, 414be2c |
-| break-before-make gap at the gates (own row) | at least 0 ns | 3.45 ns | 3.45 ns | ff_hot | extracted | spdt, CI of 7e79d85 |
-| break-before-make gap, 10 mismatch samples (own row) | at least 0 ns | 3.33 ns (3.33 to 3.51) | 3.33 ns | ff_hot, sample 8 | extracted | spdt, CI of 7e79d85 |
-| DC of the RF nodes at 15 dBm, DC-blocked ports (own row) | at most 50 mV | 45.6 mV | 4.4 mV | ss_cold | extracted | spdt, CI of 7e79d85 |
-| TX-mode insertion loss of the core alone (sw_core) | at most 1.8 dB | 0.834 dB | 0.97 dB | ss_hot | extracted core | sw_core, CI of 7e79d85 |
-| break-before-make gap, driver alone into the core's gates (ctrl_driver) | at least 0 ns | 3.71 ns | 3.71 ns | ff_hot | extracted driver, schematic core | ctrl_driver, CI of 7e79d85 |
+| TX-mode insertion loss, TX to ANT, 2.40 to 2.50 GHz | at most 1.8 dB | 0.833 dB | 0.97 dB | ss_hot | extracted | spdt |
+| RX-mode insertion loss, ANT to RX, 2.40 to 2.50 GHz | at most 2.0 dB | 1.245 dB | 0.76 dB | ss_hot | extracted | spdt |
+| TX-to-RX isolation in TX mode, 2.40 to 2.50 GHz | at least 20 dB | 38.46 dB | 18.5 dB | ss_hot | extracted | spdt |
+| isolation, stretch | at least 27 dB | 38.46 dB | 11.5 dB | ss_hot | extracted | spdt |
+| ANT return loss, TX mode | at least 10 dB | 20.50 dB | 10.5 dB | ss_hot | extracted | spdt |
+| ANT return loss, RX mode | at least 10 dB | 16.90 dB | 6.9 dB | ss_hot | extracted | spdt |
+| input P1dB in TX mode at 2.45 GHz | at least 15 dBm | 24.49 dBm | 9.5 dB | ff_hot | extracted | spdt |
+| input P1dB, stretch | at least 18 dBm | 24.49 dBm | 6.5 dB | ff_hot | extracted | spdt |
+| input P1dB, 10 mismatch samples | at least 15 dBm | 24.48 dBm (24.48 to 24.50) | 9.5 dB | ff_hot, sample 5 | extracted | spdt |
+| switching time, MODE edge to 90 % of the RF envelope | at most 20 ns | 16.11 ns | 3.9 ns | ss_cold | extracted | spdt |
+| static supply current, 1.8 V, 27 C | at most 0.5 uA | 0.0033 uA | 0.50 uA | tt | extracted | spdt |
+| whole switch routes its four windows, typical | 4 of 4 | 4 | 0 | tt | extracted | spdt |
+| whole switch routes its four windows, every corner | 4 of 4 | 4 | 0 | every corner | extracted | spdt |
+| whole switch drawn (top cell) routes its four windows | 4 of 4 | 4 | 0 | tt | extracted top cell | spdt_top |
+| model P1dB against the transistors | at most 1 dB | 0.28 dB | 0.72 dB | tt | model against transistors, extracted | spdt |
+| break-before-make gap at the gates (own row) | at least 0 ns | 3.45 ns | 3.45 ns | ff_hot | extracted | spdt |
+| break-before-make gap, 10 mismatch samples (own row) | at least 0 ns | 3.33 ns (3.33 to 3.51) | 3.33 ns | ff_hot, sample 8 | extracted | spdt |
+| DC of the RF nodes at 15 dBm, DC-blocked ports (own row) | at most 50 mV | 45.6 mV | 4.4 mV | ss_cold | extracted | spdt |
+| TX-mode insertion loss of the core alone (sw_core) | at most 1.8 dB | 0.834 dB | 0.97 dB | ss_hot | extracted core | sw_core |
+| break-before-make gap, driver alone into the core's gates (ctrl_driver) | at least 0 ns | 3.71 ns | 3.71 ns | ff_hot | extracted driver, schematic core | ctrl_driver |
 
-The model row compares two P1dB figures at each corner. Both come from the model bench's run: the
+The model row compares two P1dB figures at each corner. Both come from the model bench in that run: the
 transistors' from the whole switch's own power staircase, the model's from the envelope model
 fitted at that corner (doc/model.md). The transistors' figures equal the p1db row's to its digits.
 
@@ -168,7 +166,7 @@ These figures come from runs of `make datasheet` (sweeps/datasheet.toml) with th
 9ed23eb, on transistors with the drawn core, at every corner. They are not rows of the
 specification, so CI does not run them.
 
-Harmonics at ANT, TX mode, 15 dBm available at TX, ANT into 50 ohm:
+Harmonics at ANT, TX mode, 15 dBm available at TX, ANT into 50 ohm beside a 100 fF pad:
 
 | Corner | Fundamental at ANT | H2 | H3 |
 |---|---|---|---|
