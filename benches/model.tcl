@@ -96,9 +96,11 @@ proc switching_delays {file} {
     foreach {label edge port window_end new_gates old_gates} [list \
             rise $rise out_rise $rise_end $transmit_gates $receive_gates \
             fall $fall out_fall $end $receive_gates $transmit_gates] {
-        set reach [meas::reach_time $table $port $frequency $edge $window_end $label]
-        set break [meas::gate_time $table $old_gates $gate_threshold falling $frequency $edge $window_end $label]
-        set make [meas::gate_time $table $new_gates $gate_threshold rising $frequency $edge $window_end $label]
+        set reach [meas::switch_time $table $port $frequency $edge $window_end $label]
+        set break [expr {[meas::gate_time $table $old_gates $gate_threshold falling $frequency \
+                $edge $window_end $label] - $edge}]
+        set make [expr {[meas::gate_time $table $new_gates $gate_threshold rising $frequency \
+                $edge $window_end $label] - $edge}]
         if {!($reach > $make)} {
             error "$label edge: the envelope reaches 90 % at [format %.3f [expr {1e9 * $reach}]] ns,\
                     before the gates make at [format %.3f [expr {1e9 * $make}]] ns"

@@ -13,8 +13,7 @@ proc via {kind x y half} {
 
 proc port_on {name layer x1 y1 x2 y2 index} {
     rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
+    port_label $name $layer $x1 $y1 $x2 $y2 $index
 }
 
 proc bbox_of {cell} {

@@ -1,4 +1,4 @@
-# Envelope model fit: Rapp AM-AM, switching edges and the model's own output
+# Envelope model fit: Rapp AM-AM and the model's own output
 
 namespace eval meas {}
 
@@ -58,55 +58,6 @@ proc meas::fit_rapp {points gain} {
     }
     return [dict create saturation $saturation smoothness $smoothness \
             rms [expr {sqrt($squares / [llength $gains])}]]
-}
-
-# Envelope 90 % time of the new path after an edge
-proc meas::reach_time {table port frequency edge window_end label} {
-    set nanosecond 1e-9
-    set envelope [meas::envelope $table $port $frequency -from [expr {$edge - $nanosecond}] -to $window_end]
-    set times [dict get $envelope times]
-    set amplitudes [dict get $envelope amplitudes]
-    set final_sum 0.0
-    set final_count 0
-    foreach time $times amplitude $amplitudes {
-        if {$time >= $window_end - 5 * $nanosecond} {
-            set final_sum [expr {$final_sum + $amplitude}]
-            incr final_count
-        }
-    }
-    set final [expr {$final_sum / $final_count}]
-    if {$final <= 0} {
-        error "$label edge: $port holds no tone at the end of its window"
-    }
-    set target [expr {0.9 * $final}]
-    set previous {}
-    foreach time $times amplitude $amplitudes {
-        if {$time > $edge && $amplitude >= $target && $previous ne ""} {
-            lassign $previous previous_time previous_amplitude
-            return [expr {$previous_time + ($target - $previous_amplitude)
-                    / ($amplitude - $previous_amplitude) * ($time - $previous_time) - $edge}]
-        }
-        set previous [list $time $amplitude]
-    }
-    error "$label edge: $port never reaches 90 % of its final envelope"
-}
-
-# Gates' crossing of the threshold after an edge, the latest fall or the earliest rise
-proc meas::gate_time {table gates threshold direction frequency edge to label} {
-    set found {}
-    foreach gate $gates {
-        dict set table columns mean_$gate [meas::period_mean $table $gate $frequency]
-        set times {}
-        foreach crossing [meas::crossings $table mean_$gate $threshold $edge $to] {
-            if {[lindex $crossing 1] eq $direction} { lappend times [lindex $crossing 0] }
-        }
-        if {[llength $times] == 0} {
-            error "$label edge: gate $gate never goes $direction through $threshold V"
-        }
-        lappend found [expr {$direction eq "falling" ? [lindex $times end] : [lindex $times 0]}]
-    }
-    set pick [expr {$direction eq "falling" ? "max" : "min"}]
-    return [expr {[tcl::mathfunc::$pick {*}$found] - $edge}]
 }
 
 # Columns of numbers under a fixed header

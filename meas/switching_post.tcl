@@ -2,85 +2,10 @@
 lappend auto_path [file dirname [file normalize [info script]]]
 package require meas
 
-# Mode 50 % to envelope 90 %
-proc switch_time {table port frequency edge window_end label} {
-    set nanosecond 1e-9
-    set after [expr {$window_end - $edge}]
-    if {$after < 10 * $nanosecond} {
-        error "$label edge at [format %.4f [expr {$edge / $nanosecond}]] ns is followed by\
-                [format %.4f [expr {$after / $nanosecond}]] ns, shorter than 10 ns"
-    }
-    set earliest [expr {[dict get $table start] + 1.0 / $frequency + $nanosecond}]
-    if {$edge < $earliest} {
-        error "$label edge at [format %.4f [expr {$edge / $nanosecond}]] ns leaves less than\
-                one period and 1 ns of $port before it"
-    }
-    set envelope [meas::envelope $table $port $frequency \
-            -from [expr {$edge - $nanosecond}] -to $window_end]
-    set times [dict get $envelope times]
-    set amplitudes [dict get $envelope amplitudes]
-
-    # final over last 5 ns
-    set sum 0.0
-    set count 0
-    foreach time $times amplitude $amplitudes {
-        if {$time >= $window_end - 5 * $nanosecond} {
-            set sum [expr {$sum + $amplitude}]
-            incr count
-        }
-    }
-    set final [expr {$sum / $count}]
-    if {$final <= 0} {
-        error "$label edge: $port holds no tone at the end of its window"
-    }
-
-    # port off before edge
-    foreach time $times amplitude $amplitudes {
-        if {$time > $edge} { break }
-        if {$amplitude >= 0.1 * $final} {
-            error "$label edge: $port envelope is [format %.1f [expr {100 * $amplitude / $final}]] %\
-                    of its final value at [format %.4f [expr {$time / $nanosecond}]] ns, within\
-                    1 ns before the edge (a falling envelope or the wrong port)"
-        }
-    }
-
-    # first reach of 90 %
-    set target [expr {0.9 * $final}]
-    set previous_time {}
-    foreach time $times amplitude $amplitudes {
-        if {$time > $edge && $amplitude >= $target} {
-            set fraction [expr {($target - $previous_amplitude) / ($amplitude - $previous_amplitude)}]
-            set reach [expr {$previous_time + $fraction * ($time - $previous_time)}]
-            if {$reach < $edge} { set reach $edge }
-            return [expr {$reach - $edge}]
-        }
-        set previous_time $time
-        set previous_amplitude $amplitude
-    }
-    error "$label edge: $port never reaches 90 % of its final envelope"
-}
-
-# Gate crossing of vth, on the gate's one-period mean
-proc gate_crossing {table gate threshold direction from to pick label} {
-    set times {}
-    foreach crossing [meas::crossings $table mean_$gate $threshold $from $to] {
-        lassign $crossing time way
-        if {$way eq $direction} { lappend times $time }
-    }
-    if {[llength $times] == 0} {
-        error "$label edge: gate $gate never goes $direction through $threshold V"
-    }
-    return [expr {$pick eq "first" ? [lindex $times 0] : [lindex $times end]}]
-}
-
 # Earliest make less latest break
-proc break_gap {table makers breakers threshold from to label} {
-    set earliest_make [tcl::mathfunc::min {*}[lmap gate $makers {
-        gate_crossing $table $gate $threshold rising $from $to first $label
-    }]]
-    set latest_break [tcl::mathfunc::max {*}[lmap gate $breakers {
-        gate_crossing $table $gate $threshold falling $from $to last $label
-    }]]
+proc break_gap {table makers breakers threshold frequency from to label} {
+    set earliest_make [meas::gate_time $table $makers $threshold rising $frequency $from $to $label]
+    set latest_break [meas::gate_time $table $breakers $threshold falling $frequency $from $to $label]
     return [expr {$earliest_make - $latest_break}]
 }
 
@@ -125,19 +50,15 @@ meas::run_post switching_post {
         error "--rise-end $rise_end lies outside the rising edge's window\
                 ([format %.4f [expr {$rise * 1e9}]] to [format %.4f [expr {$fall * 1e9}]] ns)"
     }
-    set rise_time [switch_time $table out_rise $frequency $rise $rise_end rising]
-    set fall_time [switch_time $table out_fall $frequency $fall $end falling]
+    set rise_time [meas::switch_time $table out_rise $frequency $rise $rise_end rising]
+    set fall_time [meas::switch_time $table out_fall $frequency $fall $end falling]
 
-    # gates per edge
-    foreach gate [concat $transmit_gates $receive_gates] {
-        dict set table columns mean_$gate [meas::period_mean $table $gate $frequency]
-    }
     # Each edge's gates are searched from half-way to the edge before (or the start) to half-way
     # to the edge after (or the end), away from any start-up transient.
     set middle [expr {0.5 * ($rise + $fall)}]
-    set rise_gap [break_gap $table $transmit_gates $receive_gates $threshold \
+    set rise_gap [break_gap $table $transmit_gates $receive_gates $threshold $frequency \
             [expr {0.5 * ($start + $rise)}] $middle rising]
-    set fall_gap [break_gap $table $receive_gates $transmit_gates $threshold $middle $end falling]
+    set fall_gap [break_gap $table $receive_gates $transmit_gates $threshold $frequency $middle $end falling]
 
     meas::print_figures [list \
             t_switch_rise_ns [expr {$rise_time * 1e9}] \

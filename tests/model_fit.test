@@ -51,7 +51,7 @@ test gate-latest-break {the break is the last gate's fall, whichever column hold
         set table [meas::read_table [gate_file $name $falls {25e-9 27e-9}]]
         set gates [meas::columns_with_prefix $table gvcb_]
         lappend answers [meas_test::within \
-                [meas::gate_time $table $gates 0.3 falling 2.45e9 20e-9 40e-9 rise] 3e-9 0.05e-9]
+                [meas::gate_time $table $gates 0.3 falling 2.45e9 20e-9 40e-9 rise] 23e-9 0.05e-9]
     }
     set answers
 } -result {1 1}
@@ -62,7 +62,7 @@ test gate-earliest-make {the make is the first gate's rise, whichever column hol
         set table [meas::read_table [gate_file $name {21e-9 23e-9} $rises]]
         set gates [meas::columns_with_prefix $table gvc_]
         lappend answers [meas_test::within \
-                [meas::gate_time $table $gates 0.3 rising 2.45e9 20e-9 40e-9 rise] 5e-9 0.05e-9]
+                [meas::gate_time $table $gates 0.3 rising 2.45e9 20e-9 40e-9 rise] 25e-9 0.05e-9]
     }
     set answers
 } -result {1 1}
@@ -76,13 +76,13 @@ test reach-known-answer {a tone switched on 3 ns after the edge reaches 90 % wit
     set table [meas::read_table [meas_test::switching_file reach.dat -rise_delay 3e-9]]
     # the one-period envelope lags a step by 0.9 of a period
     set expected [expr {3e-9 + 0.9 / 2.45e9}]
-    meas_test::within [meas::reach_time $table out_rise 2.45e9 20e-9 60e-9 rise] $expected 0.05e-9
+    meas_test::within [meas::switch_time $table out_rise 2.45e9 20e-9 60e-9 rise] $expected 0.05e-9
 } -result 1
 
 test reach-later-delay {twice the delay reads twice as late} -body {
     set table [meas::read_table [meas_test::switching_file reach6.dat -rise_delay 6e-9]]
     set expected [expr {6e-9 + 0.9 / 2.45e9}]
-    meas_test::within [meas::reach_time $table out_rise 2.45e9 20e-9 60e-9 rise] $expected 0.05e-9
+    meas_test::within [meas::switch_time $table out_rise 2.45e9 20e-9 60e-9 rise] $expected 0.05e-9
 } -result 1
 
 # The model's output

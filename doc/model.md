@@ -55,8 +55,9 @@ and make are the times, from the MODE edge, at which the last gate of the path t
 through 0.3 V and the first gate of the path turning on rises through it (the switching bench's
 break-before-make threshold, so the model keeps the gates' gap). tau then puts the model's 90 %
 point at the transistors' own: tau = (t90 - make) / ln 10. The shape between make and t90 is
-the model's, not the transistors'. The fit, the edge times and the strict reader of the model's
-output are in meas/model_fit.tcl, with known-answer tests in tests/model_fit.test.
+the model's, not the transistors'. The fit and the strict reader of the model's output are in
+meas/model_fit.tcl, and the edge times in meas/edges.tcl, which the switching bench's post script
+uses too. Their known-answer tests are in tests/model_fit.test.
 
 The model is then compiled with the corner's package and models/spdt_sweep.sv, which drives it up
 the same staircase as the p1db bench (4 to 30 dBm in 0.5 dB steps) and writes its AM-AM curve,
