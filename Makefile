@@ -5,7 +5,7 @@ BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
 comma   := ,
 
-.PHONY: all sim test unit model-test model-parameters signoff pending crossings iso-terms datasheet clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings iso-terms datasheet clean layout-driver layout layout-top
 
 all: sim
 
@@ -124,6 +124,24 @@ model-test:
 	iverilog -g2012 -o build/model/spdt_tb tests/cases/spdt_parameters.sv models/spdt.sv models/spdt_tb.sv
 	vvp -n build/model/spdt_tb
 	iverilog -g2012 -o build/model/spdt_sweep models/spdt_parameters.sv models/spdt.sv models/spdt_sweep.sv
+
+# CPU time of the envelope model per simulated millisecond on the typical set, idle and busy
+model-speed:
+	@mkdir -p build/model_speed
+	iverilog -g2012 -o build/model_speed/spdt_speed models/spdt_parameters.sv models/spdt.sv models/spdt_speed.sv
+	@for activity in idle busy; do \
+	    /usr/bin/time -f "%U %S" -o build/model_speed/$$activity.time \
+	        vvp -n build/model_speed/spdt_speed +activity=$$activity > build/model_speed/$$activity.log \
+	        || { cat build/model_speed/$$activity.log; exit 1; }; \
+	    grep "^spdt_speed:" build/model_speed/$$activity.log; \
+	    awk -v activity=$$activity ' \
+	        FILENAME ~ /time$$/ && NF == 2 { cpu = $$1 + $$2 } \
+	        /simulated_ms = / { ms = $$NF } \
+	        END { \
+	            if (cpu == "" || !(ms > 0)) { print "model-speed: no CPU time or length for " activity; exit 1 } \
+	            printf "cpu_s_%s = %.2f\ncpu_s_per_ms_%s = %.4g\n", activity, cpu, activity, cpu / ms }' \
+	        build/model_speed/$$activity.time build/model_speed/$$activity.log || exit 1; \
+	done
 
 # the typical parameter set beside the model, written by the model bench at tt
 model-parameters: layout

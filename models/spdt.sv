@@ -3,7 +3,8 @@
 // Envelopes are peak volts at the carrier: tx and ant are the open-circuit peaks of 50 ohm
 // sources at TX and ANT, ant_out and rx_out the peaks across the loads. Each path carries an
 // on-factor that MODE moves: the path turning off drops at its break time, the path turning on
-// rises as 1 - exp(-t / tau) from its make time. The TX path compresses in the Rapp form.
+// rises as 1 - exp(-t / tau) from its make time. The TX path compresses in the Rapp form. The
+// model evaluates on every input change, and steps by STEP only while a path is turning on.
 `timescale 1ns / 1ps
 
 module spdt #(
@@ -37,6 +38,8 @@ module spdt #(
     real edge_time;
     logic last_mode;
     logic started = 1'b0;
+    // One step at STEP catches inputs set at time 0 before the always block below is waiting.
+    logic turning = 1'b1;
 
     function automatic real rapp(input real v);
         return v / ((1.0 + (v / VSAT) ** (2.0 * P)) ** (1.0 / (2.0 * P)));
@@ -51,6 +54,7 @@ module spdt #(
         real since;
         if (mode !== 1'b0 && mode !== 1'b1) begin
             if (started) $warning("spdt: MODE is %b at %t, the paths hold their state", mode, $realtime);
+            turning = 1'b0;
         end else if (!started) begin
             started = 1'b1;
             last_mode = mode;
@@ -58,6 +62,7 @@ module spdt #(
             k_rx = mode ? 0.0 : 1.0;
             // the first mode is taken as settled long ago
             edge_time = $realtime - 1e6;
+            turning = 1'b0;
         end else begin
             if (mode != last_mode) begin
                 last_mode = mode;
@@ -67,9 +72,11 @@ module spdt #(
             if (last_mode) begin
                 k_rx = since < BREAK_RISE ? k_rx : 0.0;
                 k_tx = rise(since, MAKE_RISE, TAU_RISE);
+                turning = since < BREAK_RISE || k_tx != 1.0;
             end else begin
                 k_tx = since < BREAK_FALL ? k_tx : 0.0;
                 k_rx = rise(since, MAKE_FALL, TAU_FALL);
+                turning = since < BREAK_FALL || k_rx != 1.0;
             end
         end
     endtask
@@ -91,7 +98,22 @@ module spdt #(
         end
     endtask
 
+    // time to the next multiple of STEP
+    // A time on the grid is only nearly a multiple in floating point, so a thousandth of a step
+    // is allowed before it counts as the next one.
+    function automatic real to_next_step();
+        return ($floor($realtime / STEP + 1e-3) + 1.0) * STEP - $realtime;
+    endfunction
+
     always @(mode, tx, ant) evaluate();
-    always #(STEP) evaluate();
+
+    // steps while a path turns on
+    // They fall on multiples of STEP from time 0 wherever the MODE edge falls, so the outputs are
+    // exactly those of the model polled every STEP.
+    always begin
+        wait (turning);
+        #(to_next_step());
+        evaluate();
+    end
 
 endmodule

@@ -99,3 +99,61 @@ both MODE edges (each path before and after its break, the new path still off be
 of the new envelope at make + tau ln 10 within 0.12 ns), and that neither output is ever non-finite
 after MODE is driven. Three edited copies of the model (tau doubled, the TX-to-RX edge given the
 rise's make time, the Rapp output doubled) were run against it once, and each failed it.
+
+## Time steps and simulation speed
+
+The model only does work when something changes. It evaluates its equations at every change of
+MODE, `tx` or `ant`, and after a MODE edge it also steps by STEP (50 ps) until the path turning off
+has broken and the on-factor of the path turning on has reached 1.0 exactly. In double precision
+1 - exp(-x) rounds to 1 at x = 37.4, so at tt an RX to TX edge takes 915 steps (45.75 ns) and a TX
+to RX edge 1,090 steps (54.5 ns). With the switch idle no event is scheduled at all, and the
+outputs hold their last value. One step is also taken at STEP after time 0, to catch inputs that
+were set at time 0 before the model's `always` block was waiting.
+
+The steps fall on multiples of STEP from time 0, wherever the edge falls. This is the grid of the
+polling model of revision 492d6d9 (`always #(STEP)`), and it keeps the outputs identical to that
+model's at every instant. A grid started at the edge would give the same records in spdt_sweep,
+whose edges lie on the grid, but it moves the times at which spdt_tb sees its crossings, because
+spdt_tb's edges do not. STEP must be a whole number of picoseconds, the timescale's precision, to
+which the simulator rounds every delay. While MODE is unknown
+the model now warns once per input change instead of once per step.
+
+We checked the identity by running both models on the same stimuli, with the old model taken from
+git, on both parameter sets (models/spdt_parameters.sv and tests/cases/spdt_parameters.sv):
+
+    git show 492d6d9:models/spdt.sv > build/model_work/spdt_old.sv
+    iverilog -g2012 -o sweep PARAMETERS MODEL models/spdt_sweep.sv
+    vvp -n sweep +am=am_am.dat +record=switching.dat
+    iverilog -g2012 -o tb PARAMETERS MODEL models/spdt_tb.sv
+    vvp -n tb > tb.log
+    cmp OLD/am_am.dat NEW/am_am.dat        (and switching.dat, tb.log)
+
+Every pair was identical under cmp: the AM-AM file (53 points), the switching record (16,000
+samples) and spdt_tb's printout, including its finish time. spdt_tb was also compiled with a
+probe module (`-s spdt_tb -s probe`) that wrote the bit patterns of `ant_out` and `rx_out` at every
+change and at every picosecond, and these were identical too (1,561 and 1,874 changes). A further
+stimulus of 3,000 random events (off-grid MODE edges, edges while a path is turning on, unknown
+MODE, steps of `tx` and `ant`) gave identical outputs at all 893,659 changes. Note that spdt_tb is
+written for the round set, and on the typical set it fails its check that 10 V compresses the gain
+by more than 1 dB (0.78 dB, since VSAT is 8 V), with both models alike.
+
+`make model-speed` compiles models/spdt_speed.sv with the typical set, drives constant tones
+(0 dBm at TX, -20 dBm at ANT) and puts a MODE edge in the middle of every period. The idle case has
+a 100 us period and the busy case 10 us, each 1,000 edges long (100 ms and 10 ms simulated, about
+5 CPU s each, against the 10 ms resolution of /usr/bin/time). It prints each vvp run's user plus
+system CPU time and its CPU seconds per simulated millisecond, and gates nothing. The old model was
+timed with the same module on 1 ms of each case, because it needs over a minute per millisecond:
+
+    iverilog -g2012 -o build/model_work/spdt_speed_old models/spdt_parameters.sv \
+        build/model_work/spdt_old.sv models/spdt_speed.sv
+    /usr/bin/time -f "%U %S" vvp -n build/model_work/spdt_speed_old +activity=idle +edges=10
+    /usr/bin/time -f "%U %S" vvp -n build/model_work/spdt_speed_old +activity=busy +edges=100
+
+| Model | CPU s per ms, idle (MODE edge every 100 us) | CPU s per ms, busy (every 10 us) | From |
+|---|---|---|---|
+| Polling, every 50 ps | 76.6 | 82.5 | the commands above, 1 ms each |
+| Event-driven | 0.050 | 0.59 | `make model-speed`, 100 ms and 10 ms |
+| Ratio | 1,540 | 140 | |
+
+The event-driven model's cost is now about 5 ms of CPU per MODE edge and nothing in between, so it
+scales with the number of edges rather than with the simulated time.
