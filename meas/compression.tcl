@@ -13,7 +13,7 @@ proc meas::compression_point {points} {
         error "compression search needs two or more points, got [llength $points]"
     }
 
-    # rising in small steps
+    # rising
     set index 0
     foreach point $points {
         lassign $point power gain
@@ -28,12 +28,6 @@ proc meas::compression_point {points} {
                 error "point [expr {$index + 1}]: power [format %.3f $power] dBm does not rise\
                         above [format %.3f $previous_power] dBm"
             }
-            # 1e-3 dB allows for amplitudes printed to six digits
-            if {$rise > $largest_step_db + 1e-3} {
-                error "point [expr {$index + 1}]: step of [format %.4f $rise] dB from\
-                        [format %.3f $previous_power] dBm is larger than $largest_step_db dB"
-            }
-
             # a failed run can leave the last waveform in place
             if {[llength $point] > 2 && [llength $previous_point] > 2
                     && [meas::same_tail [lindex $previous_point 2] [lindex $point 2]]} {
@@ -55,6 +49,14 @@ proc meas::compression_point {points} {
         lassign [lindex $points $index] power gain
         if {$gain <= $target} {
             lassign [lindex $points [expr {$index - 1}]] low_power low_gain
+
+            # Coarse steps may lead up to the knee, but the crossing must lie in a small one.
+            # 1e-3 dB allows for amplitudes printed to six digits.
+            if {$power - $low_power > $largest_step_db + 1e-3} {
+                error "point [expr {$index + 1}]: the 1 dB point lies in a step of\
+                        [format %.4f [expr {$power - $low_power}]] dB from [format %.3f $low_power] dBm,\
+                        larger than $largest_step_db dB"
+            }
             set fraction [expr {($low_gain - $target) / ($low_gain - $gain)}]
             set p1db [expr {$low_power + $fraction * ($power - $low_power)}]
             return [dict create p1db $p1db bounded 0 gain_ss $gain_ss \

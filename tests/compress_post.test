@@ -73,11 +73,11 @@ test compress-unsettled {a step whose amplitude still drifts fails, naming the s
     meas_test::post_error compress_post.tcl compress_unsettled.dat --freq 2.45e9
 } -match glob -result {compress_post: step 2 (amp * V, 0.500 dBm) has not settled*}
 
-test compress-large-step {a staircase with 1 dB steps fails} -body {
+test compress-large-step {a staircase with 1 dB steps across the 1 dB point fails} -body {
     meas_test::compression_file compress_coarse.dat -powers [meas_test::powers 0 20 1.0] \
             -gains $falling
     meas_test::post_error compress_post.tcl compress_coarse.dat --freq 2.45e9
-} -match glob -result {*point 2: step of 1.0000 dB from *0.000 dBm is larger than 0.5 dB}
+} -match glob -result {*the 1 dB point lies in a step of 1.0000 dB from 18.000 dBm, larger than 0.5 dB}
 
 test compress-truncated {a file short of --stop fails} -body {
     set stop [expr {42 * 16 / 2.45e9}]

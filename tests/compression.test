@@ -34,9 +34,14 @@ test search-not-rising {a power that does not rise fails} -body {
     meas::compression_point {{0 0} {0.5 0} {0.5 -0.2} {1.0 -1.5}}
 } -returnCodes error -match glob -result {point 3: power 0.500 dBm does not rise above 0.500 dBm}
 
-test search-step-too-large {a step over 0.5 dB fails} -body {
-    meas::compression_point {{0 0} {0.5 0} {1.1 -0.2} {1.5 -1.5}}
-} -returnCodes error -match glob -result {point 3: step of 0.6000 dB from 0.500 dBm is larger than 0.5 dB}
+test search-step-too-large {a step over 0.5 dB that reaches the 1 dB point fails} -body {
+    meas::compression_point {{0 0} {0.5 0} {1.1 -1.2} {1.5 -1.5}}
+} -returnCodes error -match glob -result {point 3: the 1 dB point lies in a step of 0.6000 dB from 0.500 dBm, larger than 0.5 dB}
+
+test search-coarse-below-knee {2 dB steps up to the knee, then 0.5 dB steps across the crossing} -body {
+    set result [meas::compression_point {{4 -0.8} {5 -0.8} {7 -0.9} {9 -1.1} {9.5 -1.6} {10 -2.0}}]
+    list [format %.4f [dict get $result p1db]] [dict get $result below] [dict get $result above]
+} -result {9.7500 4 5}
 
 test search-stale-waveform {identical waveforms on two successive points fail} -body {
     meas::compression_point {{0 0 {1 2 3}} {0.5 0 {1 2 4}} {1.0 -0.5 {1 2 4}} {1.5 -1.5 {1 2 5}}}
