@@ -12,8 +12,9 @@ set rise_end 110.2040816e-9
 
 # Deck in the run folder
 # The corner's header and the cells' netlist go first; the deck's own relative includes are
-# made absolute, because ngspice runs in the run folder.
-proc write_deck {name source} {
+# made absolute, because ngspice runs in the run folder. Each key of settings names a control
+# vector whose `let` line takes the given value instead.
+proc write_deck {name source {settings {}}} {
     global root run_folder
     set channel [open [file join $root $source] r]
     set lines [split [read $channel] \n]
@@ -25,7 +26,14 @@ proc write_deck {name source} {
                 && [file pathtype $path] eq "relative"} {
             set line ".include [file join $root $path]"
         }
+        if {[regexp {^let\s+(\w+)\s*=} $line -> vector] && [dict exists $settings $vector]} {
+            set line "let $vector = [dict get $settings $vector]"
+            dict unset settings $vector
+        }
         lappend deck $line
+    }
+    if {[dict size $settings] > 0} {
+        error "$source: no let line for [join [dict keys $settings] {, }]"
     }
     set path [file join $run_folder $name.sp]
     set channel [open $path w]
@@ -36,9 +44,9 @@ proc write_deck {name source} {
 
 # One ngspice run
 # A non-zero exit, an error line in its log or a missing output file fails the bench.
-proc run_deck {name source {output {}}} {
+proc run_deck {name source {output {}} {settings {}}} {
     global run_folder
-    set deck [write_deck $name $source]
+    set deck [write_deck $name $source $settings]
     set log [file join $run_folder $name.log]
     set started [clock milliseconds]
     cd $run_folder
@@ -179,16 +187,6 @@ meas::run_post model {
     run_deck switching benches/switching.spice switching.dat
     set delays [switching_delays switching.dat]
 
-    # transistors' P1dB, whole switch, fine staircase
-    run_deck p1db benches/p1db.spice p1db.dat
-    set fine [staircase_points p1db.dat $step_periods]
-    set transistors [meas::compression_point $fine]
-    if {[dict get $transistors bounded]} {
-        error "p1db: the whole switch never compresses by 1 dB up to\
-                [format %.1f [lindex $fine end 0]] dBm (DR4)"
-    }
-    write_points am_am_transistors.dat "pin_dbm gain_db" $fine
-
     # parameter package and the model's records
     set parameters [list \
             G_TX_ON $g_tx_on G_TX_OFF $g_tx_off G_RX_ON $g_rx_on G_RX_OFF $g_rx_off \
@@ -221,6 +219,18 @@ meas::run_post model {
     if {[dict get $model bounded]} {
         error "the model never compresses by 1 dB up to 30 dBm (DR4)"
     }
+
+    # transistors' P1dB, whole switch: the small-signal reference, then 0.5 dB steps from 1 dB
+    # under the model's point, on the p1db bench's grid
+    set start [expr {floor(2.0 * ([dict get $model p1db] - 1.0)) / 2.0}]
+    run_deck p1db benches/p1db.spice p1db.dat [dict create stair_jump_to $start]
+    set fine [staircase_points p1db.dat $step_periods]
+    set transistors [meas::compression_point $fine]
+    if {[dict get $transistors bounded]} {
+        error "p1db: the whole switch never compresses by 1 dB up to\
+                [format %.1f [lindex $fine end 0]] dBm (DR4)"
+    }
+    write_points am_am_transistors.dat "pin_dbm gain_db" $fine
 
     set model_p1db [dict get $model p1db]
     set transistor_p1db [dict get $transistors p1db]
