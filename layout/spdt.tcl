@@ -54,25 +54,33 @@ set core_bbox [place_corner sw_core {*}[lrange [bbox_of sw_core] 0 1]]
 lassign $core_bbox - - - core_top
 
 # driver origin in the top cell
+foreach name {mode vc vcb vdd vss} {
+    set driver_label($name) [label_of ctrl_driver $name]
+}
 set dx -46.0
 set dy 29.0
-set driver_bbox [place_corner ctrl_driver [expr {$dx - 0.5}] [expr {$dy - 16.95}]]
+lassign [bbox_of ctrl_driver] driver_x1 driver_y1
+set driver_bbox [place_corner ctrl_driver [expr {$dx + $driver_x1}] [expr {$dy + $driver_y1}]]
 puts "spdt: core $core_bbox, driver $driver_bbox"
 proc at {x y} { list [expr {$x + $::dx}] [expr {$y + $::dy}] }
+proc driver_pin {name} { at {*}[centre_of $::driver_label($name)] }
 
 # Driver pins to metal3
 # Each pin gets a vertical metal3 drop to its own metal4 level in the channel between the
-# cells. The drops stay west of the driver's own metal3 and metal4 (x under 7.7 in the cell).
-lassign [at 0.3 17.23] vdd_x vdd_y
+# cells. The drops stay west of the driver's own metal3 and metal4 (x under 7.7 in the cell),
+# so the supply drops sit on their rails at x 0.3 and 5.6 in the cell.
+lassign [driver_pin vdd] - vdd_y
+lassign [at 0.3 0] vdd_x -
 via via2 $vdd_x $vdd_y 0.14
-lassign [at 2.15 8.57] vc_x vc_y
+lassign [driver_pin vc] vc_x vc_y
 via via2 $vc_x $vc_y 0.14
-lassign [at 5.6 0.0] vss_x vss_y
+lassign [driver_pin vss] - vss_y
+lassign [at 5.6 0] vss_x -
 via via2 $vss_x $vss_y 0.14
 
 # vcb comes west on metal4 over the driver, then drops
-lassign [at 23.03 8.57] vcb_pin_x vcb_y
-lassign [at 6.8 8.57] vcb_x -
+lassign [driver_pin vcb] vcb_pin_x vcb_y
+lassign [at 6.8 0] vcb_x -
 via via2 $vcb_pin_x $vcb_y 0.14
 via via3 $vcb_pin_x $vcb_y 0.16
 rect m3 [expr {$vcb_pin_x - 0.3}] [expr {$vcb_y - 0.3}] [expr {$vcb_pin_x + 0.3}] [expr {$vcb_y + 0.3}]
@@ -103,7 +111,7 @@ foreach {net rail_x level} $rails {
 }
 
 # MODE up out of the driver's top
-lassign [at 9.94 8.57] mode_x mode_y
+lassign [driver_pin mode] mode_x mode_y
 via via1 $mode_x $mode_y 0.13
 via via2 $mode_x $mode_y 0.14
 lassign $driver_bbox - - - driver_top
