@@ -88,6 +88,9 @@ layout-driver:
 # the switch core's GDS, its LVS view of the circuit files without the junction diodes, and
 # the merged form of Magic's RC extraction that the benches read
 CORE_CIRCUITS := circuits/sw_core.spice circuits/tx_series.spice circuits/rx_series.spice circuits/tx_shunt.spice circuits/rx_shunt.spice
+# couplings between nets under 0.01 fF go to vss in the merged form: 736 of the core's 1375,
+# 1.6 fF in all, a quarter off every extracted transient and no figure moved 0.02 dB (doc/compute.md)
+SMALLEST_COUPLING := 1e-17
 
 layout: layout-driver
 	@mkdir -p build/layout
@@ -98,7 +101,7 @@ layout: layout-driver
 	@test -s build/layout/sw_core.gds
 	tclsh layout/lvs_view.tcl build/layout/sw_core.cdl $(CORE_CIRCUITS)
 	signoff extract signoff/sw_core.toml -D extracted= -j 1 --to build/layout/magic --out build/layout/extract
-	tclsh layout/merge_fingers.tcl build/layout/magic/sw_core.spice build/layout/sw_core_merged.spice
+	tclsh layout/merge_fingers.tcl build/layout/magic/sw_core.spice build/layout/sw_core_merged.spice $(SMALLEST_COUPLING)
 
 # the whole switch: both blocks placed and wired, and its LVS view
 layout-top: layout
@@ -109,7 +112,7 @@ layout-top: layout
 	@test -s build/layout/spdt.gds
 	tclsh layout/lvs_view.tcl build/layout/spdt.cdl build/layout/sw_core.cdl circuits/ctrl_driver.spice circuits/spdt.spice
 	signoff extract signoff/spdt_top.toml -D extracted= -j 1 --to build/layout/top_magic --out build/layout/top_extract
-	tclsh layout/merge_fingers.tcl build/layout/top_magic/spdt.spice build/layout/spdt_merged.spice
+	tclsh layout/merge_fingers.tcl build/layout/top_magic/spdt.spice build/layout/spdt_merged.spice $(SMALLEST_COUPLING)
 
 # the switch's benches and every configuration read the drawn blocks
 sim crossings iso-terms: layout

@@ -1,17 +1,27 @@
 # Merged form of an extracted netlist: one nfet instance per drawn device, wiring kept
 #
-# Usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED
+# Usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING?
 #
 # The fingers of a device (same gate, body, drain and source nets) become one instance with
 # nf. Their terminal pieces are shorted together, and every other wiring node is removed by
 # star-mesh elimination, which keeps the resistance between the remaining nodes exact at DC.
 # A removed node's capacitance goes to its neighbours in proportion to their conductance.
+# A coupling capacitor between two nets under SMALLEST_COUPLING farads (default 0, none) is
+# written as the same capacitance from each of its two nodes to vss, which keeps every net's
+# total. Capacitors between pieces of one net stay.
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED"
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING?"
     exit 1
 }
-lassign $argv input output
+lassign $argv input output smallest_coupling
+if {$smallest_coupling eq ""} {
+    set smallest_coupling 0.0
+}
+if {![string is double -strict $smallest_coupling] || $smallest_coupling < 0} {
+    puts stderr "smallest coupling '$smallest_coupling' is not a capacitance in farads"
+    exit 1
+}
 
 proc net_of {node} {
     set cut [string first "__" $node]
@@ -258,6 +268,33 @@ foreach a [lsort [array names adjacent]] {
         }
     }
 }
+# Small couplings to ground
+# Magic's coupling capacitors tie the nets densely together, and the matrix factoring is most of
+# a transient's time, so the smallest go to vss.
+set grounded 0
+if {$smallest_coupling > 0} {
+    if {"vss" ni $ports} {
+        puts stderr "$input: no vss port to take the small couplings"
+        exit 1
+    }
+    set small {}
+    foreach a [array names capacitance] {
+        dict for {b c} $capacitance($a) {
+            if {[string compare $a $b] < 0 && [net_of $a] ne "vss" && [net_of $b] ne "vss"
+                    && [net_of $a] ne [net_of $b] && $c < $smallest_coupling} {
+                lappend small $a $b $c
+            }
+        }
+    }
+    foreach {a b c} $small {
+        dict unset capacitance($a) $b
+        dict unset capacitance($b) $a
+        add_capacitance $a vss $c
+        add_capacitance $b vss $c
+        incr grounded
+    }
+}
+
 set count 0
 foreach a [lsort [array names capacitance]] {
     dict for {b c} $capacitance($a) {
@@ -268,4 +305,4 @@ foreach a [lsort [array names capacitance]] {
 }
 puts $out ".ends"
 close $out
-puts "merge_fingers: [llength $fingers] fingers in [dict size $devices] devices"
+puts "merge_fingers: [llength $fingers] fingers in [dict size $devices] devices, $grounded couplings grounded"

@@ -24,7 +24,7 @@ variable merge_test::shared_tap {
 }
 
 # The merged file's element lines
-proc merge_test::run {lines} {
+proc merge_test::run {lines args} {
     variable script
     set folder [meas_test::folder]
     set input [file join $folder extracted.spice]
@@ -34,7 +34,7 @@ proc merge_test::run {lines} {
     puts $channel [join $lines \n]
     puts $channel ".ends"
     close $channel
-    exec [info nameofexecutable] $script $input $output
+    exec [info nameofexecutable] $script $input $output {*}$args
     set channel [open $output]
     set text [read $channel]
     close $channel
@@ -73,3 +73,32 @@ test merge-fingers-shared-tap-wired {every body stays joined to its net} -body {
         }]
     }
 } -result {1 1}
+
+# Couplings between nets, two nets apart and within one
+variable merge_test::couplings [list {*}$merge_test::shared_tap \
+    "C1 out in 5e-18" \
+    "C2 out tail 2e-17" \
+    "C3 out out__t1 4e-18"]
+
+# Capacitor lines as {a b farads}, sorted
+proc merge_test::capacitors {lines} {
+    lsort [lmap line $lines {
+        if {![string match Cw* $line]} continue
+        lassign $line - a b value
+        list $a $b [format %.4g $value]
+    }]
+}
+
+test merge-couplings-kept {without a smallest coupling every coupling stays} -body {
+    merge_test::capacitors [merge_test::run $merge_test::couplings]
+} -result {{in out 5e-18} {out out__m1 4e-18} {out tail 2e-17} {out vss 1e-15}}
+
+test merge-couplings-grounded {a coupling between nets under the limit goes to vss from both ends} -body {
+    merge_test::capacitors [merge_test::run $merge_test::couplings 1e-17]
+} -result {{in vss 5e-18} {out out__m1 4e-18} {out tail 2e-17} {out vss 1.005e-15}}
+
+test merge-couplings-bad-limit {a limit that is no capacitance fails} -body {
+    merge_test::run $merge_test::couplings 1fF
+} -returnCodes error -match glob -result {*smallest coupling '1fF' is not a capacitance in farads*}
+
+meas_test::finish
