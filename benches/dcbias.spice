@@ -27,7 +27,10 @@ XLNA rx 0 lna_input
 
 * KLU: Magic's coupling capacitors make the drawn core's matrix dense, and KLU factors it in
 * about half the time of the default solver, with the same gain to 1e-5 dB
-.options klu
+* reltol 1e-5: Newton's tolerance on the tens of mA of RF current is otherwise far above the few
+* uA of DC that the holds carry, and the DC read 45.6 mV at ss_cold with the default 1e-3,
+* 19.7 mV with the step halved and 1.6 mV with 1e-4, against 0.8 mV here (Design failures).
+.options klu reltol=1e-5
 
 .control
 set num_threads=1
