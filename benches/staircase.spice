@@ -16,27 +16,31 @@ BAMP amp 0 V = v(stair_now) + (v(stair_next) - v(stair_now))*u(time - v(stair_ed
 * It must have mixed its output down onto the nodes mixi and mixq.
 
 * well diodes, where the netlist has them: no series resistance, depletion charge linear from
-* 0.9 of the built-in potential
+* 0.9 of the bottom junction's potential and 0.99 of the sidewall's
 * The SPDT's judged core is Magic's extraction, whose wells are linear capacitors, so it has
 * none. A configuration whose cells carry the kit's pw2dn and ps2dn lists them, by their full
 * instance names, in the variables pw2dn_diodes and ps2dn_diodes ([spice] init).
 * The kit gives pw2dn and ps2dn rs = 900e-12 over an area in um^2, so each diode carries a few
 * picoohm to an inner node of 1e11 S, and Newton stalls whenever a well junction conducts.
-* ngspice also switches the sidewall charge to its linear form at fc times the bottom potential,
-* a step in charge that stopped every run at 24.5 dBm at ss_cold whatever the options. Neither
-* change moves the gain by more than 0.01 dB below 24 dBm. altermod takes one parameter a line.
+* Above fcs times the sidewall potential ngspice takes the sidewall's charge with the bottom
+* junction's coefficients, a step in charge that stops the run wherever a well reaches it: with
+* ngspice's default of 0.5, which the kit keeps, at 24.5 dBm at ss_cold in the SPDT, and with 0.9
+* for both at 23.5 dBm at ss_hot in the DPDT, where the potentials fall with temperature. At 0.99
+* of the sidewall potential the step lies beyond what the wells reach under the 1 dB point.
+* Neither change moves the gain by more than 0.01 dB below 24 dBm. altermod takes one parameter
+* a line.
 if $?pw2dn_diodes
   foreach well $pw2dn_diodes
     altermod $well:diodeint rs=0
     altermod $well:diodeint fc=0.9
-    altermod $well:diodeint fcs=0.9
+    altermod $well:diodeint fcs=0.99
   end
 end
 if $?ps2dn_diodes
   foreach well $ps2dn_diodes
     altermod $well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
     altermod $well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fc=0.9
-    altermod $well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fcs=0.9
+    altermod $well:sky130_fd_pr__model__parasitic__diode_ps2dn_diode fcs=0.99
   end
 end
 
