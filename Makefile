@@ -3,32 +3,37 @@
 CONFIG  := signoff/spdt.toml
 BENCHES := sparam p1db hold switching idle function dcbias hotswitch device
 CORNER  := tt
+JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings iso-terms datasheet clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top
 
 all: sim
 
-# every bench of the whole switch at one corner, then the results table
+# every bench of the whole switch at one corner, on every core, then the results table
 sim:
-	@set -e; for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0; \
-	done
-	@echo; echo "Results at $(CORNER), extracted layout:"; \
-	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
-	echo "|---|---|---|---|---|---|---|---|"; \
-	for bench in $(BENCHES); do \
-	    tail -n +3 build/signoff/spdt.sim.$$bench/spec/table.md; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out build/sim
+	@echo; echo "Results at $(CORNER), extracted layout:"; cat build/sim/spec/table.md
 
 # the crossings of the ranges that no sign-off corner takes, once outside CI
 CROSSINGS := ss_cold_res_low,ff_hot_res_high,ss_hot_res_low,ff_hv_hot_res_high,ff_hv_hot_res_low,ff_hv_cold_res_high,ff_hv_cold_res_low
 CROSSING_BENCHES := sparam dcbias p1db switching function idle
-CROSSING_JOBS := 4
+CROSSING_JOBS := $(JOBS)
+
+DPDT_CROSSING_BENCHES := dpdt_sparam dpdt_dcbias dpdt_switching dpdt_gates dpdt_function dpdt_idle
 
 crossings:
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 	@echo; cat build/crossings/spec/table.md
+	signoff sim sweeps/dpdt_crossings.toml $(DPDT_CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/dpdt_crossings
+	@echo; cat build/dpdt_crossings/spec/table.md
+	signoff sim sweeps/dpdt_crossings.toml dpdt_p1db --corner $(CROSSINGS) --at sel=0,1 --samples 0 -j $(CROSSING_JOBS) --out build/dpdt_crossings_p1db
+	@echo; cat build/dpdt_crossings_p1db/spec/table.md
+
+# the compression point at the pin with three kit diodes each way at ANT, where it is least
+esd: layout
+	signoff sim sweeps/esd.toml esd_p1db --corner ff_hot,ss_cold --samples 0 -j 2 --out build/esd
+	@echo; cat build/esd/spec/table.md
 
 # isolation's budget terms at every corner, on the circuit files and on the drawn core
 ISO_CORNERS := tt,ss_hot,ss_cold,ff_hot
@@ -151,10 +156,13 @@ model-parameters: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model/tt
 	cp build/model/tt/spec/model/tt/spdt_parameters.sv models/spdt_parameters.sv
 
+# every configuration, each timed for the CPU table (datasheet/cpu_table.tcl)
 signoff:
+	@mkdir -p build/cpu
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config; \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -f "%e %U %S" -o build/cpu/$$name.time signoff run $$config; \
 	done
 
 pending:
