@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit (DR1 to DR13), read again without simulation after the
 first circuits (S1 to S4), and reviewed once more before the core was drawn (DR14 to DR18, and
-DR19, a case the specification asks for that the plan had left open). Each row gives the failing
+DR19, a case the specification asks for that the plan had left open). The second throw and the
+antenna coils were reviewed before the DPDT's first circuit (DR20 to DR23). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it with where
 it stands. "Schematic" and "extracted" say which netlist a figure comes from.
-Runs named "sign-off run" are ``signoff run signoff/spdt.toml`` on this revision; the crossings
+Runs named "sign-off run" are ``signoff run signoff/spdt.toml`` in the CI run of 08b5d58; the crossings
 and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
 
 .. list-table::
@@ -26,7 +27,7 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - ff_hot is the sizing corner. A hold bench measured one off device and each stack at
        ff_hot before the stacks were sized; the stacks stayed at three devices.
      - hold bench at ff_hot; p1db at every corner; p1db_mismatch, 10 samples at ff_hot.
-       Extracted: 24.49 dBm worst (ff_hot), 24.48 to 24.50 dBm over the samples. Met.
+       Extracted: 24.48 dBm worst (ff_hot), 24.47 to 24.49 dBm over the samples. Met.
    * - DR2
      - The device at the swinging end of a stack takes 0.48 to 0.58 of the stack's voltage,
        because every body has 30 to 45 fF to a DNW tied hard to VDD.
@@ -100,14 +101,18 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - High (CI time)
      - Few wide fingers; the netlist form chosen from a timed run on one drawn stack (DR17).
      - Timed on the drawn RX series stack: 23.9 s (c), 768 s (rc), 2.8 s (merged); the
-       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85), 22 min 11 s with the model bench (8718cb8).
+       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85), 22 min 11 s with the model bench (8718cb8), 13 min 38 s with the cheaper figures and the DPDT (08b5d58, doc/compute.md).
    * - DR11
      - A standard ESD diode pair at the ANT pad conducts below about -0.6 V and clamps TX near
        4 dBm.
      - High (user's chip)
-     - The README's port table states that the ANT ESD must stay off within +-2.6 V; transient
-       benches load ANT with the pad's 100 fF; sparam prints return loss with the pad.
-     - sparam rl_ant_pad_db; 14.9 dB at ss_hot, extracted.
+     - The README's port table states the compression point at the pin with the protection it
+       names; transient benches load ANT with the pad's 100 fF; sparam prints return loss with
+       the pad. The first advice, three kit diodes each way staying off within +-2.6 V, was
+       wrong: the stack conducts well before 2.6 V.
+     - sparam rl_ant_pad_db; 14.9 dB at ss_hot, extracted. ``make esd`` (three pw2nd of 100 um2
+       in series each way at ANT): P1dB at the pin 19.95 dBm at ff_hot and 21.24 dBm at
+       ss_cold on 08b5d58, extracted, against 24.48 and 25.22 dBm without.
    * - DR12
      - RX-mode return loss is 12 to 14 dB, not the 30 dB first written, and the off stacks'
        floating gates add a loading term.
@@ -119,8 +124,9 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        break-before-make worst case is no sign-off corner.
      - Medium
      - Corner comments corrected; the crossings run once outside CI.
-     - ``make crossings``, recorded in doc/crossings.md. Run on the drawn core: every row met at every crossing, dc_rf 46.4 mV worst
-       after the RF holds went to 5 kohm, bbm_gap 2.58 ns worst at ff, 1.98 V, 85 C, res low.
+     - ``make crossings``, recorded in doc/crossings.md. Run on the drawn core: every row met at
+       every crossing, dc_rf 15.6 mV worst at the converged tolerance, bbm_gap 2.59 ns worst at
+       ff, 1.98 V, 85 C, res low.
    * - S1
      - The schematic had no DNW-to-substrate junction, so a DNW tied through 50 kohm followed the
        bodies freely and the stacks looked better shared than they are.
@@ -144,9 +150,11 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - Medium (gate drive, off bias)
      - Hold resistors of 20 to 50 kohm; a bench with 5 pF DC blocks at TX and ANT holds 15 dBm in
        TX mode and prints the DC of TX, ANT and RX.
-     - dcbias bench and the dc_rf row (at most 50 mV, every corner). The drawn core read up to 127 mV at ss_cold with 20 kohm holds, so the RF holds
-       are now 5 kohm and the 20 to 50 kohm bound is dropped; 45.7 mV worst in the sign-off
-       run, 46.4 mV at the crossings (Design failures).
+     - dcbias bench and the dc_rf row (at most 50 mV, every corner). The drawn core read up to
+       127 mV at ss_cold with 20 kohm holds, so the RF holds went to 5 kohm and the 20 to 50 kohm
+       bound was dropped. Those figures, and 45.6 mV with 5 kohm, were taken at the simulator's
+       default tolerance and are mostly its error; at reltol 1e-5 the bench reads 3.8 mV at tt, 0.8 mV at
+       ss_cold and 13.7 mV worst (ff_hot) in the CI run of 08b5d58 (Design failures).
    * - DR14
      - Once sw_core has its layout view, the netlist is flat and the sparam bench's arm-alone
        instances stop ngspice.
@@ -179,7 +187,7 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - High (CI time)
      - One stack drawn and timed first in each netlist form.
      - Timed on the drawn RX series stack: 23.9 s (c), 768 s (rc), 2.8 s (merged); the
-       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85), 22 min 11 s with the model bench (8718cb8).
+       merged form is kept (doc/layout.md). CI in a clean clone: 31 min 1 s on 8 cores, 15 min 49 s with KLU (7e79d85), 22 min 11 s with the model bench (8718cb8), 13 min 38 s with the cheaper figures and the DPDT (08b5d58, doc/compute.md).
    * - DR18
      - The drawn whole switch judged by one loose row: top-level routing on ANT or RX adds loss
        that no row sees.
@@ -195,3 +203,44 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - ``make iso-terms`` at every corner on the circuit files and the drawn core
        (doc/budget.md). The wiring takes 8.8 to 9.8 dB against its 5.3 dB share; the divider's
        surplus covers it and the total keeps 38.5 dB against 23.2 dB. Met in total.
+   * - DR20
+     - TX to ANT1 at ss_cold and 15 dBm with TX and ANT1 DC-blocked: the off stacks' first devices
+       on that DC node add to 1300 um against the SPDT's 550 um, so 5 kohm holds would read about
+       63 mV against 50 mV.
+     - High (dc_rf, DPDT)
+     - The resistive holds stay in dpdt_core, each sized to the off width on its node: about
+       2 kohm at TX and at each antenna, 5 kohm at RX. Note that the failing case's figures were
+       taken at the simulator's default tolerance, under which the DC is mostly the simulator's
+       error (Design failures); at reltol 1e-5 the SPDT reads 0.8 mV at ss_cold instead of 45.6 mV.
+     - dpdt_dcbias in both SEL states at every corner: 11.0 mV worst (ff_hot), schematic; 24 mV
+       with 5 kohm holds. At the crossings: 1.1 mV at ss_cold_res_low, 1.8 to 2.0 mV at the other cold crossings, 12.6 mV worst (ff_hot_res_high) (doc/crossings.md). Met.
+   * - DR21
+     - The SPDT's sign-off used 145 to 183 CPU-minutes, and the DPDT's rows would need 330 or more
+       at the SPDT's cost a figure, against 200 in all and 120 minutes on two cores.
+     - High (CI time)
+     - Each figure made cheaper, no row dropped: the p1db staircase steps 2 dB to 0.2 dB of
+       compression, then 0.5 dB; the model bench's transistor staircase takes a reference step,
+       then 0.5 dB steps from 1 dB under the fitted model's point; the merged core's couplings
+       under 0.01 fF go to vss; every DPDT move in one switching transient a corner, and the
+       DPDT's gap from a bench without tones.
+     - The CPU table of each CI run (doc/compute.md). The CI run of 08b5d58 took 13 min 38 s on
+       8 cores and 61.1 CPU-minutes in all: the SPDT's configurations 48.5 against 145.8 in the
+       run of 492d6d9, the DPDT's 11.5. Every locked figure stayed within 0.02 dB or 0.05 ns of
+       that run. Met.
+   * - DR22
+     - A shunt coil's loss was budgeted at 10 log10 instead of 20 log10(1 + 25 G), half its value,
+       and ind_03_90 would put RX mode at 2.18 dB.
+     - Medium (coil work to come)
+     - Recorded for the coil work: a coil term of 0.16 dB in both paths (ind_05_125 with about
+       0.25 pF added), ind_03_90 excluded, one run at 85 C with the coil's series resistance
+       raised 23 %.
+     - Not built yet: no coil is in the project. The matched configurations' il rows and the
+       recorded 85 C run will cover it.
+   * - DR23
+     - TX to ANT1 at ss_hot: ANT2 looks into its on shunt and reads 5.4 to 8 dB of return loss,
+       under the 10 dB of a row held at both antennas.
+     - Medium (rl_ant, DPDT)
+     - The row is the active antenna's return loss in each of the four states, the port that
+       the specification's row covers; the idle antenna's figure is printed and recorded.
+     - dpdt_sparam: rl_ant 14.1 dB worst (ss_hot), schematic; the idle antenna 6.1 to 8.5 dB
+       (doc/dpdt.md). Met.

@@ -1,11 +1,20 @@
-# Numrex SPDT T/R switch
+# Numrex 2.4 GHz transmit/receive switches
 
-Numrex is a 2.4 GHz single-pole double-throw transmit/receive switch for the antenna port of a
-low-power ISM radio, designed at transistor level on SKY130 (sky130A). It is a series-shunt switch
-built from nfet_01v8 alone, with resistive body floating: every device sits in its own p-well inside
-its own deep n-well, the DNW tied to VDD through 50 kohm, the body returned to ground through
-res_high_po, and the gates driven through res_high_po. A break-before-make inverter driver turns the
-arms from one MODE pin.
+Numrex designs transmit/receive switches for the antenna port of a low-power 2.4 GHz ISM radio,
+at transistor level on SKY130 (sky130A). Two products share one set of arms:
+
+| Product | Pins | State |
+|---|---|---|
+| SPDT | TX, ANT, RX, MODE | drawn, extracted and signed off (signoff/spdt.toml and the drawn blocks' configurations) |
+| DPDT, for antenna diversity | TX, ANT1, ANT2, RX, MODE, SEL | on transistors, signed off on its circuit files with estimated wire loads (signoff/dpdt.toml); its layout, model and datasheet are still open in signoff/pending |
+
+Both are series-shunt switches built from nfet_01v8 alone, with resistive body floating: every
+device sits in its own p-well inside its own deep n-well, the DNW tied to VDD through 50 kohm, the
+body returned to ground through res_high_po, and the gates driven through res_high_po. A
+transistor-level driver turns each arm on late and off at once, so every switch breaks before it
+makes.
+
+## SPDT
 
 ```
     MODE ─> ctrl_driver ──vc──> TX series gate, RX shunt gate
@@ -19,16 +28,14 @@ arms from one MODE pin.
     (TX and RX also held at 0 V DC by 5 kohm each)
 ```
 
-## Results
-
 Every row is judged on the extracted layout: the core (sw_core) and the control driver
 (ctrl_driver) are drawn in Magic Tcl from the kit's generators, and the whole switch simulates the
 merged form of the core's RC extraction and the driver's RC extraction. Figures are the worst over
 the corners tt, ss_hot, ss_cold and ff_hot unless the row names one corner. They come from the
-sign-off run `signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone of 8718cb8
-(22 min 11 s on 8 cores for the whole of CI), which ended SIGNOFF PASS on every configuration with
-nothing pending. doc/datasheet.md gives every row with its margin, and each budget term against its
-budget.
+sign-off run `signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone of 08b5d58
+(13 min 38 s on 8 cores and 61 CPU-minutes for the whole of CI, doc/compute.md), which ended
+SIGNOFF PASS on every configuration. doc/datasheet.md gives every row with its margin, and each
+budget term against its budget.
 
 | Figure | Limit | Result | Corner | From |
 |---|---|---|---|---|
@@ -37,15 +44,15 @@ budget.
 | TX-to-RX isolation in TX mode | at least 20 dB (stretch 27) | 38.5 dB | ss_hot | extracted |
 | ANT return loss, TX mode | at least 10 dB | 20.5 dB | ss_hot | extracted |
 | ANT return loss, RX mode | at least 10 dB | 16.9 dB | ss_hot | extracted |
-| Input P1dB in TX mode, 2.45 GHz | at least 15 dBm (stretch 18) | 24.49 dBm | ff_hot | extracted |
-| Input P1dB, 10 mismatch samples | at least 15 dBm | 24.48 to 24.50 dBm | ff_hot | extracted |
+| Input P1dB in TX mode, 2.45 GHz | at least 15 dBm (stretch 18) | 24.48 dBm | ff_hot | extracted |
+| Input P1dB, 10 mismatch samples | at least 15 dBm | 24.47 to 24.49 dBm | ff_hot | extracted |
 | Switching time, MODE 50 % to 90 % envelope | at most 20 ns | 16.1 ns | ss_cold | extracted |
 | Break-before-make gap at the gates | at least 0 ns (own row) | 3.45 ns | ff_hot | extracted |
 | Break-before-make gap, 10 mismatch samples | at least 0 ns (own row) | 3.33 to 3.51 ns | ff_hot | extracted |
 | Static supply current | at most 0.5 uA | 0.0033 uA | tt | extracted |
 | Windows routed by the whole switch (TX, RX, TX, RX) | 4 of 4 | 4 | every corner | extracted |
-| DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV (own row) | 45.6 mV | ss_cold | extracted |
-| Model P1dB against the transistors | at most 1 dB | 0.28 dB (model 24.97, transistors 25.24 dBm) | tt | model against extracted |
+| DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV (own row) | 13.7 mV | ff_hot | extracted |
+| Model P1dB against the transistors | at most 1 dB | 0.29 dB (model 24.94, transistors 25.23 dBm) | tt | model against extracted |
 
 The core alone (signoff/sw_core.toml) and the driver alone (signoff/ctrl_driver.toml) sign off
 with SIGNOFF PASS: no DRC error, LVS matched, and one row each on the extracted block. The
@@ -53,7 +60,7 @@ crossings of the ranges that no sign-off corner takes are run by `make crossings
 doc/crossings.md. The error budget, with every term against the kit's figures and the wiring term
 of the drawn core, is in doc/budget.md.
 
-## Layout
+### Layout
 
 | Block | Size | Area | Sign-off |
 |---|---|---|---|
@@ -67,49 +74,108 @@ control rails and adds no RF wiring of its own.
 
 ![sw_core](doc/sw_core.png)
 
-## Ports
+### Ports
 
 | Port | Kind | Note |
 |---|---|---|
 | TX | RF, 50 ohm | from the PA; held at 0 V DC inside, so the PA's output must be DC-blocked |
-| ANT | RF, 50 ohm | swings about 0 V (1.78 V peak at 15 dBm); the chip's ANT ESD must stay off within +-2.6 V, for example three or more kit diodes in series each way, never a single diode pair |
+| ANT | RF, 50 ohm | swings about 0 V (1.78 V peak at 15 dBm); ESD protection loads the swing: with three kit pw2nd diodes of 100 um2 in series each way the input P1dB at the pin is 19.95 dBm at ff_hot and 21.24 dBm at ss_cold (`make esd` on 08b5d58, extracted); never a single diode pair |
 | RX | RF | to the LNA input; held at 0 V DC inside |
 | MODE | 1.8 V CMOS input | 1 = TX (TX to ANT on, RX shunted), 0 = RX (ANT to RX on, TX shunted) |
 | VDD | 1.62 to 1.98 V | control driver and every DNW tie |
 | VSS | ground | substrate, bodies and bias-resistor returns |
 
+## DPDT
+
+```
+    MODE, SEL ─> dpdt_driver ─> t1 t2 r1 r2 (series arms), stx srx s1 s2 (shunt arms)
+
+              ┌──[tx_stack, t1]── ANT1 ──[rx_series, r1]──┐
+    TX ───────┤                     │                     ├──── RX
+     │        └──[tx_stack, t2]── ANT2 ──[rx_series, r2]──┘      │
+     │                              │      │                      │
+ [tx_shunt, stx]       [tx_shunt, s1]      [tx_shunt, s2]   [rx_shunt, srx]
+     │                              │      │                      │
+    VSS                            VSS    VSS                    VSS
+    (TX, ANT1 and ANT2 held at 0 V DC by about 2 kohm each, RX by 5 kohm)
+```
+
+| MODE | SEL | On path | Shunted |
+|---|---|---|---|
+| 1 | 0 | TX to ANT1 | RX, ANT2 |
+| 1 | 1 | TX to ANT2 | RX, ANT1 |
+| 0 | 0 | ANT1 to RX | TX, ANT2 |
+| 0 | 1 | ANT2 to RX | TX, ANT1 |
+
+The crossbar has one series arm in every path. Every arm that is off while TX carries power is a
+three-stack; the TX stacks are 3 x 600 um, the rest are the SPDT's arm files. doc/dpdt.md gives
+the blocks, the decoder's timing and every row at each corner. Each row takes the specification's
+limit of the SPDT path that it mirrors. The figures come from `signoff run signoff/dpdt.toml` in
+the same CI run of 08b5d58, which ended SIGNOFF PASS; they are schematic, on the circuit files
+with wire loads estimated from the SPDT's drawn core.
+
+| Figure | Limit | Result | Corner | From |
+|---|---|---|---|---|
+| Insertion loss, TX to ANT1 and to ANT2 | at most 1.8 dB | 1.45 dB | ss_hot | schematic |
+| Insertion loss, ANT1 and ANT2 to RX | at most 2.0 dB | 1.57 dB | ss_hot | schematic |
+| Isolation TX to RX, both TX states | at least 20 dB | 39.5 dB | ss_hot | schematic |
+| Isolation to the idle antenna, all four states | at least 20 dB | 32.2 dB | ss_hot | schematic |
+| Return loss of the active antenna, all four states | at least 10 dB | 14.1 dB | ss_hot | schematic |
+| Input P1dB, TX to ANT1 and to ANT2 | at least 15 dBm | 23.82 dBm | ff_hot | schematic |
+| Switching time, all twelve moves of MODE and SEL | at most 20 ns | 14.4 ns | ss_cold | schematic |
+| Break-before-make gap at the gates, all twelve moves | at least 0 ns | 2.03 ns | ff_hot | schematic |
+| Break-before-make gap, 10 mismatch samples | at least 0 ns | 1.83 to 2.09 ns | ff_hot | schematic |
+| Static supply current, every state | at most 0.5 uA | 0.012 uA | tt | schematic |
+| DC of the RF nodes at 15 dBm, both TX states | at most 50 mV | 11.0 mV | ff_hot | schematic |
+| Windows routed, every state, both orders of SEL | 4 of 4 | 4 | every corner | schematic |
+
+The idle antenna looks into its on shunt and reads 6.1 to 8.5 dB of return loss; it has no row.
+A SEL edge in TX mode at 15 dBm leaves the LNA at its steady 0.016 to 0.019 V peak.
+
+| Port | Kind | Note |
+|---|---|---|
+| TX, RX | RF | as the SPDT's |
+| ANT1, ANT2 | RF, 50 ohm | each swings about 0 V, 1.78 V peak at 15 dBm when it carries TX |
+| MODE | 1.8 V CMOS input | 1 = TX, 0 = RX |
+| SEL | 1.8 V CMOS input | 0 = ANT1, 1 = ANT2 |
+| VDD, VSS | supply | as the SPDT's |
+
 ## Running it
 
 The project needs ngspice 45, the sky130A kit under PDK_ROOT, Tcl 8.6 with tcllib, Icarus Verilog
-for the envelope model, Python 3 with matplotlib and the klayout module for the datasheet's plots
-(`make datasheet` installs both into build/venv), and `signoff`, the sign-off command of these
-machines. Only a run whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that all that failed stands on the list in signoff/pending.
+for the envelope model, Magic, which draws and extracts the blocks, GNU time for CI's CPU table,
+Python 3 with matplotlib and the klayout module for the datasheet's plots (`make datasheet`
+installs both into build/venv), and `signoff`, the sign-off command of these machines. Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on
+the list in signoff/pending.
 
 ```
-bash .ci/setup && make sim     # install what is missing, draw both blocks, then every bench of the whole switch at typical with its table
+bash .ci/setup && make sim     # install what is missing, draw the SPDT's blocks, then every SPDT bench at typical on every core, with its table
 make test                      # tcltest suite, the model's testbench, signoff run on every configuration, then signoff/pending
 ```
 
-`make sim CORNER=ff_hot` runs the benches at another corner. `make datasheet` runs the
-datasheet's benches (sweeps/datasheet.toml) and the model bench at every corner, writes their
-figures to build/datasheet/summary.md and redraws the plots in doc/ (doc/datasheet.md). `make
-model-parameters` writes the model's typical parameter set, `make iso-terms` measures isolation's
-budget terms, `make layout` draws and extracts both blocks into build/layout/, and `make crossings`
-runs the crossings outside CI (about 35 min on four threads). CI runs `bash .ci/run`, which calls `make test`. The project also needs Magic,
-which draws and extracts the blocks.
+`make sim` took 2 min 16 s on 8 cores in a clone of 08b5d58, layout included. `make sim CORNER=ff_hot` runs the benches at another
+corner, and `signoff sim signoff/dpdt.toml BENCH --corner tt` runs one DPDT bench. `make
+datasheet` runs the datasheet's benches (sweeps/datasheet.toml) and the model bench at every
+corner, writes their figures to build/datasheet/summary.md and redraws the plots in doc/
+(doc/datasheet.md). `make model-parameters` writes the model's typical parameter set, `make
+model-speed` prints the model's CPU time per simulated millisecond, `make iso-terms` measures
+isolation's budget terms, `make esd` the compression point with a diode stack at ANT, `make
+layout` draws and extracts the SPDT's blocks into build/layout/, and `make crossings` runs both
+products at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which calls
+`make test` and then prints the CPU table of the run (doc/compute.md).
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt |
+| circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt; tx_stack, dpdt_core, dpdt_driver, dpdt |
 | layout/ | Magic Tcl scripts that draw sw_core and ctrl_driver from the circuit files and place both in the top cell spdt, the LVS view, the merged netlist form and the picture script |
-| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model and the bench supply; the model bench (model.tcl) and its core decks; the datasheet's band, harmonics and noise; the isolation terms |
+| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model bench (model.tcl) and its core decks; the datasheet's band, harmonics and noise; the isolation terms; the DPDT's decks (dpdt_*) and the ESD stack's p1db |
 | models/ | the real-number SystemVerilog envelope model, its typical parameter set, its testbench and the sweep that the model bench runs (doc/model.md) |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
-| signoff/ | the configurations (the whole switch, the core, the driver, the drawn top), the locked limits' copy and the pending list |
-| sweeps/ | configurations outside CI: the crossings, the circuit files alone, the diode form of the extracted core, the datasheet's benches |
-| datasheet/ | Python scripts for the datasheet's plots and its summary table |
-| doc/ | datasheet, error budget, model, layout, crossings, design review table, design failures, plots |
+| signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT), the locked limits' copy and the pending list |
+| sweeps/ | configurations outside CI: the crossings of both products, the circuit files alone, the diode form of the extracted core, the datasheet's benches, the ESD stack |
+| datasheet/ | Python scripts for the datasheet's plots and its summary table; Tcl scripts for the CPU table and the locked figures of two runs |
+| doc/ | datasheet, error budget, model, layout, the DPDT, compute, crossings, design review table, design failures, plots |

@@ -272,10 +272,11 @@ inverters leak 0.0033 uA at tt (budget 0.05 uA, limit 0.5 uA); at ff_hot it is 0
 row limits.
 
 With TX and ANT DC-blocked, as in use, the off stacks rectify and the hold resistors alone return
-the current. On the drawn core the nodes sit at -39 mV (tt), -33 mV (ss_hot), -46 mV (ss_cold) and
--18 mV (ff_hot) at 15 dBm, from the dcbias bench with the RF holds at 5 kohm; the project limits
-this to 50 mV. With the first cut's 20 kohm the drawn core read up to -127 mV at ss_cold (see
-Design failures), although the schematic had read within 38 mV.
+the current. On the drawn core, with the RF holds at 5 kohm, the largest DC of TX, ANT and RX at
+15 dBm is 3.8 mV (tt), 5.8 mV (ss_hot), 0.8 mV (ss_cold) and 13.7 mV (ff_hot), from the dcbias
+bench in the CI run of 08b5d58; the project limits it to 50 mV. The bench runs at reltol 1e-5.
+At the default tolerance it read -39 to -46 mV, and up to -127 mV with the first cut's 20 kohm
+holds, but those figures were mostly the simulator's error (Design failures).
 
 ## Area
 
@@ -322,3 +323,8 @@ corner on an idle machine, `signoff sim signoff/spdt.toml BENCH --corner C --sam
 The default solver's times come from a loaded machine (eight runs at once), so they overstate the
 gain somewhat. With KLU the whole CI run of 7e79d85 in a clean clone took 15 min 49 s on 8 cores, with
 the same figures as before to the table's digits (dc_rf 45.6 mV against 45.7 mV).
+
+The figures have been made cheaper since, without dropping a row: the p1db staircase steps
+coarsely below the knee, the model bench steps finely only near its fitted point, and the merged
+core grounds its smallest couplings. doc/compute.md holds the CPU table of each CI run and the
+locked figures against the run before those changes.

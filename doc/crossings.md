@@ -15,19 +15,21 @@ sign-off run, and recorded here.
 | ff_hv_cold_res_high | ff | 1.98 V | -40 C | high |
 | ff_hv_cold_res_low | ff | 1.98 V | -40 C | low |
 
-sweeps/crossings.toml holds them. It includes signoff/spdt.toml, so the crossings run the netlist
-that the sign-off judges: the drawn core's merged extraction and the drawn driver's extraction.
-`make crossings` runs sparam, dcbias, p1db, switching, function and idle at all seven and writes
-the results to build/crossings/spec/table.md.
+sweeps/crossing_corners.toml holds them. sweeps/crossings.toml includes it with
+signoff/spdt.toml, and sweeps/dpdt_crossings.toml with signoff/dpdt.toml, so the crossings run
+the netlists that the sign-off judges: for the SPDT the drawn core's merged extraction and the
+drawn driver's extraction, for the DPDT its circuit files with the estimated wire loads. `make
+crossings` runs sparam, dcbias, p1db, switching, function and idle of the SPDT, then every DPDT
+bench, at all seven, and writes the tables to build/crossings, build/dpdt_crossings and
+build/dpdt_crossings_p1db.
 
-## Drawn core
+## SPDT, drawn core
 
-`make crossings` was run on the drawn core with its RF holds at 10 kohm (revision "Crossings build
-the layout first"), which took 33 min 41 s on four threads. Every row was met at every crossing
-but dc_rf. The holds then went to 5 kohm, and sparam and dcbias were run again at all seven
-crossings with `make crossings CROSSING_BENCHES="sparam dcbias" CROSSING_JOBS=7` (4 min 28 s), so
-the rows of those two benches below are for the core as it stands and the others for the 10 kohm
-revision. Figures are from the extracted core.
+The figures come from the benches of `make crossings` on revision 08b5d58, with the cheaper p1db
+staircase and the converged dcbias bench, run as `signoff sim sweeps/crossings.toml sparam p1db
+switching function idle` (12 min 42 s on four threads, 31 CPU-minutes) and `signoff sim
+sweeps/crossings.toml dcbias` (2 min 48 s on eight, 16 CPU-minutes) at all seven crossings. They
+are extracted. Every row was met at every crossing.
 
 | Row | Limit | Worst | Where | Range over the crossings |
 |---|---|---|---|---|
@@ -36,43 +38,40 @@ revision. Figures are from the extracted core.
 | iso_tx | at least 20 dB | 38.5 dB | ss_hot_res_low | 38.5 to 43.9 |
 | rl_ant_tx | at least 10 dB | 20.8 dB | ss_hot_res_low | 20.8 to 22.3 |
 | rl_ant_rx | at least 10 dB | 17.2 dB | ss_hot_res_low | 17.2 to 18.6 |
-| dc_rf | at most 50 mV | 46.4 mV | ff_hv_cold_res_low | 7.4 to 46.4 |
-| p1db (10 kohm holds) | at least 15 dBm | 24.51 dBm | ff_hot_res_high | 24.51 to 25.32 |
-| t_switch (10 kohm holds) | at most 20 ns | 14.4 ns | ff_hot_res_high | 9.8 to 14.4 |
-| bbm_gap (10 kohm holds) | at least 0 ns | 2.58 ns | ff_hv_hot_res_low | 2.58 to 4.90 |
-| function (10 kohm holds) | 4 of 4 | 4 | every crossing | 4 |
+| p1db | at least 15 dBm | 24.53 dBm | ff_hot_res_high | 24.53 to 25.35 |
+| t_switch | at most 20 ns | 14.4 ns | ff_hot_res_high | 9.8 to 14.4 |
+| bbm_gap | at least 0 ns | 2.59 ns | ff_hv_hot_res_low | 2.59 to 4.90 |
+| dc_rf | at most 50 mV | 15.6 mV | ff_hot_res_high | 0.72 to 15.6 |
+| function | 4 of 4 | 4 | every crossing | 4 |
 
-With the 10 kohm holds dc_rf read 57.5 mV at ss_cold_res_low, 55.3 mV at ff_hv_cold_res_low and
-50.8 mV at ff_hv_cold_res_high, which is why the holds went to 5 kohm (see Design failures). The
-cold crossings stay the closest to the limit: 44.9 mV at ss_cold_res_low and 46.4 mV at
-ff_hv_cold_res_low.
+The cold crossings, which read 44.9 and 46.4 mV of dc_rf at the default tolerance, read 0.72 mV
+(ss_cold_res_low) and 2.0 to 2.2 mV (ff_hv_cold) at reltol 1e-5 (Design failures).
 
 The static current row is held at tt alone. At the crossings the idle bench reads up to 1.20 uA
 (ff_hv_hot_res_low, the driver's inverters leaking at 1.98 V and 85 C).
 
-## First run, core from the circuit files
+## DPDT, circuit files
 
-Before the core was drawn, the same crossings were run on the circuit files of the core (no wire
-loads, the kit's junction diodes) with the drawn driver's extraction, for every bench but p1db:
-
-```
-signoff sim sweeps/crossings.toml sparam dcbias switching function idle \
-    --corner ss_cold_res_low,ff_hot_res_high,ss_hot_res_low,ff_hv_hot_res_high,ff_hv_hot_res_low,ff_hv_cold_res_high,ff_hv_cold_res_low \
-    --samples 0 -j 3 --out build/crossings_schematic
-```
-
-It took 11 min 29 s on 3 threads. Every row was met at every crossing.
+The figures come from `signoff sim sweeps/dpdt_crossings.toml dpdt_sparam dpdt_dcbias
+dpdt_switching dpdt_gates dpdt_function dpdt_idle` (1 min 13 s on eight threads, 9 CPU-minutes)
+and `signoff sim sweeps/dpdt_crossings.toml dpdt_p1db --at sel=0,1` (1 min 27 s, 9 CPU-minutes)
+at all seven crossings on revision 08b5d58. They are schematic, with the estimated wire loads.
+Every row was met at every crossing.
 
 | Row | Limit | Worst | Where | Range over the crossings |
 |---|---|---|---|---|
-| il_tx | at most 1.8 dB | 0.681 dB | ss_hot_res_low | 0.363 to 0.681 |
-| il_rx | at most 2.0 dB | 1.017 dB | ss_hot_res_low | 0.534 to 1.017 |
-| iso_tx | at least 20 dB | 47.3 dB | ss_hot_res_low | 47.3 to 55.5 |
-| rl_ant_tx | at least 10 dB | 20.7 dB | ss_hot_res_low | 20.7 to 23.1 |
-| rl_ant_rx | at least 10 dB | 17.8 dB | ss_hot_res_low | 17.8 to 20.5 |
-| t_switch | at most 20 ns | 14.1 ns | ff_hot_res_high | 9.7 to 14.1 |
-| bbm_gap | at least 0 ns | 2.98 ns | ff_hv_hot_res_low | 2.98 to 4.91 |
-| dc_rf | at most 50 mV | 37.8 mV | ff_hot_res_high | 1.7 to 37.8 |
+| il_tx1, il_tx2 | at most 1.8 dB | 1.581 dB | ss_hot_res_low | 1.069 to 1.581 |
+| il_rx1, il_rx2 | at most 2.0 dB | 1.676 dB | ss_hot_res_low | 1.067 to 1.676 |
+| iso_tx | at least 20 dB | 39.6 dB | ss_hot_res_low | 39.6 to 43.3 |
+| ant_iso | at least 20 dB | 32.4 dB | ss_hot_res_low | 32.4 to 38.2 |
+| rl_ant | at least 10 dB | 14.3 dB | ss_hot_res_low | 14.3 to 16.1 |
+| p1db_ant1, p1db_ant2 | at least 15 dBm | 23.80 dBm | ff_hot_res_high | 23.80 to 24.93 |
+| t_switch | at most 20 ns | 13.2 ns | ff_hot_res_high | 8.9 to 13.2 |
+| bbm_gap | at least 0 ns | 1.07 ns | ff_hv_hot_res_low | 1.07 to 3.58 |
+| dc_rf | at most 50 mV | 12.6 mV | ff_hot_res_high | 1.1 to 12.6 |
 | function | 4 of 4 | 4 | every crossing | 4 |
 
-The idle bench read the same as on the drawn core, up to 1.20 uA at ff_hv_hot_res_low.
+The cold crossings keep dc_rf lowest, 1.1 mV at ss_cold_res_low and 1.8 to 2.0 mV at
+ff_hv_cold, in both SEL states. The break-before-make gap is smallest with the passives low at the
+top of the supply and hot, as for the SPDT. At ff_hv_hot the idle bench reads up to 4.3 uA, the
+decoder's inverters leaking; the row is held at tt alone.

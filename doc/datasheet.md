@@ -44,43 +44,45 @@ outside CI and are in doc/crossings.md.
 
 Each row of the specification, with the limit that signoff holds it to. Results are the worst over
 the four corners unless the row names fewer, and the margin is the distance from the limit in the
-row's unit. Every row comes from the sign-off runs of `bash .ci/run` in a clean clone of 8718cb8
-(22 min 11 s on 8 cores, every configuration SIGNOFF PASS); the last column names the
+row's unit. Every row comes from the sign-off runs of `bash .ci/run` in a clean clone of 08b5d58
+(13 min 38 s on 8 cores, every configuration SIGNOFF PASS); the last column names the
 configuration.
 
 | Row | Limit | Result | Margin | Worst corner | From | Configuration |
 |---|---|---|---|---|---|---|
 | TX-mode insertion loss, TX to ANT, 2.40 to 2.50 GHz | at most 1.8 dB | 0.833 dB | 0.97 dB | ss_hot | extracted | spdt |
 | RX-mode insertion loss, ANT to RX, 2.40 to 2.50 GHz | at most 2.0 dB | 1.245 dB | 0.76 dB | ss_hot | extracted | spdt |
-| TX-to-RX isolation in TX mode, 2.40 to 2.50 GHz | at least 20 dB | 38.46 dB | 18.5 dB | ss_hot | extracted | spdt |
-| isolation, stretch | at least 27 dB | 38.46 dB | 11.5 dB | ss_hot | extracted | spdt |
-| ANT return loss, TX mode | at least 10 dB | 20.50 dB | 10.5 dB | ss_hot | extracted | spdt |
+| TX-to-RX isolation in TX mode, 2.40 to 2.50 GHz | at least 20 dB | 38.47 dB | 18.5 dB | ss_hot | extracted | spdt |
+| isolation, stretch | at least 27 dB | 38.47 dB | 11.5 dB | ss_hot | extracted | spdt |
+| ANT return loss, TX mode | at least 10 dB | 20.49 dB | 10.5 dB | ss_hot | extracted | spdt |
 | ANT return loss, RX mode | at least 10 dB | 16.90 dB | 6.9 dB | ss_hot | extracted | spdt |
-| input P1dB in TX mode at 2.45 GHz | at least 15 dBm | 24.49 dBm | 9.5 dB | ff_hot | extracted | spdt |
-| input P1dB, stretch | at least 18 dBm | 24.49 dBm | 6.5 dB | ff_hot | extracted | spdt |
-| input P1dB, 10 mismatch samples | at least 15 dBm | 24.48 dBm (24.48 to 24.50) | 9.5 dB | ff_hot, sample 5 | extracted | spdt |
+| input P1dB in TX mode at 2.45 GHz | at least 15 dBm | 24.48 dBm | 9.5 dB | ff_hot | extracted | spdt |
+| input P1dB, stretch | at least 18 dBm | 24.48 dBm | 6.5 dB | ff_hot | extracted | spdt |
+| input P1dB, 10 mismatch samples | at least 15 dBm | 24.47 dBm (24.47 to 24.49) | 9.5 dB | ff_hot, sample 5 | extracted | spdt |
 | switching time, MODE edge to 90 % of the RF envelope | at most 20 ns | 16.11 ns | 3.9 ns | ss_cold | extracted | spdt |
 | static supply current, 1.8 V, 27 C | at most 0.5 uA | 0.0033 uA | 0.50 uA | tt | extracted | spdt |
 | whole switch routes its four windows, typical | 4 of 4 | 4 | 0 | tt | extracted | spdt |
 | whole switch routes its four windows, every corner | 4 of 4 | 4 | 0 | every corner | extracted | spdt |
 | whole switch drawn (top cell) routes its four windows | 4 of 4 | 4 | 0 | tt | extracted top cell | spdt_top |
-| model P1dB against the transistors | at most 1 dB | 0.28 dB | 0.72 dB | tt | model against transistors, extracted | spdt |
+| model P1dB against the transistors | at most 1 dB | 0.29 dB | 0.71 dB | tt | model against transistors, extracted | spdt |
 | break-before-make gap at the gates (own row) | at least 0 ns | 3.45 ns | 3.45 ns | ff_hot | extracted | spdt |
 | break-before-make gap, 10 mismatch samples (own row) | at least 0 ns | 3.33 ns (3.33 to 3.51) | 3.33 ns | ff_hot, sample 8 | extracted | spdt |
-| DC of the RF nodes at 15 dBm, DC-blocked ports (own row) | at most 50 mV | 45.6 mV | 4.4 mV | ss_cold | extracted | spdt |
+| DC of the RF nodes at 15 dBm, DC-blocked ports (own row) | at most 50 mV | 13.7 mV | 36.3 mV | ff_hot | extracted | spdt |
 | TX-mode insertion loss of the core alone (sw_core) | at most 1.8 dB | 0.834 dB | 0.97 dB | ss_hot | extracted core | sw_core |
 | break-before-make gap, driver alone into the core's gates (ctrl_driver) | at least 0 ns | 3.71 ns | 3.71 ns | ff_hot | extracted driver, schematic core | ctrl_driver |
 
 The model row compares two P1dB figures at each corner. Both come from the model bench in that run: the
 transistors' from the whole switch's own power staircase, the model's from the envelope model
-fitted at that corner (doc/model.md). The transistors' figures equal the p1db row's to its digits.
+fitted at that corner (doc/model.md). The transistors' figures agree with the p1db row's within
+0.004 dB: the model bench steps finely only near the model's point, from the same small-signal
+reference.
 
 | Corner | P1dB, transistors | P1dB, model | Difference |
 |---|---|---|---|
-| tt | 25.24 dBm | 24.97 dBm | 0.28 dB |
-| ss_hot | 25.42 dBm | 25.27 dBm | 0.15 dB |
-| ss_cold | 25.23 dBm | 25.00 dBm | 0.23 dB |
-| ff_hot | 24.49 dBm | 24.26 dBm | 0.23 dB |
+| tt | 25.23 dBm | 24.94 dBm | 0.29 dB |
+| ss_hot | 25.41 dBm | 25.26 dBm | 0.15 dB |
+| ss_cold | 25.22 dBm | 25.00 dBm | 0.23 dB |
+| ff_hot | 24.48 dBm | 24.26 dBm | 0.22 dB |
 
 
 ## Budgets
@@ -147,7 +149,8 @@ point, each device carries:
 | rx_series 2 | 0.325 | 0.521 V | 11.7 dB |
 | rx_series 3 (RX end) | 0.335 | 0.537 V | 11.4 dB |
 
-The whole switch reaches its 1 dB point at 24.49 dBm (ff_hot) to 25.42 dBm (ss_hot).
+The whole switch reaches its 1 dB point at 24.48 dBm (ff_hot) to 25.41 dBm (ss_hot) in the CI run
+of 08b5d58.
 
 ### Switching, break-before-make and static current
 
@@ -223,10 +226,12 @@ control rails (doc/layout.md):
 ## Notes for the radio's designers
 
 - The PA's output must be DC-blocked. TX, ANT and RX sit at 0 V DC, each held by 5 kohm to VSS,
-  and the DC shift of any RF node at 15 dBm stays under 50 mV (45.6 mV worst, ss_cold).
-- ANT swings about 0 V, 1.78 V peak at 15 dBm into 50 ohm. The chip's ANT ESD must stay off within
-  +-2.6 V, for example with three or more of the kit's diodes in series each way. A single diode
-  pair would clamp the swing and compress TX near 4 to 5 dBm.
+  and the DC shift of any RF node at 15 dBm stays under 50 mV (13.7 mV worst, ff_hot).
+- ANT swings about 0 V, 1.78 V peak at 15 dBm into 50 ohm. Any ESD protection at ANT loads that
+  swing. With three of the kit's pw2nd diodes of 100 um2 in series each way, the input P1dB at the
+  pin falls from 24.48 to 19.95 dBm at ff_hot and from 25.22 to 21.24 dBm at ss_cold (`make esd`
+  on 08b5d58, extracted), still above the specification's 15 dBm. A single diode pair would
+  clamp the swing and compress TX near 4 to 5 dBm.
 - The LNA input sees up to 0.39 V peak for a few ns at each MODE edge when the PA is left on at
   15 dBm. Turn the PA off across the edge if the LNA can't take that.
 - Allow 20 ns after a MODE edge before the new path is used.

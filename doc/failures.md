@@ -44,6 +44,43 @@ negative inner nodes, and holding the inner nodes to VSS helped at three corners
 ss_cold. Fix: the RF holds are 5 kohm (4.5 um), which meets the row at every corner (45.7 mV at
 ss_cold) for about 0.1 dB more insertion loss in each mode.
 
+**The DC of the DC-blocked RF nodes read the simulator's error (dc_rf).** The same commit read
+45.6 mV at ss_cold in one clean clone and 43.33 mV in another, while every other figure agreed to
+four digits. The dcbias bench was run at ss_cold on the drawn core with the simulator's step and
+tolerance changed, `signoff sim` of copies of the deck, one thread each:
+
+| reltol | step | dc_rf at ss_cold | run |
+|---|---|---|---|
+| 1e-3 (the default) | 5.10 ps (1/80 period) | 45.6 mV | 126 s |
+| 1e-3 | 2.55 ps | 19.7 mV | 1715 s |
+| 1e-4 | 5.10 ps | 1.55 mV | 147 s |
+| 1e-5 (kept) | 5.10 ps | 0.835 mV | 109 s |
+| 1e-6 | 2.55 ps | 0.787 mV | 638 s |
+
+With reltol 1e-4 or 1e-5 at 2.55 ps the runs had not finished after 80 minutes and were stopped.
+Cause: Newton's current tolerance is reltol times the largest current at a node, tens of mA of
+RF current at 15 dBm, far above the few uA of DC that a 5 kohm hold carries. The error adds up at
+every time point, and a node held only through 5 pF and its hold reads it as DC. The two windows
+of the bench agreed within 0.06 mV at every setting, so the settling check could not see it.
+Fix: the dcbias decks run with reltol 1e-5. The figure then moves by 0.05 mV when the step halves
+and reltol tightens tenfold, against the 0.5 mV asked, and the run is no slower. At tt it reads
+3.77 mV where it read 39.3 mV. Note that the holding-network trials of the drawn core above were
+all made at the default tolerance, so their figures, and the reason the RF holds went from
+20 kohm to 5 kohm, are mostly numerical. The SPDT's holds stay at 5 kohm, which costs about
+0.04 dB a node; the DPDT's holds keep the same sizing by width (about 2 kohm) and read 11 mV worst
+at the converged tolerance.
+
+**The DPDT decoder's gap was 1.48 ns at ff_hot (first cut).** The shunt enables turned on about
+1.5 ns before the series enables, so on every move the shunts made first. Fix: the shunt delay
+resistors went from l = 110 to l = 140 um, which puts them about 1 ns after the series arms; no
+shunt that a move turns on lies on its new path, so switching does not slow.
+
+**The DPDT's switching time was 16.0 ns at ss_cold** with the series delay resistors at l = 60 um.
+Fix: l = 52 um gives 14.5 ns with the gap at ff_hot still 2.05 ns. With MODE's input on top of
+the NAND stacks, moves of MODE alone turned on 0.3 to 0.4 ns before moves of SEL, because the
+input at the bottom must also drain the middle node; SEL's input went on top, which took the
+slowest move from 14.56 to 14.44 ns.
+
 ## Layout
 
 **Driver LVS failed after its resistors were folded.** The delay resistors were split into 22 um
@@ -210,6 +247,57 @@ nfets). The script gave each terminal node to one device's group, so the last de
 tap and the first kept a body node with no wiring. In the core no node is a terminal of two
 devices, so it never showed there. Fix: a node that is a terminal of two devices joins their
 groups into one. The core's merged netlist is unchanged, and the top's is accepted.
+
+**The staircase's last step was cut short.** With the pause moved to a quarter period before each
+step's end, so that the next level takes over at the end exactly, the loop broke with the
+transient still short of the last step's end, and linearize padded the rest. The post script then
+read the 25 dBm step at ff_hot as unsettled (0.29 dB between its two last windows). Fix: after the
+loop the transient runs on to the last step's end, and the stop check is made once more.
+
+**A parameter in braces inside a B source gave a wrong product under signoff.** The DPDT's p1db
+deck first mixed the active antenna down as `({1 - sel}*v(ant1) + {sel}*v(ant2))*sin(...)`. A plain
+ngspice run of the same line is right, but in signoff's deck the mixer's peak read 1.0 V with
+0.43 V at ANT1, and the gain -85 dB. Fix: sel is also a DC node (v(state)), and the mixer
+multiplies by that node.
+
+**The diode stack at ANT stopped the transient at once.** The ESD bench's three pw2nd diodes each
+way stopped with a time step too small at the stacks' inner nodes within the first nanosecond.
+Cause: pw2nd carries the same series resistance of a few picoohm as the well diodes. Fix: the
+deck runs the six diodes with rs = 0.
+
+**The ESD advice clamped TX.** The port table advised three or more kit diodes in series each way
+and said that they stay off within +-2.6 V. With three pw2nd of 100 um2 each way at ANT the input
+P1dB at the pin is 19.95 dBm at ff_hot and 21.24 dBm at ss_cold (`make esd`), against 24.48 and
+25.22 dBm without: the stack conducts well inside 2.6 V. Fix: the port table and the datasheet
+state the compression point at the pin with that stack.
+
+**Grounding the small couplings of the merged core moved return loss and isolation.** Moving every
+coupling under 0.1 fF to vss from both ends cut the p1db run by more, but the sparam bench moved
+rl_ant_tx by -0.15 to -0.18 dB and iso_tx by +0.11 dB at every corner (-1.05 and +0.74 dB under
+1 fF), although the ANT net's own share of those couplings is 1.1 fF. Keeping the couplings
+between two pieces of one net made no difference. Cause: not found; many small couplings between
+the RF plates and the inner, gate, body and well nets add up. Fix: the limit is 0.01 fF, under
+which 736 of 1375 couplings lie (1.6 fF in all), and couplings within a net stay. The sparam
+bench's figures then move by 0.013 dB at most, and every locked figure stays within 0.02 dB of
+the run before (doc/compute.md).
+
+**The DPDT's p1db runs stopped at the on TX stack's first body at ss_hot and ss_cold.** With the
+well diodes eased as in the SPDT (rs = 0, fc = fcs = 0.9) the staircase stopped with a time step
+too small at xtx1.b1 at 23.5 dBm (ss_hot) and 24.5 dBm (ss_cold), short of the 1 dB point. gear,
+reltol 1e-4 and 1e-5, gmin 1e-9, itl4 100, rshunt 1e10, a halved step and no KLU all stopped too;
+fc = fcs = 0.5 moved the stop to tt and ss_cold. The tx_stack with either its pw2dn or its ps2dn
+made linear ran through, and restoring a series resistance of a few ohms moved the trouble to the
+ps2dn's inner node. Cause: above fcs times the sidewall potential, ngspice's diode takes the
+sidewall's charge with the bottom junction's coefficient (F1), so the charge steps there, and the
+potentials fall with temperature (tpb, tphp) to where the DNW of the on stack swings. Fix: fcs =
+0.99 on the well diodes, which puts the step beyond the forward bias that the wells reach under
+the 1 dB point. The gain at tt is the same to 0.001 dB.
+
+**The transient DPDT benches crawled or stopped on the circuit files.** The kit's well-diode
+series resistance took 20 to 27 Newton iterations a time point (525 s for 300 ns of dcbias at
+tt, 505 s for the gates bench at ff_hot against 8 s), the idle bench stopped with a time step too
+small after a MODE edge, and the KLU operating point took a million iterations. Fix: every
+transient DPDT deck runs the well diodes with rs = 0 (benches/well_diodes.spice).
 
 ## Model
 

@@ -46,7 +46,7 @@ folder, each on the corner's models and the extracted sw_core and ctrl_driver:
 | benches/core_sp.spice | sw_core alone with DC controls, S-parameters at 2.45 GHz in both modes: every G is the |S|/2 of its path (the voltage from a 50 ohm source's EMF to a 50 ohm load) |
 | benches/core_am.spice | sw_core alone in TX mode, a coarse staircase from 16 dBm in 1 dB steps to 2 dB of compression: VSAT and P |
 | benches/switching.spice | the whole switch's switching transient: break, make and tau of each edge |
-| benches/p1db.spice | the whole switch's own P1dB staircase (4 dBm upward in 0.5 dB steps), the figure the model is judged against |
+| benches/p1db.spice | the whole switch's P1dB staircase, the figure the model is judged against: the 4 dBm reference step, then 0.5 dB steps from 1 dB under the fitted model's own 1 dB point, on the p1db bench's grid, until one step past 1 dB of compression |
 
 VSAT and P come from a least-squares fit of the Rapp curve to the coarse staircase's gains in dB,
 with the small-signal gain left free so that only the curve's shape is fitted. The search runs on
@@ -59,10 +59,13 @@ the model's, not the transistors'. The fit and the strict reader of the model's 
 meas/model_fit.tcl, and the edge times in meas/edges.tcl, which the switching bench's post script
 uses too. Their known-answer tests are in tests/model_fit.test.
 
-The model is then compiled with the corner's package and models/spdt_sweep.sv, which drives it up
-the same staircase as the p1db bench (4 to 30 dBm in 0.5 dB steps) and writes its AM-AM curve,
-and then toggles MODE 40 times at 100 ns with 0 dBm at TX and -20 dBm at ANT. Both P1dB figures
-come from the same search (meas::compression_point). The bench prints the model_p1db row's figure
+The model is compiled with the corner's package and models/spdt_sweep.sv, which drives it up a
+staircase from 4 to 30 dBm in 0.5 dB steps and writes its AM-AM curve, and then toggles MODE 40
+times at 100 ns with 0 dBm at TX and -20 dBm at ANT. The model's 1 dB point then sets where the
+transistors' staircase steps finely, so the whole switch runs six or seven power steps instead of
+forty-three. Its jump from 4 dBm to the first fine step is held 60 periods, as every step, and must
+pass the same settling check (two windows within 0.02 dB). Both P1dB figures come from the same
+search (meas::compression_point). The bench prints the model_p1db row's figure
 p1db_error_db, both P1dB figures and every fitted parameter. It exits non-zero when a deck fails
 or prints an error, when the core alone or either P1dB curve never reaches its 1 dB point, and when
 the model writes anything but finite numbers.
@@ -87,8 +90,11 @@ The model's 1 dB point lies 0.15 to 0.28 dB below the transistors' at every corn
 is the Rapp form: its knee is softer than the switch's, whose gain holds flat to about 18 dBm and
 then falls faster, so a fit that follows the curve up to 2 dB of compression passes the 1 dB level
 a little early (doc/gain.png). The core alone, with its controls held at DC, is not the cause: at
-tt its gain matches the whole switch's to 0.002 dB at every step from 16 to 25 dBm. A run takes
-about 8 minutes at one corner on one core, of which the whole switch's staircase is 5.3 minutes.
+tt its gain matches the whole switch's to 0.002 dB at every step from 16 to 25 dBm. With the
+transistors' staircase stepping finely only near the model's point, a run at ff_hot took 2.3
+CPU-minutes (`signoff sim signoff/spdt.toml model --corner ff_hot --samples 0 -j 1` on revision
+3dd955a) against about 8, and gave a transistor P1dB of 24.484 dBm against the full staircase's
+24.491 dBm on the table's revision; the CPU table of each CI run is in doc/compute.md.
 
 ## Testbench
 

@@ -1,0 +1,142 @@
+# Compute
+
+CI runs every configuration in signoff/ at four corners, with mismatch where it matters, and must
+finish in 30 minutes on 8 cores and under 200 CPU-minutes in all, so that a machine with two cores
+passes inside CI's 120 minutes. Every ngspice run is one thread, and signoff runs as many at once
+as the machine has cores.
+
+## CPU table
+
+`bash .ci/run` times each `signoff run` with /usr/bin/time and prints the table below with
+datasheet/cpu_table.tcl, which generates it; it is copied here from the CI run of 08b5d58 in a
+clean clone with an empty HOME on 8 cores. That run ended SIGNOFF PASS on all five
+configurations in 13 min 38 s of wall time and 61.1 CPU-minutes for the whole of `.ci/run`
+(3613 s user and 52 s system), so a machine with two cores needs about 31 minutes. A bench's minutes are the sum of its runs' wall
+times, one thread each; a configuration's own line is its measured CPU, layout and extraction
+checks and fault rebuilds included.
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| ctrl_driver | driver_load | 4 | 0.4 |
+| ctrl_driver | whole configuration, CPU (0.2 min wall) | | 0.6 |
+| dpdt | dpdt_dcbias | 4 | 3.5 |
+| dpdt | dpdt_function | 4 | 0.6 |
+| dpdt | dpdt_gates | 14 | 1.1 |
+| dpdt | dpdt_idle | 1 | 0.0 |
+| dpdt | dpdt_p1db | 8 | 6.1 |
+| dpdt | dpdt_sparam | 4 | 0.0 |
+| dpdt | dpdt_switching | 4 | 0.9 |
+| dpdt | faults, rebuilt and rerun | 1 | 0.1 |
+| dpdt | whole configuration, CPU (1.8 min wall) | | 11.5 |
+| spdt | dcbias | 4 | 12.2 |
+| spdt | function | 4 | 3.1 |
+| spdt | idle | 1 | 0.0 |
+| spdt | model | 4 | 6.8 |
+| spdt | p1db | 14 | 17.1 |
+| spdt | sparam | 4 | 0.1 |
+| spdt | switching | 14 | 8.3 |
+| spdt | faults, rebuilt and rerun | 2 | 0.7 |
+| spdt | whole configuration, CPU (9.1 min wall) | | 46.1 |
+| spdt_top | function | 1 | 1.0 |
+| spdt_top | whole configuration, CPU (1.0 min wall) | | 1.2 |
+| sw_core | core_sparam | 4 | 0.0 |
+| sw_core | faults, rebuilt and rerun | 1 | 0.1 |
+| sw_core | whole configuration, CPU (0.5 min wall) | | 0.6 |
+| all configurations | CPU | | 60.0 |
+| make test | CPU (13.6 min wall) | | 61.1 |
+
+The SPDT's four configurations took 48.5 CPU-minutes against 145.8 in the same kind of run of
+492d6d9 on this machine (23 min 58 s of wall time; the figure of 183 CPU-minutes came from a run
+with other work on its machine). The DPDT took 11.5. The largest single figure is the SPDT's p1db
+over 14 runs, then the DC of the RF nodes, whose tighter tolerance costs nothing in run time.
+
+| Bench | 492d6d9 (minutes) | 08b5d58 (minutes) | What changed |
+|---|---|---|---|
+| spdt p1db, 14 runs | 85.4 | 17.1 | 2 dB steps to 0.2 dB of compression, then 0.5 dB: 18 or 19 steps instead of 42 to 44; couplings under 0.01 fF grounded |
+| spdt model, 4 runs | 33.6 | 6.8 | the transistors' staircase takes the reference step and then steps finely from 1 dB under the model's point: six or seven steps |
+| spdt switching, 14 runs | 9.8 | 8.3 | couplings grounded |
+| spdt dcbias, 4 runs | 8.9 | 12.2 | reltol 1e-5 (Design failures); alone it runs in 109 s against 126 s |
+| spdt function, 4 runs | 4.0 | 3.1 | couplings grounded |
+
+## Cuts tried
+
+Each was timed on one bench at one corner with `signoff sim ... --samples 0 -j 1`, both sides of a
+comparison run at once so that they shared the machine's load:
+
+| Cut | Bench | CPU before / after | Figure before / after | Kept |
+|---|---|---|---|---|
+| couplings between nets under 0.01 fF to vss in the merged core | p1db and switching at ff_hot | 139 / 107 s | P1dB 24.4842 / 24.4817 dBm, t_switch and gap equal to 0.1 ps | yes |
+| couplings under 0.1 fF, and under 1 fF | sparam at every corner | | rl_ant_tx moved up to -0.18 dB and -1.05 dB | no |
+| only the ports and the stop test saved (14 vectors fewer) | p1db at ff_hot | 63.8 / 63.9 s | equal | no |
+| gear in place of the trapezoidal rule | p1db at ff_hot | 63.8 / 64.9 s | -0.0009 dB | no |
+| KLU | sparam at tt | 6.3 / 12.6 s | il_tx +0.0002 dB | no |
+| no KLU | idle at tt | 7.4 / 10.5 s | equal | KLU kept |
+
+The p1db staircase's cost is set by its steps. Each holds 60 carrier periods, five of the bodies'
+time constants (DR3), at 1/80 of a period, because 1/40 read the gain 0.02 dB low. The coarse
+steps below the knee and the model bench's jump to the knee keep both, and every step still
+passes the settling check.
+
+## Locked figures against the run of 492d6d9
+
+Every locked row of the SPDT, at every corner and sample, in the CI run of 492d6d9 in a clean
+clone on this machine and in the CI run of 08b5d58. A row in dB may move 0.02 dB and a time
+0.05 ns. The table is written by `tclsh datasheet/figure_change.tcl signoff/spdt.limits.toml
+BEFORE AFTER` from the two runs' build/signoff/spdt/spec/values.csv. All are extracted.
+
+| Row | Where | Before | After | Change | Bound | |
+|---|---|---|---|---|---|---|
+| il_tx | tt | 0.719842 dB | 0.719915 | +0.0001 | 0.02 | within |
+| il_tx | ss_hot | 0.83291 dB | 0.833 | +0.0001 | 0.02 | within |
+| il_tx | ss_cold | 0.703988 dB | 0.704071 | +0.0001 | 0.02 | within |
+| il_tx | ff_hot | 0.809817 dB | 0.809878 | +0.0001 | 0.02 | within |
+| il_rx | tt | 1.07372 dB | 1.07386 | +0.0001 | 0.02 | within |
+| il_rx | ss_hot | 1.24464 dB | 1.2448 | +0.0002 | 0.02 | within |
+| il_rx | ss_cold | 1.05148 dB | 1.05163 | +0.0002 | 0.02 | within |
+| il_rx | ff_hot | 1.20299 dB | 1.20312 | +0.0001 | 0.02 | within |
+| iso_tx | tt | 40.6793 dB | 40.6851 | +0.0058 | 0.02 | within |
+| iso_tx | ss_hot | 38.4602 dB | 38.4657 | +0.0055 | 0.02 | within |
+| iso_tx | ss_cold | 40.447 dB | 40.4526 | +0.0056 | 0.02 | within |
+| iso_tx | ff_hot | 40.1402 dB | 40.1463 | +0.0061 | 0.02 | within |
+| rl_ant_tx | tt | 21.4572 dB | 21.4447 | -0.0125 | 0.02 | within |
+| rl_ant_tx | ss_hot | 20.4999 dB | 20.4895 | -0.0104 | 0.02 | within |
+| rl_ant_tx | ss_cold | 21.2773 dB | 21.2651 | -0.0122 | 0.02 | within |
+| rl_ant_tx | ff_hot | 21.3843 dB | 21.3724 | -0.0119 | 0.02 | within |
+| rl_ant_rx | tt | 17.7616 dB | 17.7548 | -0.0068 | 0.02 | within |
+| rl_ant_rx | ss_hot | 16.9021 dB | 16.8963 | -0.0058 | 0.02 | within |
+| rl_ant_rx | ss_cold | 17.5689 dB | 17.5623 | -0.0066 | 0.02 | within |
+| rl_ant_rx | ff_hot | 17.742 dB | 17.7354 | -0.0066 | 0.02 | within |
+| p1db | tt | 25.2431 dBm | 25.2347 | -0.0084 | 0.02 | within |
+| p1db | ss_hot | 25.4211 dBm | 25.4076 | -0.0135 | 0.02 | within |
+| p1db | ss_cold | 25.2292 dBm | 25.2201 | -0.0091 | 0.02 | within |
+| p1db | ff_hot | 24.4907 dBm | 24.4817 | -0.0090 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 1 | 24.4866 dBm | 24.4779 | -0.0087 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 2 | 24.4926 dBm | 24.4848 | -0.0078 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 3 | 24.4908 dBm | 24.4832 | -0.0076 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 4 | 24.4909 dBm | 24.4828 | -0.0081 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 5 | 24.4785 dBm | 24.4699 | -0.0086 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 6 | 24.4874 dBm | 24.4789 | -0.0085 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 7 | 24.4982 dBm | 24.4894 | -0.0088 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 8 | 24.4993 dBm | 24.4905 | -0.0088 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 9 | 24.4984 dBm | 24.4907 | -0.0077 | 0.02 | within |
+| p1db_mismatch | ff_hot sample 10 | 24.4954 dBm | 24.4867 | -0.0087 | 0.02 | within |
+| t_switch | tt | 11.5566 ns | 11.5574 | +0.0008 | 0.05 | within |
+| t_switch | ss_hot | 14.5012 ns | 14.5016 | +0.0004 | 0.05 | within |
+| t_switch | ss_cold | 16.1081 ns | 16.1082 | +0.0001 | 0.05 | within |
+| t_switch | ff_hot | 10.9897 ns | 10.9897 | +0.0000 | 0.05 | within |
+| i_static | tt | 0.00331638 uA | 0.00331638 | +0.0000 |  |  |
+| function_tt | tt | 4  | 4 | +0.0000 | 0 | within |
+| function | tt | 4  | 4 | +0.0000 | 0 | within |
+| function | ss_hot | 4  | 4 | +0.0000 | 0 | within |
+| function | ss_cold | 4  | 4 | +0.0000 | 0 | within |
+| function | ff_hot | 4  | 4 | +0.0000 | 0 | within |
+| model_p1db | tt | 0.27599 dB | 0.290629 | +0.0146 | 0.02 | within |
+| model_p1db | ss_hot | 0.147807 dB | 0.15032 | +0.0025 | 0.02 | within |
+| model_p1db | ss_cold | 0.232531 dB | 0.226505 | -0.0060 | 0.02 | within |
+| model_p1db | ff_hot | 0.229325 dB | 0.220472 | -0.0089 | 0.02 | within |
+
+The compression points moved by -0.008 to -0.014 dB, of which about -0.007 dB came with the
+staircase's new stepping (each level now set at a pause a quarter period before its step's end)
+and the rest with the grounded couplings. The model's error at tt moved by +0.015 dB, because its
+fit on the core alone moved with the couplings. Return loss in TX mode moved by up to -0.013 dB
+with the couplings.
