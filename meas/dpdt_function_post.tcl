@@ -3,7 +3,6 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require meas
 
 # states by pin levels (mode sel), with the through port, source and idle antenna of each
-set ::pin_states {tx1 {1 0} tx2 {1 1} rx1 {0 0} rx2 {0 1}}
 set ::state_paths {
     tx1 {port ant1 source src_tx idle ant2}
     tx2 {port ant2 source src_tx idle ant1}
@@ -14,22 +13,6 @@ set ::sources {src_tx src_ant1 src_ant2}
 
 # a source below 1 uV counts as no tone
 set ::silent 1e-6
-
-# Window's last periods
-proc window_amplitude {table name frequency window periods} {
-    lassign $window from to
-    return [meas::amplitude $table $name $frequency $to $periods -earliest $from]
-}
-
-# Port gain against EMF
-# A matched port sees half the EMF, hence the factor 2.
-proc port_gain_db {port source} {
-    # floor for an exactly silent port
-    if {$port <= 0} {
-        return -400.0
-    }
-    return [expr {20.0 * log10(2.0 * $port / $source)}]
-}
 
 # Pin edges, a MODE and a SEL edge closer than the tolerance taken as one
 # result: edge times, and each pin's crossings as {time rising|falling}
@@ -57,22 +40,9 @@ proc pin_edges {table tolerance} {
     return [list $times $levels $crossings]
 }
 
-# State from the pins at a time
-proc pin_state {table levels time} {
-    set pins {}
-    set index [expr {int(round([meas::position $table $time]))}]
-    dict for {pin level} $levels {
-        lappend pins [expr {[lindex [meas::column $table $pin] $index] > $level}]
-    }
-    dict for {state state_pins} $::pin_states {
-        if {$state_pins eq $pins} { return $state }
-    }
-    error "no state has mode and sel at $pins"
-}
-
 # Every state once, SEL both ways
 proc check_sequence {states sel_crossings} {
-    foreach state [dict keys $::pin_states] {
+    foreach state [dict keys $meas::dpdt_pins] {
         set count [llength [lsearch -all -exact $states $state]]
         if {$count != 1} {
             error "every state must hold one window; $state holds $count (windows: $states)"
@@ -107,7 +77,7 @@ meas::run_post dpdt_function_post {
     for {set index 1} {$index < [llength $bounds]} {incr index} {
         set window [lrange $bounds [expr {$index - 1}] $index]
         lappend windows $window
-        lappend states [pin_state $table $levels [expr {0.5 * ([lindex $window 0] + [lindex $window 1])}]]
+        lappend states [meas::dpdt_state $table $levels [expr {0.5 * ([lindex $window 0] + [lindex $window 1])}]]
     }
     check_sequence $states [dict get $crossings sel]
 
@@ -120,7 +90,7 @@ meas::run_post dpdt_function_post {
         # only the state's own tone
         set source 0.0
         foreach name $::sources {
-            set amplitude [window_amplitude $table $name $frequency $window $periods]
+            set amplitude [meas::window_amplitude $table $name $frequency $window $periods]
             if {$name eq $own} {
                 set source $amplitude
             } elseif {$amplitude >= $::silent} {
@@ -131,12 +101,12 @@ meas::run_post dpdt_function_post {
             error "window $state: $own has no tone"
         }
 
-        set gain [port_gain_db [window_amplitude $table [dict get $path_ports port] $frequency \
+        set gain [meas::port_gain_db [meas::window_amplitude $table [dict get $path_ports port] $frequency \
                 $window $periods] $source]
         lappend figures ${state}_gain_db $gain
         if {[string match tx* $state]} {
-            set leak_rx [port_gain_db [window_amplitude $table rx $frequency $window $periods] $source]
-            set leak_idle [port_gain_db [window_amplitude $table [dict get $path_ports idle] \
+            set leak_rx [meas::port_gain_db [meas::window_amplitude $table rx $frequency $window $periods] $source]
+            set leak_idle [meas::port_gain_db [meas::window_amplitude $table [dict get $path_ports idle] \
                     $frequency $window $periods] $source]
             lappend figures ${state}_leak_rx_db $leak_rx ${state}_leak_idle_db $leak_idle
             if {$gain >= -3.0 && $leak_rx <= -20.0 && $leak_idle <= -20.0} { incr good }

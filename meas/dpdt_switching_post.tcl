@@ -3,7 +3,6 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require meas
 
 # states by pin levels, and the enables high in each
-set ::pin_states {tx1 {1 0} tx2 {1 1} rx1 {0 0} rx2 {0 1}}
 set ::state_enables {tx1 {t1 srx s2} tx2 {t2 srx s1} rx1 {r1 stx s2} rx2 {r2 stx s1}}
 set ::all_enables {t1 t2 r1 r2 stx srx s1 s2}
 
@@ -45,22 +44,9 @@ proc pin_moves {table tolerance} {
         set time [lindex $bounds $index]
         set before [expr {0.5 * ([lindex $bounds [expr {$index - 1}]] + $time)}]
         set after [expr {0.5 * ($time + [lindex $bounds [expr {$index + 1}]])}]
-        lappend moves [list $time [pin_state $table $levels $before] [pin_state $table $levels $after]]
+        lappend moves [list $time [meas::dpdt_state $table $levels $before] [meas::dpdt_state $table $levels $after]]
     }
     return $moves
-}
-
-# State from the pins at a time
-proc pin_state {table levels time} {
-    set pins {}
-    set index [expr {int(round([meas::position $table $time]))}]
-    dict for {pin level} $levels {
-        lappend pins [expr {[lindex [meas::column $table $pin] $index] > $level}]
-    }
-    dict for {state state_pins} $::pin_states {
-        if {$state_pins eq $pins} { return $state }
-    }
-    error "no state has mode and sel at $pins"
 }
 
 # Arms that break and make in a move
@@ -84,8 +70,8 @@ proc check_moves {moves} {
         lappend found $name
     }
     set missing {}
-    foreach from [dict keys $::pin_states] {
-        foreach to [dict keys $::pin_states] {
+    foreach from [dict keys $meas::dpdt_pins] {
+        foreach to [dict keys $meas::dpdt_pins] {
             if {$from ne $to && "${from}_$to" ni $found} { lappend missing "$from to $to" }
         }
     }

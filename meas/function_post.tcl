@@ -2,22 +2,6 @@
 lappend auto_path [file dirname [file normalize [info script]]]
 package require meas
 
-# Window's last periods
-proc window_amplitude {table name frequency window periods} {
-    lassign $window from to
-    return [meas::amplitude $table $name $frequency $to $periods -earliest $from]
-}
-
-# Port gain against EMF
-# A matched port sees half the EMF, hence the factor 2.
-proc port_gain_db {port source} {
-    # floor for an exactly silent port
-    if {$port <= 0} {
-        return -400.0
-    }
-    return [expr {20.0 * log10(2.0 * $port / $source)}]
-}
-
 meas::run_post function_post {
     set options [meas::parse_options $argv {
         {file {} required}
@@ -49,20 +33,20 @@ meas::run_post function_post {
     foreach number {1 2 3 4} mode {TX RX TX RX} {
         set window [lrange $bounds [expr {$number - 1}] $number]
         if {$mode eq "TX"} {
-            set source [window_amplitude $table src_tx $frequency $window $periods]
+            set source [meas::window_amplitude $table src_tx $frequency $window $periods]
             if {$source < $silent} {
                 error "window $number (TX): src_tx has no tone"
             }
-            set gain [port_gain_db [window_amplitude $table ant $frequency $window $periods] $source]
-            set leak [port_gain_db [window_amplitude $table rx $frequency $window $periods] $source]
+            set gain [meas::port_gain_db [meas::window_amplitude $table ant $frequency $window $periods] $source]
+            set leak [meas::port_gain_db [meas::window_amplitude $table rx $frequency $window $periods] $source]
             lappend figures window${number}_gain_db $gain window${number}_leak_db $leak
             if {$gain >= -3.0 && $leak <= -20.0} { incr good }
         } else {
-            set source [window_amplitude $table src_ant $frequency $window $periods]
+            set source [meas::window_amplitude $table src_ant $frequency $window $periods]
             if {$source < $silent} {
                 error "window $number (RX): src_ant has no tone"
             }
-            set gain [port_gain_db [window_amplitude $table rx $frequency $window $periods] $source]
+            set gain [meas::port_gain_db [meas::window_amplitude $table rx $frequency $window $periods] $source]
             lappend figures window${number}_gain_db $gain
             if {$gain >= -3.0} { incr good }
         }

@@ -137,3 +137,13 @@ proc meas::amplitude {table name frequency end periods args} {
 proc meas::mean {table name frequency end periods args} {
     return [dict get [meas::fundamental $table $name $frequency $end $periods {*}$args] mean]
 }
+
+# Port gain against EMF
+# A matched port sees half the EMF, hence the factor 2.
+proc meas::port_gain_db {port source} {
+    # floor for an exactly silent port
+    if {$port <= 0} {
+        return -400.0
+    }
+    return [expr {20.0 * log10(2.0 * $port / $source)}]
+}

@@ -98,3 +98,9 @@ proc meas::period_mean {table name frequency} {
     }
     return $means
 }
+
+# Amplitude over a window's last periods
+proc meas::window_amplitude {table name frequency window periods} {
+    lassign $window from to
+    return [meas::amplitude $table $name $frequency $to $periods -earliest $from]
+}
