@@ -153,7 +153,6 @@ delete all
 * whole steps only, 4800 samples each; the sample at the last step's end belongs to the next
 let keep = 4800*step - 1
 set keep = "$&keep"
-set stair_steps = "$&step"
 linearize
 let time = time[0,$keep]
 setscale time
