@@ -36,6 +36,32 @@ proc size_of {sizes name key} {
     return [dict get $sizes $name $key]
 }
 
+# Tiles of one arm, a (port) end first
+proc arm_tiles {path count ctl} {
+    set sizes [read_sizes $path]
+    set tiles {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set w [size_of $sizes M$k w]
+        set nf [size_of $sizes M$k nf]
+        set tile [dict create w [expr {$w / $nf}] nf $nf l [size_of $sizes M$k l] \
+            rg [size_of $sizes RG$k l] rb [size_of $sizes RB$k l] rw [size_of $sizes RW$k l] ctl $ctl]
+        if {[dict exists $sizes RH$k]} {
+            dict set tile rh [size_of $sizes RH$k l]
+        }
+        lappend tiles $tile
+    }
+    return $tiles
+}
+
+# Half width of a column of tiles, from its widest DNW
+proc half_width {tiles} {
+    set half 0
+    foreach tile $tiles {
+        set half [expr {max($half, [dnw_half_x [dict get $tile nf] [dict get $tile l]])}]
+    }
+    return $half
+}
+
 # Shapes
 proc grid {value} { format %.3f [expr {round($value / 0.005) * 0.005}] }
 

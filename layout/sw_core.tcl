@@ -3,23 +3,6 @@
 source layout/draw.tcl
 set out build/layout
 
-# Tiles of one arm, a (port) end first
-proc arm_tiles {path count ctl} {
-    set sizes [read_sizes $path]
-    set tiles {}
-    for {set k 1} {$k <= $count} {incr k} {
-        set w [size_of $sizes M$k w]
-        set nf [size_of $sizes M$k nf]
-        set tile [dict create w [expr {$w / $nf}] nf $nf l [size_of $sizes M$k l] \
-            rg [size_of $sizes RG$k l] rb [size_of $sizes RB$k l] rw [size_of $sizes RW$k l] ctl $ctl]
-        if {[dict exists $sizes RH$k]} {
-            dict set tile rh [size_of $sizes RH$k l]
-        }
-        lappend tiles $tile
-    }
-    return $tiles
-}
-
 set core [read_sizes circuits/sw_core.spice]
 set hold_tx [size_of $core RHTX l]
 set hold_ant [size_of $core RHANT l]
@@ -41,13 +24,6 @@ set rx_gaps [list [dict create name ant] [dict create name r1] [dict create name
 
 # DNW spacing (dnwell.3) between the two columns, with a little margin
 set middle 6.5
-proc half_width {tiles} {
-    set half 0
-    foreach tile $tiles {
-        set half [expr {max($half, [dnw_half_x [dict get $tile nf] [dict get $tile l]])}]
-    }
-    return $half
-}
 set tx_x [expr {-$middle / 2.0 - [half_width $tx_tiles]}]
 set rx_x [expr {$middle / 2.0 + [half_width $rx_tiles]}]
 
