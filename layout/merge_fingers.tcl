@@ -1,6 +1,6 @@
 # Merged form of an extracted netlist: one nfet instance per drawn device, wiring kept
 #
-# Usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING?
+# Usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?SUBSTRATE?
 #
 # The fingers of a device (same gate, body, drain and source nets) become one instance with
 # nf. Their terminal pieces are shorted together, and every other wiring node is removed by
@@ -8,13 +8,14 @@
 # A removed node's capacitance goes to its neighbours in proportion to their conductance.
 # A coupling capacitor between two nets under SMALLEST_COUPLING farads (default 0, none) is
 # written as the same capacitance from each of its two nodes to vss, which keeps every net's
-# total. Capacitors between pieces of one net stay.
+# total. Capacitors between pieces of one net stay. Given SUBSTRATE (a port), the substrate pin of
+# every poly resistor is tied to that port.
 
-if {[llength $argv] ni {2 3}} {
-    puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING?"
+if {[llength $argv] ni {2 3 4}} {
+    puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?SUBSTRATE?"
     exit 1
 }
-lassign $argv input output smallest_coupling
+lassign $argv input output smallest_coupling substrate
 if {$smallest_coupling eq ""} {
     set smallest_coupling 0.0
 }
@@ -66,6 +67,11 @@ foreach line $lines {
         x* {
             if {[lindex $words 5] eq "sky130_fd_pr__nfet_01v8"} {
                 lappend fingers $words
+            } elseif {$substrate ne "" && [string match sky130_fd_pr__res_high_po* [lindex $words 4]]} {
+                # Magic puts each resistor's substrate pin on a node of its own in the vss
+                # wiring, and the elimination then meshes them all densely. The pin carries only
+                # the resistor's capacitance to the substrate, whose resistance Magic does not model.
+                lappend others [lreplace $words 3 3 $substrate]
             } else {
                 lappend others $words
             }
@@ -81,6 +87,10 @@ if {$header eq "" || [llength $fingers] == 0} {
     exit 1
 }
 set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
+if {$substrate ne "" && $substrate ni $ports} {
+    puts stderr "$input: no port $substrate for the resistors' substrate pins"
+    exit 1
+}
 
 # Terminal groups
 # Each device has one group per net for its terminal pieces. A node that is a terminal of two

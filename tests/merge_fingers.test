@@ -101,4 +101,29 @@ test merge-couplings-bad-limit {a limit that is no capacitance fails} -body {
     merge_test::run $merge_test::couplings 1fF
 } -returnCodes error -match glob -result {*smallest coupling '1fF' is not a capacitance in farads*}
 
+# A poly resistor whose substrate pin Magic put on a vss node of its own
+variable merge_test::resistor_substrate [list {*}$merge_test::shared_tap \
+    "X3 tail__t10 mid vss__t11 sky130_fd_pr__res_high_po_0p35 l=2" \
+    "R9 vss__t11 vss__t3 50" \
+    "R10 tail__t10 tail 1"]
+
+proc merge_test::resistor {lines} {
+    lmap line $lines {
+        if {![string match X3* $line]} continue
+        lrange $line 1 3
+    }
+}
+
+test merge-substrate-kept {without a substrate port the resistor keeps its own substrate node} -body {
+    merge_test::resistor [merge_test::run $merge_test::resistor_substrate 0]
+} -result {{tail__t10 mid vss__t11}}
+
+test merge-substrate-tied {with a substrate port the resistor's substrate pin is that port} -body {
+    merge_test::resistor [merge_test::run $merge_test::resistor_substrate 0 vss]
+} -result {{tail__t10 mid vss}}
+
+test merge-substrate-no-port {a substrate that is no port fails} -body {
+    merge_test::run $merge_test::resistor_substrate 0 gnd
+} -returnCodes error -match glob -result {*no port gnd for the resistors' substrate pins*}
+
 meas_test::finish
