@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top layout-dpdt
 
 all: sim
 
@@ -108,6 +108,22 @@ layout: layout-driver
 	signoff extract signoff/sw_core.toml -D extracted= -j 1 --to build/layout/magic --out build/layout/extract
 	tclsh layout/merge_fingers.tcl build/layout/magic/sw_core.spice build/layout/sw_core_merged.spice $(SMALLEST_COUPLING)
 
+# the DPDT core's GDS, LVS view and merged RC extraction, as the SPDT's core, with the poly
+# resistors' substrate pins on vss: 1078 wiring resistors in place of 5920, half the time of a
+# transient, and no figure moved by more than 0.02 dB (doc/layout.md)
+DPDT_CORE_CIRCUITS := circuits/dpdt_core.spice circuits/tx_stack.spice circuits/rx_series.spice circuits/tx_shunt.spice circuits/rx_shunt.spice
+
+layout-dpdt:
+	@mkdir -p build/layout
+	rm -f build/layout/dpdt_core.gds build/layout/dpdt_core.cdl build/layout/dpdt_core_merged.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dpdt_core.tcl < /dev/null > build/layout/dpdt_core.log 2>&1 \
+	    || { tail -n 3 build/layout/dpdt_core.log; false; }
+	@grep "^dpdt_core:" build/layout/dpdt_core.log
+	@test -s build/layout/dpdt_core.gds
+	tclsh layout/lvs_view.tcl build/layout/dpdt_core.cdl $(DPDT_CORE_CIRCUITS)
+	signoff extract signoff/dpdt_core.toml -D extracted= -j 1 --to build/layout/dpdt_magic --out build/layout/dpdt_extract
+	tclsh layout/merge_fingers.tcl build/layout/dpdt_magic/dpdt_core.spice build/layout/dpdt_core_merged.spice $(SMALLEST_COUPLING) vss
+
 # the whole switch: both blocks placed and wired, and its LVS view
 layout-top: layout
 	rm -f build/layout/spdt.gds build/layout/spdt.cdl
@@ -121,7 +137,8 @@ layout-top: layout
 
 # the switch's benches and every configuration read the drawn blocks
 sim crossings iso-terms: layout
-signoff datasheet: layout-top
+crossings: layout-dpdt
+signoff datasheet: layout-top layout-dpdt
 
 unit:
 	tclsh tests/all.tcl

@@ -31,14 +31,17 @@ CPAD2 ant2 0 100f
 XLNA rx 0 lna_input
 
 .save v(mode) v(sel)
-+ v(xdut.xcore.xtx1.g1) v(xdut.xcore.xtx1.g2) v(xdut.xcore.xtx1.g3)
-+ v(xdut.xcore.xtx2.g1) v(xdut.xcore.xtx2.g2) v(xdut.xcore.xtx2.g3)
-+ v(xdut.xcore.xrx1.g1) v(xdut.xcore.xrx1.g2) v(xdut.xcore.xrx1.g3)
-+ v(xdut.xcore.xrx2.g1) v(xdut.xcore.xrx2.g2) v(xdut.xcore.xrx2.g3)
-+ v(xdut.xcore.xshtx.g1) v(xdut.xcore.xshtx.g2) v(xdut.xcore.xshtx.g3)
-+ v(xdut.xcore.xshrx.g1)
-+ v(xdut.xcore.xsh1.g1) v(xdut.xcore.xsh1.g2) v(xdut.xcore.xsh1.g3)
-+ v(xdut.xcore.xsh2.g1) v(xdut.xcore.xsh2.g2) v(xdut.xcore.xsh2.g3)
++ v(xdut.xcore.xtx1_g1) v(xdut.xcore.xtx1_g2) v(xdut.xcore.xtx1_g3)
++ v(xdut.xcore.xtx2_g1) v(xdut.xcore.xtx2_g2) v(xdut.xcore.xtx2_g3)
++ v(xdut.xcore.xrx1_g1) v(xdut.xcore.xrx1_g2) v(xdut.xcore.xrx1_g3)
++ v(xdut.xcore.xrx2_g1) v(xdut.xcore.xrx2_g2) v(xdut.xcore.xrx2_g3)
++ v(xdut.xcore.xshtx_g1) v(xdut.xcore.xshtx_g2) v(xdut.xcore.xshtx_g3)
++ v(xdut.xcore.xshrx_g1)
++ v(xdut.xcore.xsh1_g1) v(xdut.xcore.xsh1_g2) v(xdut.xcore.xsh1_g3)
++ v(xdut.xcore.xsh2_g1) v(xdut.xcore.xsh2_g2) v(xdut.xcore.xsh2_g3)
+
+* KLU, as in the SPDT's benches, for the drawn core's dense matrix
+.options klu
 
 .include benches/well_diodes.spice
 
@@ -56,28 +59,28 @@ if ran_to_stop eq 0
 end
 
 linearize
-let gate_t1_1 = v(xdut.xcore.xtx1.g1)
-let gate_t1_2 = v(xdut.xcore.xtx1.g2)
-let gate_t1_3 = v(xdut.xcore.xtx1.g3)
-let gate_t2_1 = v(xdut.xcore.xtx2.g1)
-let gate_t2_2 = v(xdut.xcore.xtx2.g2)
-let gate_t2_3 = v(xdut.xcore.xtx2.g3)
-let gate_r1_1 = v(xdut.xcore.xrx1.g1)
-let gate_r1_2 = v(xdut.xcore.xrx1.g2)
-let gate_r1_3 = v(xdut.xcore.xrx1.g3)
-let gate_r2_1 = v(xdut.xcore.xrx2.g1)
-let gate_r2_2 = v(xdut.xcore.xrx2.g2)
-let gate_r2_3 = v(xdut.xcore.xrx2.g3)
-let gate_stx_1 = v(xdut.xcore.xshtx.g1)
-let gate_stx_2 = v(xdut.xcore.xshtx.g2)
-let gate_stx_3 = v(xdut.xcore.xshtx.g3)
-let gate_srx_1 = v(xdut.xcore.xshrx.g1)
-let gate_s1_1 = v(xdut.xcore.xsh1.g1)
-let gate_s1_2 = v(xdut.xcore.xsh1.g2)
-let gate_s1_3 = v(xdut.xcore.xsh1.g3)
-let gate_s2_1 = v(xdut.xcore.xsh2.g1)
-let gate_s2_2 = v(xdut.xcore.xsh2.g2)
-let gate_s2_3 = v(xdut.xcore.xsh2.g3)
+let gate_t1_1 = v(xdut.xcore.xtx1_g1)
+let gate_t1_2 = v(xdut.xcore.xtx1_g2)
+let gate_t1_3 = v(xdut.xcore.xtx1_g3)
+let gate_t2_1 = v(xdut.xcore.xtx2_g1)
+let gate_t2_2 = v(xdut.xcore.xtx2_g2)
+let gate_t2_3 = v(xdut.xcore.xtx2_g3)
+let gate_r1_1 = v(xdut.xcore.xrx1_g1)
+let gate_r1_2 = v(xdut.xcore.xrx1_g2)
+let gate_r1_3 = v(xdut.xcore.xrx1_g3)
+let gate_r2_1 = v(xdut.xcore.xrx2_g1)
+let gate_r2_2 = v(xdut.xcore.xrx2_g2)
+let gate_r2_3 = v(xdut.xcore.xrx2_g3)
+let gate_stx_1 = v(xdut.xcore.xshtx_g1)
+let gate_stx_2 = v(xdut.xcore.xshtx_g2)
+let gate_stx_3 = v(xdut.xcore.xshtx_g3)
+let gate_srx_1 = v(xdut.xcore.xshrx_g1)
+let gate_s1_1 = v(xdut.xcore.xsh1_g1)
+let gate_s1_2 = v(xdut.xcore.xsh1_g2)
+let gate_s1_3 = v(xdut.xcore.xsh1_g3)
+let gate_s2_1 = v(xdut.xcore.xsh2_g1)
+let gate_s2_2 = v(xdut.xcore.xsh2_g2)
+let gate_s2_3 = v(xdut.xcore.xsh2_g3)
 set wr_singlescale
 set wr_vecnames
 wrdata dpdt_gates.dat mode sel gate_t1_1 gate_t1_2 gate_t1_3 gate_t2_1 gate_t2_2 gate_t2_3

@@ -27,6 +27,9 @@ XLNA rx 0 lna_input
 
 .save v(tx) v(ant1) v(ant2) v(rx)
 
+* KLU, as in the SPDT's benches, for the drawn core's dense matrix
+.options klu
+
 .include benches/well_diodes.spice
 
 .control

@@ -33,12 +33,12 @@ BMIXQ mixq 0 V = ((1 - v(state))*v(ant1) + v(state)*v(ant2))*cos(2*pi*2.45e9*tim
 
 * ports, stop test and both antennas' off stacks
 .save v(state) v(tx) v(ant1) v(ant2) v(rx) v(mixi) v(mixq)
-+ v(xdut.xcore.xshtx.n1) v(xdut.xcore.xshtx.n2)
-+ v(xdut.xcore.xtx1.n1) v(xdut.xcore.xtx1.n2) v(xdut.xcore.xtx2.n1) v(xdut.xcore.xtx2.n2)
-+ v(xdut.xcore.xsh1.n1) v(xdut.xcore.xsh1.n2) v(xdut.xcore.xsh2.n1) v(xdut.xcore.xsh2.n2)
-+ v(xdut.xcore.xrx1.n1) v(xdut.xcore.xrx1.n2) v(xdut.xcore.xrx2.n1) v(xdut.xcore.xrx2.n2)
-+ v(xdut.xcore.xshtx.b1) v(xdut.xcore.xtx1.b1) v(xdut.xcore.xtx2.b1)
-+ v(xdut.xcore.xsh1.b1) v(xdut.xcore.xsh2.b1) v(xdut.xcore.xrx1.b1) v(xdut.xcore.xrx2.b1)
++ v(xdut.xcore.xshtx_n1) v(xdut.xcore.xshtx_n2)
++ v(xdut.xcore.xtx1_n1) v(xdut.xcore.xtx1_n2) v(xdut.xcore.xtx2_n1) v(xdut.xcore.xtx2_n2)
++ v(xdut.xcore.xsh1_n1) v(xdut.xcore.xsh1_n2) v(xdut.xcore.xsh2_n1) v(xdut.xcore.xsh2_n2)
++ v(xdut.xcore.xrx1_n1) v(xdut.xcore.xrx1_n2) v(xdut.xcore.xrx2_n1) v(xdut.xcore.xrx2_n2)
++ v(xdut.xcore.xshtx_b1) v(xdut.xcore.xtx1_b1) v(xdut.xcore.xtx2_b1)
++ v(xdut.xcore.xsh1_b1) v(xdut.xcore.xsh2_b1) v(xdut.xcore.xrx1_b1) v(xdut.xcore.xrx2_b1)
 
 .options klu
 
@@ -69,26 +69,26 @@ else
 end
 let out = v(ant$active)[0,$keep]
 let vstk_txsh = v(tx)[0,$keep]
-let vds_txsh1 = v(tx)[0,$keep] - v(xdut.xcore.xshtx.n1)[0,$keep]
-let vds_txsh2 = v(xdut.xcore.xshtx.n1)[0,$keep] - v(xdut.xcore.xshtx.n2)[0,$keep]
-let vds_txsh3 = v(xdut.xcore.xshtx.n2)[0,$keep]
+let vds_txsh1 = v(tx)[0,$keep] - v(xdut.xcore.xshtx_n1)[0,$keep]
+let vds_txsh2 = v(xdut.xcore.xshtx_n1)[0,$keep] - v(xdut.xcore.xshtx_n2)[0,$keep]
+let vds_txsh3 = v(xdut.xcore.xshtx_n2)[0,$keep]
 let vstk_txidle = v(tx)[0,$keep] - v(ant$idle)[0,$keep]
-let vds_txidle1 = v(tx)[0,$keep] - v(xdut.xcore.xtx{$idle}.n1)[0,$keep]
-let vds_txidle2 = v(xdut.xcore.xtx{$idle}.n1)[0,$keep] - v(xdut.xcore.xtx{$idle}.n2)[0,$keep]
-let vds_txidle3 = v(xdut.xcore.xtx{$idle}.n2)[0,$keep] - v(ant$idle)[0,$keep]
+let vds_txidle1 = v(tx)[0,$keep] - v(xdut.xcore.xtx{$idle}_n1)[0,$keep]
+let vds_txidle2 = v(xdut.xcore.xtx{$idle}_n1)[0,$keep] - v(xdut.xcore.xtx{$idle}_n2)[0,$keep]
+let vds_txidle3 = v(xdut.xcore.xtx{$idle}_n2)[0,$keep] - v(ant$idle)[0,$keep]
 let vstk_antsh = v(ant$active)[0,$keep]
-let vds_antsh1 = v(ant$active)[0,$keep] - v(xdut.xcore.xsh{$active}.n1)[0,$keep]
-let vds_antsh2 = v(xdut.xcore.xsh{$active}.n1)[0,$keep] - v(xdut.xcore.xsh{$active}.n2)[0,$keep]
-let vds_antsh3 = v(xdut.xcore.xsh{$active}.n2)[0,$keep]
+let vds_antsh1 = v(ant$active)[0,$keep] - v(xdut.xcore.xsh{$active}_n1)[0,$keep]
+let vds_antsh2 = v(xdut.xcore.xsh{$active}_n1)[0,$keep] - v(xdut.xcore.xsh{$active}_n2)[0,$keep]
+let vds_antsh3 = v(xdut.xcore.xsh{$active}_n2)[0,$keep]
 let vstk_rxs = v(ant$active)[0,$keep] - v(rx)[0,$keep]
-let vds_rxs1 = v(ant$active)[0,$keep] - v(xdut.xcore.xrx{$active}.n1)[0,$keep]
-let vds_rxs2 = v(xdut.xcore.xrx{$active}.n1)[0,$keep] - v(xdut.xcore.xrx{$active}.n2)[0,$keep]
-let vds_rxs3 = v(xdut.xcore.xrx{$active}.n2)[0,$keep] - v(rx)[0,$keep]
-let vb_txsh1 = v(xdut.xcore.xshtx.b1)[0,$keep]
-let vb_txidle1 = v(xdut.xcore.xtx{$idle}.b1)[0,$keep]
-let vb_txon1 = v(xdut.xcore.xtx{$active}.b1)[0,$keep]
-let vb_antsh1 = v(xdut.xcore.xsh{$active}.b1)[0,$keep]
-let vb_rxs1 = v(xdut.xcore.xrx{$active}.b1)[0,$keep]
+let vds_rxs1 = v(ant$active)[0,$keep] - v(xdut.xcore.xrx{$active}_n1)[0,$keep]
+let vds_rxs2 = v(xdut.xcore.xrx{$active}_n1)[0,$keep] - v(xdut.xcore.xrx{$active}_n2)[0,$keep]
+let vds_rxs3 = v(xdut.xcore.xrx{$active}_n2)[0,$keep] - v(rx)[0,$keep]
+let vb_txsh1 = v(xdut.xcore.xshtx_b1)[0,$keep]
+let vb_txidle1 = v(xdut.xcore.xtx{$idle}_b1)[0,$keep]
+let vb_txon1 = v(xdut.xcore.xtx{$active}_b1)[0,$keep]
+let vb_antsh1 = v(xdut.xcore.xsh{$active}_b1)[0,$keep]
+let vb_rxs1 = v(xdut.xcore.xrx{$active}_b1)[0,$keep]
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.dat amp out vds_txsh1 vds_txsh2 vds_txsh3 vstk_txsh vds_txidle1 vds_txidle2 vds_txidle3 vstk_txidle vds_antsh1 vds_antsh2 vds_antsh3 vstk_antsh vds_rxs1 vds_rxs2 vds_rxs3 vstk_rxs vb_txsh1 vb_txidle1 vb_txon1 vb_antsh1 vb_rxs1

@@ -53,6 +53,9 @@ XLNA rx 0 lna_input
 
 .save v(mode) v(sel) v(emftx) v(emfant1) v(emfant2) v(ant1) v(ant2) v(rx)
 
+* KLU, as in the SPDT's benches, for the drawn core's dense matrix
+.options klu
+
 .include benches/well_diodes.spice
 
 .control
