@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver
 
 all: sim
 
@@ -90,6 +90,15 @@ layout-driver:
 	@grep "^ctrl_driver:" build/layout/ctrl_driver.log
 	@test -s build/layout/ctrl_driver.gds
 
+# the DPDT decoder's GDS, drawn by Magic from the schematic's sizes and nets
+layout-dpdt-driver:
+	@mkdir -p build/layout
+	rm -f build/layout/dpdt_driver.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dpdt_driver.tcl < /dev/null > build/layout/dpdt_driver.log 2>&1 \
+	    || { tail -n 3 build/layout/dpdt_driver.log; false; }
+	@grep "^dpdt_driver:" build/layout/dpdt_driver.log
+	@test -s build/layout/dpdt_driver.gds
+
 # the switch core's GDS, its LVS view of the circuit files without the junction diodes, and
 # the merged form of Magic's RC extraction that the benches read
 CORE_CIRCUITS := circuits/sw_core.spice circuits/tx_series.spice circuits/rx_series.spice circuits/tx_shunt.spice circuits/rx_shunt.spice
@@ -122,6 +131,7 @@ layout-top: layout
 # the switch's benches and every configuration read the drawn blocks
 sim crossings iso-terms: layout
 signoff datasheet: layout-top
+signoff: layout-dpdt-driver
 
 unit:
 	tclsh tests/all.tcl
