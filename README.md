@@ -170,12 +170,12 @@ products at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`,
 | Folder | Content |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt; tx_stack, dpdt_core, dpdt_driver, dpdt |
-| layout/ | Magic Tcl scripts that draw sw_core and ctrl_driver from the circuit files and place both in the top cell spdt, the LVS view, the merged netlist form and the picture script |
+| layout/ | Magic Tcl scripts that draw sw_core, ctrl_driver and the DPDT's decoder dpdt_driver from the circuit files and place the SPDT's two blocks in the top cell spdt, the drivers' shared procedures, the LVS view, the merged netlist form and the picture script |
 | benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model bench (model.tcl) and its core decks; the datasheet's band, harmonics and noise; the isolation terms; the DPDT's decks (dpdt_*) and the ESD stack's p1db |
 | models/ | the real-number SystemVerilog envelope model, its typical parameter set, its testbench and the sweep that the model bench runs (doc/model.md) |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
-| signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT), the locked limits' copy and the pending list |
+| signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT and its drawn decoder), the locked limits' copy and the pending list |
 | sweeps/ | configurations outside CI: the crossings of both products, the circuit files alone, the diode form of the extracted core, the datasheet's benches, the ESD stack |
 | datasheet/ | Python scripts for the datasheet's plots and its summary table; Tcl scripts for the CPU table and the locked figures of two runs |
 | doc/ | datasheet, error budget, model, layout, the DPDT, compute, crossings, design review table, design failures, plots |

@@ -8,8 +8,9 @@ DNW tied to VDD through 50 kohm. A two-pin decoder at transistor level turns MOD
 eight enables, each with its own delayed turn-on and an immediate turn-off.
 
 The DPDT is judged on its circuit files, with the kit's well diodes and estimated wire loads, by
-`signoff run signoff/dpdt.toml`. Its layout, its envelope model and its datasheet are not built
-yet, and signoff/pending lists them. The crossings of the ranges are in doc/crossings.md.
+`signoff run signoff/dpdt.toml`. The decoder is drawn and signed off alone (signoff/dpdt_driver.toml,
+doc/layout.md), but signoff/dpdt.toml still simulates its circuit file. The rest of the layout, the
+envelope model and the datasheet are not built yet, and signoff/pending lists them. The crossings of the ranges are in doc/crossings.md.
 
 ## States
 

@@ -176,3 +176,84 @@ step too small at the RX shunt's drain at 1.004 us, in the step at 24.5 dBm, aft
 passed without 1 dB of compression. It stopped at the same time point with the default options,
 with `method=gear` and with `reltol=1e-4`, on both revisions of the holds, so its 1 dB point there
 is known only to lie above 24.0 dBm.
+
+## DPDT decoder
+
+The DPDT's decoder (dpdt_driver) is drawn by layout/dpdt_driver.tcl from the kit's nfet_01v8,
+pfet_01v8 and res_high_po_0p35 generators. The script reads the size and the nets of every device
+from circuits/dpdt_driver.spice, so a changed size reaches the GDS, and it stops with the device's
+name when the floorplan needs a device that the file lacks or the file holds one that the
+floorplan has no place for. The procedures it shares with the SPDT's control driver (reading the
+circuit file, the generated cells, gate bars, source and drain bars, ring ties and ports) are in
+layout/cmos.tcl, and ctrl_driver draws the same GDS with them as before. `make layout-dpdt-driver`
+writes build/layout/dpdt_driver.gds.
+
+### Floorplan
+
+As in the control driver, the PMOS stand in a row under the VDD rail and the NMOS in a row on the
+VSS rail, both rails on metal2. The two input inverters come first from the west, then one slot
+for each enable in the order of the south pins. A slot holds the enable's delay stage and its
+output inverter, each a column of PMOS over NMOS between a gate spine on metal1 and a drain spine
+on metal2. For a series arm the delay stage is the NAND2, whose two pull-downs stand side by side
+under the pull-ups with the same gates. They share the drain spine between them and are joined in
+series by a metal2 bar. The channel between the rows carries the jog from each delay stage to its
+output inverter on metal2 and, above the jogs, the buses of mode, sel, mode_bar and sel_bar on
+metal4.
+
+The delay resistors stand upright under the VSS rail, each enable's row starting under the
+pull-down that feeds it. They are cut into segments of at most 22 um, as in the control driver:
+three of 17.33 um for the series enables' 52 um and seven of 20 um for the shunt enables' 140 um.
+The segments' guard rings abut, and their top sides are tied to the VSS rail, which is widened
+down over them. Each tail crosses the rail on metal3 and each last end rises to it on metal2.
+The outputs drop on metal3 from their drain spines across the resistor rows to the south edge.
+
+The decoder measures 100.15 x 48.52 um, and LVS gives dpdt_driver.area_um2 = 4,859 um2.
+
+### Pins
+
+Every port is a metal3 pad of 0.8 x 1.0 um at the cell's edge, labelled with the port's name. In
+the cell's own coordinates (bounding box 0, -26.89 to 100.15, 21.63 um) the south pads span y
+-26.89 to -25.89 um and the north pads 20.63 to 21.63 um, so the top cell can reach each from
+outside on metal3. The closest pads, vss and vdd, are 1.6 um apart, and the script stops if two
+south pads come within 1.5 um.
+
+| Port | Edge | Pad centre x (um) |
+|---|---|---|
+| vss | south | 0.40 |
+| vdd | south | 2.80 |
+| s1 | south | 18.25 |
+| r1 | south | 30.89 |
+| t1 | south | 43.53 |
+| stx | south | 51.77 |
+| t2 | south | 64.41 |
+| r2 | south | 77.05 |
+| s2 | south | 85.29 |
+| srx | south | 96.25 |
+| mode | north | 4.15 |
+| sel | north | 7.53 |
+
+### Sign-off
+
+`make layout-dpdt-driver && signoff run signoff/dpdt_driver.toml -j 2` on e15dc57 ended in SIGNOFF
+PASS after 4.4 minutes (8.5 CPU-minutes): no DRC error in the KLayout deck or in Magic's full rules,
+LVS matches 52 devices and 12 ports, and Magic's RC extraction holds 414.5 fF and 4,530 resistors
+of wiring. The one row, bbm_gap_dpdt_driver, is the break-before-make gap at the arm gates over the
+twelve moves of MODE and SEL, with the extracted decoder driving the schematic core
+(circuits/dpdt_core.spice and the arm files). Its testbench, benches/dpdt_driver_gates.spice, adds
+the core's files to benches/dpdt_gates.spice, and meas/dpdt_switching_post.tcl reads it as for the
+DPDT's own bbm_gap row. The schematic column comes from the same testbench with the decoder's
+circuit file, `signoff sim signoff/dpdt_driver.toml dpdt_driver_gates --corner
+tt,ss_hot,ss_cold,ff_hot --schematic --samples 0 -j 2` on e15dc57.
+
+| Corner | bbm_gap_dpdt_driver (ns), limit 0, extracted | Schematic decoder (ns) | Run time, extracted (s) |
+|---|---|---|---|
+| tt | 3.03 | 2.06 | 126 |
+| ss_hot | 4.27 | 3.10 | 131 |
+| ss_cold | 5.88 | 4.49 | 114 |
+| ff_hot | 2.88 | 2.03 | 121 |
+
+The drawn gap is 0.85 to 1.40 ns wider. Each delay node carries 8 to 14 fF of wiring, and each
+extra resistor segment adds its end resistance, so every enable also turns on later than on the
+schematic. The DPDT's switching time has not been run with the drawn decoder. Each run on the
+extraction takes about 2 minutes against a few seconds on the circuit file, because Magic splits
+the supply rails and guard rings into most of the wiring resistors (3,225 on vss and 669 on vdd).
