@@ -129,6 +129,20 @@ and the column widths all follow it. The core draws clean and matches from 0.15 
 length off the 10 nm grid is drawn rounded by the generator (0.205 um comes out at 0.21), which
 LVS reports.
 
+**The DPDT's transients crawled on its drawn core.** On the merged extraction dpdt_gates ran for
+more than 10 minutes at ss_cold without finishing, against 6 s on the circuit files. Two causes.
+The gates, switching and hot-switching decks had no KLU, which the SPDT's decks use for the drawn
+core's dense matrix. And Magic put the substrate pin of each of the 135 poly resistors on a node of
+its own in the vss wiring, which the elimination of the wiring nodes then tied densely together
+(5371 of 5920 wiring resistors). Fix: KLU in every DPDT transient deck (67 s), and the resistors'
+substrate pins tied to vss in the DPDT's merged form (1078 resistors, 35 s for dpdt_gates and
+dpdt_sparam together). Figures moved by under 0.001 dB in insertion loss and 0.02 dB in ant_iso.
+
+**The diode form of the DPDT's core stopped at ss_cold.** With Magic's well capacitors replaced by
+the kit's diodes, the p1db run from TX to ANT1 at ss_cold stopped with a time step too small 0.4 ns
+into the 24.5 dBm step, as the SPDT's diode form did at ff_hot. Fix: none; Magic's form, which is
+judged, reads 24.98 dBm there.
+
 ## Benches and measurement
 
 **Switching time read 60 ns at ss_hot.** The rising edge's final envelope was taken over the 5 ns

@@ -257,3 +257,75 @@ extra resistor segment adds its end resistance, so every enable also turns on la
 schematic. The DPDT's switching time has not been run with the drawn decoder. Each run on the
 extraction takes about 2 minutes against a few seconds on the circuit file, because Magic splits
 the supply rails and guard rings into most of the wiring resistors (3,225 on vss and 669 on vdd).
+
+## DPDT core
+
+The DPDT's core (dpdt_core) is drawn by layout/dpdt_core.tcl with the same procedures, every size
+read from circuits/dpdt_core.spice and its arm files. `make layout-dpdt` writes
+build/layout/dpdt_core.gds, its LVS view without the junction diodes and the merged netlist that
+signoff/dpdt.toml reads.
+
+The core is mirrored about the TX-RX axis, so both antennas see the same wiring. Each antenna has
+one column: its TX stack (tx_stack) under the TX plate, then the ANT plate, then its ANT-RX stack
+(rx_series) down to the RX plate. The two columns stand 6.5 um apart on either side of the axis,
+with their banks and rails outside, and bars on metal3 and metal4 join the two TX plates at the
+top and the two RX plates at the bottom. Each ANT shunt (tx_shunt) has a column of its own further
+out, its top plate level with the ANT plate. The ANT bar to it is on metal4 alone, because it
+crosses the stack's metal3 rails. The TX shunt stands on the axis above the TX bar and the RX
+shunt below the RX bar, each joined to its bar by a strap, with their rails starting clear of the
+RF plates. The four RF holds sit in the shunts' banks, so the two antenna columns carry exactly
+the same devices.
+
+A VSS bar on metal3 runs under the whole core and takes every outer vss rail and the shunts'
+bottom plates. VSS and VDD straps on metal4 run across the top, and a second VDD strap across the
+bottom. The eight enables leave on metal3 at the north edge, in the order s1, r1, t1, stx, t2, r2,
+s2, srx from west to east. The RX shunt's enable first runs east on metal4 near the bottom and
+rises outside the ANT2 shunt's rails.
+
+| Port | Layer | Where |
+|---|---|---|
+| tx | metal4 | TX bar, top |
+| ant1, ant2 | metal4 | ANT plate of each antenna column |
+| rx | metal4 | RX bar, bottom |
+| t1, t2, r1, r2, stx, srx, s1, s2 | metal3 | north edge |
+| vdd | metal4 | VDD strap, top |
+| vss | metal3 | VSS bar, bottom |
+
+The core measures 235.2 x 280.1 um (65,887 um2, 0.066 mm2). `signoff run signoff/dpdt_core.toml`
+ends SIGNOFF PASS: no DRC error, LVS matches 113 devices and 14 ports, Magic finds 5498 fF of
+wiring capacitance, and the one row, the worse of the two TX paths' insertion loss of the core
+alone with 50 ohm ports (benches/dpdt_core_sparam.spice), reads 1.42 dB at worst (limit 1.8). The
+two TX paths agree within 0.001 dB at every corner. These figures come from that run on commit
+50b7025, extracted.
+
+The merged netlist of this core ties the substrate pin of every poly resistor to vss
+(layout/merge_fingers.tcl with a fourth argument). Magic gives each of the 135 resistors' pins a
+node of its own on the vss wiring, and the elimination of the wiring nodes then ties them densely
+together: 5371 of the 5920 wiring resistors ran between pieces of vss. The pin carries only the
+resistor's capacitance to the substrate, whose resistance Magic does not model. With the pins on
+vss there are 1078 wiring resistors, dpdt_gates at ss_cold takes about half the time (and 67 s
+against more than 10 minutes without KLU), and at ss_cold the bbm gaps agree to 0.1 ps, the
+insertion losses within 0.001 dB and ant_iso within 0.02 dB (`signoff sim signoff/dpdt.toml
+dpdt_gates dpdt_sparam --corner ss_cold` on both forms). The SPDT's merged netlists are made as
+before.
+
+The layout fault (tests/faults/dpdt_ant_bar_on_metal3.patch) paints the ANT bars on metal3 as
+well, as the TX and RX bars are. Each bar then shorts its antenna to the rails of the stack that
+it crosses, and `make layout-dpdt` refuses the drawing.
+
+### Well junctions
+
+As for the SPDT, sweeps/diode_form.tcl writes the core's merged netlist with Magic's well
+capacitors replaced by the kit's diodes (66 capacitors in 22 wells), and sweeps/dpdt_diodes.toml
+runs the DPDT on it:
+
+```
+tclsh sweeps/diode_form.tcl --netlist build/layout/dpdt_core_merged.spice --gds build/layout/dpdt_core.gds --out build/diodes/dpdt_core.spice --cell dpdt_core
+signoff sim sweeps/dpdt_diodes.toml dpdt_p1db --corner ss_cold --at sel=0 --samples 0 -j 1
+signoff sim signoff/dpdt.toml dpdt_p1db --corner ss_cold --at sel=0 --samples 0 -j 1
+```
+
+At ss_cold, TX to ANT1, Magic's form reads a 1 dB point of 24.98 dBm (3.2 minutes). The diode
+form stops with a time step too small 0.4 ns into the step at 24.5 dBm, after the steps up to
+24.0 dBm ran, so it gives no 1 dB point. The SPDT's diode form stopped the same way at ff_hot. Both
+runs were made on commit 50b7025 with the decoder's circuit file, extracted core.
