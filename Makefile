@@ -90,7 +90,9 @@ layout-driver:
 	@grep "^ctrl_driver:" build/layout/ctrl_driver.log
 	@test -s build/layout/ctrl_driver.gds
 
-# the DPDT decoder's GDS, drawn by Magic from the schematic's sizes and nets
+# the DPDT decoder's GDS, drawn by Magic from the schematic's sizes and nets, and for the DPDT's
+# benches a merged form of its RC extraction with ideal supplies: Magic splits the rails and
+# guard rings into 3,894 of its 4,530 wiring resistors, which slow every transient (doc/layout.md)
 layout-dpdt-driver:
 	@mkdir -p build/layout
 	rm -f build/layout/dpdt_driver.gds
@@ -98,6 +100,9 @@ layout-dpdt-driver:
 	    || { tail -n 3 build/layout/dpdt_driver.log; false; }
 	@grep "^dpdt_driver:" build/layout/dpdt_driver.log
 	@test -s build/layout/dpdt_driver.gds
+	rm -f build/layout/dpdt_driver_merged.spice
+	signoff extract signoff/dpdt_driver.toml -j 1 --to build/layout/dpdt_driver_magic --out build/layout/dpdt_driver_extract
+	tclsh layout/merge_fingers.tcl build/layout/dpdt_driver_magic/dpdt_driver.spice build/layout/dpdt_driver_merged.spice $(SMALLEST_COUPLING) substrate=vss ideal=vss,vdd
 
 # the switch core's GDS, its LVS view of the circuit files without the junction diodes, and
 # the merged form of Magic's RC extraction that the benches read
@@ -131,7 +136,7 @@ layout-dpdt:
 	@test -s build/layout/dpdt_core.gds
 	tclsh layout/lvs_view.tcl build/layout/dpdt_core.cdl $(DPDT_CORE_CIRCUITS)
 	signoff extract signoff/dpdt_core.toml -D extracted= -j 1 --to build/layout/dpdt_magic --out build/layout/dpdt_extract
-	tclsh layout/merge_fingers.tcl build/layout/dpdt_magic/dpdt_core.spice build/layout/dpdt_core_merged.spice $(SMALLEST_COUPLING) vss
+	tclsh layout/merge_fingers.tcl build/layout/dpdt_magic/dpdt_core.spice build/layout/dpdt_core_merged.spice $(SMALLEST_COUPLING) substrate=vss
 
 # the whole switch: both blocks placed and wired, and its LVS view
 layout-top: layout

@@ -1,6 +1,6 @@
 # Merged form of an extracted netlist: one nfet instance per drawn device, wiring kept
 #
-# Usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?SUBSTRATE?
+# Usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?substrate=NET? ?ideal=NET,...?
 #
 # The fingers of a device (same gate, body, drain and source nets) become one instance with
 # nf. Their terminal pieces are shorted together, and every other wiring node is removed by
@@ -8,25 +8,37 @@
 # A removed node's capacitance goes to its neighbours in proportion to their conductance.
 # A coupling capacitor between two nets under SMALLEST_COUPLING farads (default 0, none) is
 # written as the same capacitance from each of its two nodes to vss, which keeps every net's
-# total. Capacitors between pieces of one net stay. Given SUBSTRATE (a port), the substrate pin of
-# every poly resistor is tied to that port.
+# total. Capacitors between pieces of one net stay. With substrate=NET (a port) the substrate pin
+# of every poly resistor is tied to that port, and with ideal=NET,... every piece of those nets is
+# one node, without wiring resistance.
 
-if {[llength $argv] ni {2 3 4}} {
-    puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?SUBSTRATE?"
+proc net_of {node} {
+    set cut [string first "__" $node]
+    expr {$cut < 0 ? $node : [string range $node 0 [expr {$cut - 1}]]}
+}
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?substrate=NET? ?ideal=NET,...?"
     exit 1
 }
-lassign $argv input output smallest_coupling substrate
+lassign $argv input output smallest_coupling
+set substrate ""
+set ideal {}
+foreach option [lrange $argv 3 end] {
+    if {[regexp {^substrate=(\S+)$} $option -> substrate]} continue
+    if {[regexp {^ideal=(\S+)$} $option -> nets]} {
+        set ideal [split $nets ,]
+        continue
+    }
+    puts stderr "option '$option' is neither substrate=NET nor ideal=NET,..."
+    exit 1
+}
 if {$smallest_coupling eq ""} {
     set smallest_coupling 0.0
 }
 if {![string is double -strict $smallest_coupling] || $smallest_coupling < 0} {
     puts stderr "smallest coupling '$smallest_coupling' is not a capacitance in farads"
     exit 1
-}
-
-proc net_of {node} {
-    set cut [string first "__" $node]
-    expr {$cut < 0 ? $node : [string range $node 0 [expr {$cut - 1}]]}
 }
 
 # Symmetric sums in two arrays of dicts: adjacent (siemens) and capacitance (farads)
@@ -57,6 +69,11 @@ set resistors {}
 set capacitors {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
+    if {[llength $ideal] > 0} {
+        set words [lmap word $words {
+            expr {[net_of $word] in $ideal ? [net_of $word] : $word}
+        }]
+    }
     if {[llength $words] == 0 || [string index $line 0] eq "*"} continue
     set first [string tolower [lindex $words 0]]
     switch -glob -- $first {
@@ -90,6 +107,12 @@ set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
 if {$substrate ne "" && $substrate ni $ports} {
     puts stderr "$input: no port $substrate for the resistors' substrate pins"
     exit 1
+}
+foreach net $ideal {
+    if {$net ni $ports} {
+        puts stderr "$input: no port $net to make ideal"
+        exit 1
+    }
 }
 
 # Terminal groups

@@ -119,11 +119,30 @@ test merge-substrate-kept {without a substrate port the resistor keeps its own s
 } -result {{tail__t10 mid vss__t11}}
 
 test merge-substrate-tied {with a substrate port the resistor's substrate pin is that port} -body {
-    merge_test::resistor [merge_test::run $merge_test::resistor_substrate 0 vss]
+    merge_test::resistor [merge_test::run $merge_test::resistor_substrate 0 substrate=vss]
 } -result {{tail__t10 mid vss}}
 
 test merge-substrate-no-port {a substrate that is no port fails} -body {
-    merge_test::run $merge_test::resistor_substrate 0 gnd
+    merge_test::run $merge_test::resistor_substrate 0 substrate=gnd
 } -returnCodes error -match glob -result {*no port gnd for the resistors' substrate pins*}
+
+test merge-ideal-net {an ideal net keeps no wiring resistor, and its pieces are the bare net} -body {
+    set lines [merge_test::run $merge_test::shared_tap 0 ideal=vss]
+    list [lsort -unique [merge_test::bodies $lines]] [llength [lmap line $lines {
+        if {![string match Rw* $line] || [string match *vss* $line]} continue
+        set line
+    }]] [llength [lmap line $lines {
+        if {![string match Rw* $line] || ![string match *vss* $line]} continue
+        set line
+    }]]
+} -result {vss 4 0}
+
+test merge-ideal-no-port {an ideal net that is no port fails} -body {
+    merge_test::run $merge_test::shared_tap 0 ideal=vss,gnd
+} -returnCodes error -match glob -result {*no port gnd to make ideal*}
+
+test merge-bad-option {an option that is neither form fails} -body {
+    merge_test::run $merge_test::shared_tap 0 vss
+} -returnCodes error -match glob -result {*option 'vss' is neither substrate=NET nor ideal=NET,...*}
 
 meas_test::finish
