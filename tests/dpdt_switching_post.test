@@ -202,6 +202,35 @@ test dpdt-gap-ripple {0.4 V of carrier on every gate: read on the gates' one-per
     format %.3f [dict get $figures bbm_gap_ns]
 } -result 1.100
 
+test dpdt-gate-times-known {break and make apart: the last gate breaks 2.2 ns and the first makes 3.3 ns after each edge} -body {
+    set table [meas::read_table [file join [meas_test::folder] dpdt_rising.dat] -require {mode sel}]
+    set times [meas::dpdt_gate_times $table [meas::dpdt_moves $table 0.1e-9] 0.3]
+    list [llength $times] [lsort -unique [lmap entry $times {
+        format "%.4f %.4f" [expr {[lindex $entry 2] * 1e9}] [expr {[lindex $entry 3] * 1e9}]
+    }]]
+} -result {12 {{2.2000 3.3000}}}
+
+test dpdt-gate-times-order {makes later move by move: each move keeps its own, in the run's order} -body {
+    set table [meas::read_table [file join [meas_test::folder] dpdt_gaps_rising.dat] -require {mode sel}]
+    set times [meas::dpdt_gate_times $table [meas::dpdt_moves $table 0.1e-9] 0.3]
+    lmap entry [list [lindex $times 0] [lindex $times end]] {
+        list {*}[lrange $entry 0 1] [format %.4f [expr {[lindex $entry 3] * 1e9}]]
+    }
+} -result {{tx1 tx2 3.3000} {tx2 tx1 4.4000}}
+
+test dpdt-switch-times-known {each move's own switching time, with its states} -body {
+    set table [meas::read_table [file join [meas_test::folder] dpdt_falling.dat] \
+            -require {mode sel ant1 ant2 rx src_tx src_ant1 src_ant2}]
+    set times [meas::dpdt_switch_times $table [meas::dpdt_moves $table 0.1e-9] 2.45e9 1.6e-9]
+    set delays [lreverse [dpdt_test::rising 3.0 0.2]]
+    set result {}
+    foreach entry $times delay $delays {
+        set value [expr {[lindex $entry 2] * 1e9}]
+        lappend result [expr {$value >= $delay && $value <= $delay + 0.5}]
+    }
+    list [lrange [lindex $times 0] 0 1] [lsort -unique $result]
+} -result {{tx1 tx2} 1}
+
 test dpdt-port-early {a port that carries its tone before the edge fails} -body {
     dpdt_test::run_file dpdt_early.dat -early 6
     meas_test::post_error dpdt_switching_post.tcl dpdt_early.dat {*}$dpdt_switching
