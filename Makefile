@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top
 
 all: sim
 
@@ -126,35 +126,46 @@ signoff datasheet: layout-top
 unit:
 	tclsh tests/all.tcl
 
-# the envelope model's own testbench on round test parameters, and the typical set compiled
+# the envelope models' own testbenches on round test parameters, and the typical sets compiled
 model-test:
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/spdt_tb tests/cases/spdt_parameters.sv models/spdt.sv models/spdt_tb.sv
 	vvp -n build/model/spdt_tb
 	iverilog -g2012 -o build/model/spdt_sweep models/spdt_parameters.sv models/spdt.sv models/spdt_sweep.sv
+	iverilog -g2012 -o build/model/dpdt_tb tests/cases/dpdt_parameters.sv models/dpdt.sv models/dpdt_tb.sv
+	vvp -n build/model/dpdt_tb
+	iverilog -g2012 -o build/model/dpdt_sweep models/dpdt_parameters.sv models/dpdt.sv models/dpdt_sweep.sv
 
-# CPU time of the envelope model per simulated millisecond on the typical set, idle and busy
+# CPU time of each envelope model per simulated millisecond on its typical set, idle and busy
 model-speed:
 	@mkdir -p build/model_speed
-	iverilog -g2012 -o build/model_speed/spdt_speed models/spdt_parameters.sv models/spdt.sv models/spdt_speed.sv
-	@for activity in idle busy; do \
-	    /usr/bin/time -f "%U %S" -o build/model_speed/$$activity.time \
-	        vvp -n build/model_speed/spdt_speed +activity=$$activity > build/model_speed/$$activity.log \
-	        || { cat build/model_speed/$$activity.log; exit 1; }; \
-	    grep "^spdt_speed:" build/model_speed/$$activity.log; \
-	    awk -v activity=$$activity ' \
+	@set -e; for model in spdt dpdt; do \
+	    iverilog -g2012 -o build/model_speed/$${model}_speed models/$${model}_parameters.sv models/$$model.sv models/$${model}_speed.sv; \
+	done
+	@for model in spdt dpdt; do for activity in idle busy; do \
+	    run=build/model_speed/$${model}_$$activity; \
+	    /usr/bin/time -f "%U %S" -o $$run.time \
+	        vvp -n build/model_speed/$${model}_speed +activity=$$activity > $$run.log \
+	        || { cat $$run.log; exit 1; }; \
+	    grep "^$${model}_speed:" $$run.log; \
+	    awk -v name=$${model}_$$activity ' \
 	        FILENAME ~ /time$$/ && NF == 2 { cpu = $$1 + $$2 } \
 	        /simulated_ms = / { ms = $$NF } \
 	        END { \
-	            if (cpu == "" || !(ms > 0)) { print "model-speed: no CPU time or length for " activity; exit 1 } \
-	            printf "cpu_s_%s = %.2f\ncpu_s_per_ms_%s = %.4g\n", activity, cpu, activity, cpu / ms }' \
-	        build/model_speed/$$activity.time build/model_speed/$$activity.log || exit 1; \
-	done
+	            if (cpu == "" || !(ms > 0)) { print "model-speed: no CPU time or length for " name; exit 1 } \
+	            printf "cpu_s_%s = %.2f\ncpu_s_per_ms_%s = %.4g\n", name, cpu, name, cpu / ms }' \
+	        $$run.time $$run.log || exit 1; \
+	done; done
 
 # the typical parameter set beside the model, written by the model bench at tt
 model-parameters: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model/tt
 	cp build/model/tt/spec/model/tt/spdt_parameters.sv models/spdt_parameters.sv
+
+# the DPDT model's typical set, written by its bench at tt
+model-parameters-dpdt:
+	signoff sim signoff/dpdt.toml dpdt_model --corner tt --samples 0 -j 1 --out build/model/dpdt_tt
+	cp build/model/dpdt_tt/spec/dpdt_model/tt/dpdt_parameters.sv models/dpdt_parameters.sv
 
 # every configuration, each timed for the CPU table (datasheet/cpu_table.tcl)
 signoff:

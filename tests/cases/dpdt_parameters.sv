@@ -1,0 +1,44 @@
+// Round parameters for the DPDT model's own testbench, not a corner's fit
+// Every state, pair and move class has its own value, so that a swapped index shows.
+package dpdt_parameters;
+    localparam real G_TX_ANT1_TX1   = 0.44;
+    localparam real G_TX_ANT1_TX2   = 0.012;
+    localparam real G_TX_ANT1_RX1   = 0.008;
+    localparam real G_TX_ANT1_RX2   = 0.0018;
+    localparam real G_TX_ANT2_TX1   = 0.011;
+    localparam real G_TX_ANT2_TX2   = 0.43;
+    localparam real G_TX_ANT2_RX1   = 0.0015;
+    localparam real G_TX_ANT2_RX2   = 0.0085;
+    localparam real G_ANT1_RX_TX1   = 0.006;
+    localparam real G_ANT1_RX_TX2   = 0.004;
+    localparam real G_ANT1_RX_RX1   = 0.41;
+    localparam real G_ANT1_RX_RX2   = 0.0095;
+    localparam real G_ANT2_RX_TX1   = 0.003;
+    localparam real G_ANT2_RX_TX2   = 0.007;
+    localparam real G_ANT2_RX_RX1   = 0.009;
+    localparam real G_ANT2_RX_RX2   = 0.40;
+    localparam real G_TX_RX_TX1     = 0.005;
+    localparam real G_TX_RX_TX2     = 0.0045;
+    localparam real G_TX_RX_RX1     = 0.013;
+    localparam real G_TX_RX_RX2     = 0.014;
+    localparam real G_ANT1_ANT2_TX1 = 0.002;
+    localparam real G_ANT1_ANT2_TX2 = 0.0025;
+    localparam real G_ANT1_ANT2_RX1 = 0.016;
+    localparam real G_ANT1_ANT2_RX2 = 0.017;
+    localparam real VSAT_ANT1       = 4.0;
+    localparam real P_ANT1          = 1.5;
+    localparam real VSAT_ANT2       = 3.5;
+    localparam real P_ANT2          = 2.0;
+    localparam real BREAK_MODE_RISE = 3.0;
+    localparam real MAKE_MODE_RISE  = 8.0;
+    localparam real TAU_MODE_RISE   = 2.0;
+    localparam real BREAK_MODE_FALL = 4.0;
+    localparam real MAKE_MODE_FALL  = 9.0;
+    localparam real TAU_MODE_FALL   = 3.0;
+    localparam real BREAK_SEL_TX    = 5.0;
+    localparam real MAKE_SEL_TX     = 11.0;
+    localparam real TAU_SEL_TX      = 2.5;
+    localparam real BREAK_SEL_RX    = 2.0;
+    localparam real MAKE_SEL_RX     = 6.0;
+    localparam real TAU_SEL_RX      = 1.5;
+endpackage
