@@ -6,7 +6,7 @@ at transistor level on SKY130 (sky130A). Two products share one set of arms:
 | Product | Pins | State |
 |---|---|---|
 | SPDT | TX, ANT, RX, MODE | drawn, extracted and signed off (signoff/spdt.toml and the drawn blocks' configurations) |
-| DPDT, for antenna diversity | TX, ANT1, ANT2, RX, MODE, SEL | on transistors, signed off on its circuit files with estimated wire loads (signoff/dpdt.toml); its layout, model and datasheet are still open in signoff/pending |
+| DPDT, for antenna diversity | TX, ANT1, ANT2, RX, MODE, SEL | on transistors, signed off on its circuit files with estimated wire loads (signoff/dpdt.toml); its layout and datasheet are still open in signoff/pending |
 
 Both are series-shunt switches built from nfet_01v8 alone, with resistive body floating: every
 device sits in its own p-well inside its own deep n-well, the DNW tied to VDD through 50 kohm, the
@@ -128,8 +128,11 @@ with wire loads estimated from the SPDT's drawn core.
 | Static supply current, every state | at most 0.5 uA | 0.012 uA | tt | schematic |
 | DC of the RF nodes at 15 dBm, both TX states | at most 50 mV | 11.0 mV | ff_hot | schematic |
 | Windows routed, every state, both orders of SEL | 4 of 4 | 4 | every corner | schematic |
+| Model P1dB against the transistors, both TX paths | at most 1 dB | 0.10 dB (model 24.86, transistors 24.77 dBm) | ss_cold | model against schematic |
 
-The idle antenna looks into its on shunt and reads 6.1 to 8.5 dB of return loss; it has no row.
+The model's row comes from `signoff run signoff/dpdt.toml -j 2` on 131d53f, which ended SIGNOFF
+PASS, and doc/model.md gives it at every corner. The idle antenna looks into its on shunt and
+reads 6.1 to 8.5 dB of return loss; it has no row.
 A SEL edge in TX mode at 15 dBm leaves the LNA at its steady 0.016 to 0.019 V peak.
 
 | Port | Kind | Note |
@@ -151,15 +154,15 @@ the list in signoff/pending.
 
 ```
 bash .ci/setup && make sim     # install what is missing, draw the SPDT's blocks, then every SPDT bench at typical on every core, with its table
-make test                      # tcltest suite, the model's testbench, signoff run on every configuration, then signoff/pending
+make test                      # tcltest suite, the models' testbenches, signoff run on every configuration, then signoff/pending
 ```
 
 `make sim` took 2 min 16 s on 8 cores in a clone of 08b5d58, layout included. `make sim CORNER=ff_hot` runs the benches at another
 corner, and `signoff sim signoff/dpdt.toml BENCH --corner tt` runs one DPDT bench. `make
 datasheet` runs the datasheet's benches (sweeps/datasheet.toml) and the model bench at every
 corner, writes their figures to build/datasheet/summary.md and redraws the plots in doc/
-(doc/datasheet.md). `make model-parameters` writes the model's typical parameter set, `make
-model-speed` prints the model's CPU time per simulated millisecond, `make iso-terms` measures
+(doc/datasheet.md). `make model-parameters` and `make model-parameters-dpdt` write the models'
+typical parameter sets, `make model-speed` prints each model's CPU time per simulated millisecond, `make iso-terms` measures
 isolation's budget terms, `make esd` the compression point with a diode stack at ANT, `make
 layout` draws and extracts the SPDT's blocks into build/layout/, and `make crossings` runs both
 products at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which calls
@@ -171,8 +174,8 @@ products at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`,
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt; tx_stack, dpdt_core, dpdt_driver, dpdt |
 | layout/ | Magic Tcl scripts that draw sw_core and ctrl_driver from the circuit files and place both in the top cell spdt, the LVS view, the merged netlist form and the picture script |
-| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model bench (model.tcl) and its core decks; the datasheet's band, harmonics and noise; the isolation terms; the DPDT's decks (dpdt_*) and the ESD stack's p1db |
-| models/ | the real-number SystemVerilog envelope model, its typical parameter set, its testbench and the sweep that the model bench runs (doc/model.md) |
+| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model benches (model.tcl, dpdt_model.tcl) and their core decks; the datasheet's band, harmonics and noise; the isolation terms; the DPDT's decks (dpdt_*) and the ESD stack's p1db |
+| models/ | the real-number SystemVerilog envelope models of both products, each with its typical parameter set, its testbench, the sweep that its model bench runs and its speed test (doc/model.md) |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
 | signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT), the locked limits' copy and the pending list |

@@ -8,8 +8,10 @@ DNW tied to VDD through 50 kohm. A two-pin decoder at transistor level turns MOD
 eight enables, each with its own delayed turn-on and an immediate turn-off.
 
 The DPDT is judged on its circuit files, with the kit's well diodes and estimated wire loads, by
-`signoff run signoff/dpdt.toml`. Its layout, its envelope model and its datasheet are not built
-yet, and signoff/pending lists them. The crossings of the ranges are in doc/crossings.md.
+`signoff run signoff/dpdt.toml`. Its envelope model (models/dpdt.sv, doc/model.md) is fitted at
+every corner from dpdt_core and dpdt_driver and held to the transistors' P1dB by the row
+model_p1db. Its layout and its datasheet are not built yet, and signoff/pending lists them. The
+crossings of the ranges are in doc/crossings.md.
 
 ## States
 
@@ -81,8 +83,11 @@ ended SIGNOFF PASS, on the circuit files with the estimated wire loads.
 | i_static, every state | at most 0.5 uA | 0.012 | | | | 0.012 uA, tt |
 | dc_rf, tx1 and tx2 | at most 50 mV | 4.7 | 8.8 | 1.3 | 11.0 | 11.0 mV, ff_hot |
 | function_tt, function | 4 of 4 windows | 4 | 4 | 4 | 4 | 4 |
+| model_p1db, both TX paths | at most 1 dB | 0.018 | 0.056 | 0.101 | 0.019 | 0.10 dB, ss_cold |
 
-Insertion loss is the worst point of 2.40 to 2.50 GHz. The two antennas read the same to
+The model_p1db row comes from `signoff run signoff/dpdt.toml -j 2` on 131d53f, which ended SIGNOFF
+PASS, and compares the envelope model with the circuit files (doc/model.md). Insertion loss is the
+worst point of 2.40 to 2.50 GHz. The two antennas read the same to
 0.005 dB, because the circuit files are symmetric. The switching time and the gap are the worst of
 the twelve moves: every MODE edge, every SEL edge and both pins together. The slowest moves are
 those into a TX state (rx2 to tx1 at 14.4 ns, SEL edges in TX mode at 13.9 to 14.0 ns, at
@@ -141,3 +146,7 @@ switching bench steps at 1/40 of a period, which reads every move within 0.08 ns
 of the time, and the break-before-make gap comes from a bench without tones at 50 ps steps, a
 quarter of the switching bench's time. With the tones on the gap reads 1.95 ns against 2.03 ns at
 ff_hot, from the gate means' ripple.
+
+The model bench dpdt_model adds about 80 CPU-seconds a corner, mostly its four staircases. With
+it, `signoff run signoff/dpdt.toml -j 2` took 21.7 CPU-minutes on this machine against 15.4 for
+the same command on 56a2087 before the model, both with other work on the machine.

@@ -315,3 +315,12 @@ path's 10 % and 90 % points. On the RX-to-TX edge ANT's envelope passes 10 % alr
 shunt turns off, through the off series device, so make came 2.6 ns before the old path's break.
 Fix: break and make are the gates' crossings of 0.3 V, as the break-before-make row takes them, and
 tau puts the model's 90 % point on the transistors'.
+
+**The DPDT core alone stopped short of the SPDT's fitting range.** The model bench's AM-AM
+staircase on dpdt_core alone, copied from the SPDT's (1 dB steps from 16 dBm until the gain is
+2 dB down), stopped with a time step too small at xtx1.b1, the on TX stack's first body, at
+26 dBm at tt. With the p1db bench's 1.02 dB stop it still stopped at 25.5 dBm at ss_cold, because
+the core alone with its enables at DC compresses a little less than the whole DPDT and needed one
+more step. Fix: the staircase takes a 4 dBm reference and stops one step past 0.9 dB, so the Rapp
+fit reaches the 1 dB point by a tenth of a dB of extrapolation. The model's P1dB then lies within
+0.11 dB of the transistors' at every corner.

@@ -163,3 +163,166 @@ timed with the same module on 1 ms of each case, because it needs over a minute 
 
 The event-driven model's cost is now about 5 ms of CPU per MODE edge and nothing in between, so it
 scales with the number of edges rather than with the simulated time.
+
+## DPDT
+
+models/dpdt.sv is the DPDT's envelope model, built the same way as the SPDT's. It carries the
+voltage gain between every pair of its four RF ports in each of the four states, compresses both
+TX paths, and times every move of MODE and SEL. It evaluates on every input change and steps by
+STEP (50 ps) only while a path is turning on, on multiples of STEP from time 0.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `mode`, `sel` | in, logic | MODE (1 = TX) and SEL (0 = ANT1) |
+| `tx`, `ant1`, `ant2` | in, real | open-circuit peaks of the 50 ohm sources at TX, ANT1 and ANT2 |
+| `ant1_out`, `ant2_out` | out, real | peaks across the antenna loads |
+| `rx_out` | out, real | peak at RX |
+
+Like the SPDT's model it has no supply pins, and the outputs carry what the switch passes from the
+other ports, not a port's reflection of its own source.
+
+### Equations
+
+The six port pairs are TX_ANT1, TX_ANT2, ANT1_RX, ANT2_RX, TX_RX and ANT1_ANT2. In a settled
+state each pair q has its state's gain G_q, and
+
+    ant1_out = rapp1(g_TX_ANT1 tx) + g_ANT1_ANT2 ant2
+    ant2_out = rapp2(g_TX_ANT2 tx) + g_ANT1_ANT2 ant1
+    rx_out   = g_ANT1_RX ant1 + g_ANT2_RX ant2 + g_TX_RX tx
+
+    rappk(v) = v / (1 + (v / VSAT_ANTk)^(2 P_ANTk))^(1 / (2 P_ANTk))
+
+The leaks into RX add in phase, their worst case. A move starts from the gains g0 that stand at
+its pin edge. A gain whose new state's value is lower holds g0 until the move's break time and
+then drops to it. A gain whose new value is higher follows
+
+    g = g0 + (G_q - g0) (1 - exp(-(t - make) / tau))
+
+from the move's make time. So in the gap between break and make every pair sits at the lower of
+its two values, which is the switch's break-before-make seen from the ports. For example, in the
+move tx1 to tx2 TX_ANT1 drops from its through gain to its idle-antenna leak at BREAK_SEL_TX, and
+TX_ANT2 rises from its leak to its through gain from MAKE_SEL_TX on.
+
+A move that changes MODE takes the MODE edge's timing (rise for RX to TX, fall for TX to RX),
+whether SEL moves with it or not, and a move of SEL alone takes the timing of the mode it stays
+in. Pins that change at the same time in two steps (MODE, then SEL a delta later) make one move.
+The first known state is taken as settled. While MODE or SEL is unknown (X or Z) every gain holds
+and the model warns; when both are known again, a return to the pins of the move under way resumes
+that move, and other pins start a new move from the held gains.
+
+| Parameter | Meaning |
+|---|---|
+| G_TX_ANT1_TX1 ... G_ANT1_ANT2_RX2 | gain of each pair in each state (24 in all), as G_PAIR_STATE, each the |S|/2 of the core at 2.45 GHz |
+| VSAT_ANT1, P_ANT1 | Rapp saturation (V peak at ANT1) and smoothness of TX to ANT1 |
+| VSAT_ANT2, P_ANT2 | the same for TX to ANT2 |
+| BREAK_MODE_RISE, MAKE_MODE_RISE, TAU_MODE_RISE | RX to TX, ns from the MODE edge |
+| BREAK_MODE_FALL, MAKE_MODE_FALL, TAU_MODE_FALL | TX to RX, ns from the MODE edge |
+| BREAK_SEL_TX, MAKE_SEL_TX, TAU_SEL_TX | SEL edge in TX mode, ns from the SEL edge |
+| BREAK_SEL_RX, MAKE_SEL_RX, TAU_SEL_RX | SEL edge in RX mode, ns from the SEL edge |
+
+The parameters come from the package `dpdt_parameters`. models/dpdt_parameters.sv holds the
+typical set, written by the model bench at tt and copied beside the model by `make
+model-parameters-dpdt`.
+
+### Fitting
+
+The command bench dpdt_model (benches/dpdt_model.tcl, in signoff/dpdt.toml) fits one package at
+each corner and compares the model's P1dB with the transistors' on both TX paths. Like the SPDT's
+bench it writes its decks into its run folder behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it
+simulates whatever cells the configuration lists. It reads only dpdt_core's ports and the arm
+gates under the arm instances, as the DPDT's timing benches do.
+
+| Deck | Runs | What it gives |
+|---|---|---|
+| benches/dpdt_core_sp.spice | 1 | dpdt_core alone with its enables at DC, S-parameters at 2.45 GHz in the four states: the 24 gains |
+| benches/dpdt_core_am.spice | 2 | dpdt_core alone in tx1 and in tx2, a 4 dBm reference, 2 dB steps from 13 dBm to 0.4 dB of compression, then 0.5 dB steps to one step past 0.9 dB: VSAT and P of each path |
+| benches/dpdt_gates.spice | 1 | the timing bench's twelve moves without tones: each move's break and make at the arm gates |
+| benches/dpdt_switching.spice | 1 | the timing bench's twelve moves with tones: each move's 90 % time at its new path |
+| benches/dpdt_p1db.spice | 2 | the whole DPDT's staircase to ANT1 and to ANT2: the 4 dBm reference, then 0.5 dB steps from 1 dB under the model's own 1 dB point until one step past 1 dB |
+
+The Rapp fit is the SPDT's (meas::fit_rapp). The core alone is stopped one step past 0.9 dB of
+compression, because one step further its transient stopped at ss_cold (Design failures), so the
+model's 1 dB point is a tenth of a dB of extrapolation. Break and make of a move are the last gate
+of the arms that it turns off falling through 0.3 V and the first gate of those that it turns on
+rising through it, as the bbm_gap row takes them. Each timing class takes the mean break, make and
+90 % time of its moves (four MODE rises, four MODE falls, two SEL edges in each mode), and tau puts
+the model's 90 % point on that mean: tau = (t90 - make) / ln 10. The bench prints each class's
+spread, the largest distance of one of its moves' 90 % time from the mean. The moves and their
+timing are read by meas/dpdt.tcl, which the timing benches' post script uses too, and the class fit
+is tested in tests/dpdt_model_fit.test.
+
+The model is compiled with the corner's package and models/dpdt_sweep.sv, which drives a staircase
+from 4 to 30 dBm in 0.5 dB steps in tx1 and in tx2, and then makes the twelve moves three times,
+100 ns apart, with 0 dBm at TX, -20 dBm at ANT1 and -26 dBm at ANT2. The bench prints the row's
+figure p1db_error_db, the larger error of the two paths, each path's P1dB from both sides, the
+fitted parameters, the through gains and the worst leaks in dB, and every class's timing. It exits
+non-zero when a deck fails, when a curve never reaches its compression, when a move is missing or
+made twice, and when the model writes anything but finite numbers. A run leaves in its folder the
+package, both gain curves of each path (am_am_model.dat, am_am_transistors_ant1.dat and
+am_am_transistors_ant2.dat) and the model's record of the moves (model_switching.dat).
+
+### Model against schematic
+
+The figures come from `signoff run signoff/dpdt.toml -j 2` on revision 131d53f, with dpdt_core
+and dpdt_driver on their circuit files (estimated wire loads), and the run ended SIGNOFF PASS. The
+two paths agree within 0.002 dB, so each corner shows ANT1.
+
+| Corner | P1dB, transistors | P1dB, model | Error (limit 1 dB, goal 0.5) | VSAT | P | Fit rms | TX to ANT gain |
+|---|---|---|---|---|---|---|---|
+| tt | 24.49 dBm | 24.47 dBm | 0.018 dB | 6.60 V | 1.35 | 0.010 dB | -1.32 dB |
+| ss_hot | 24.98 dBm | 25.03 dBm | 0.056 dB | 7.63 V | 1.21 | 0.008 dB | -1.45 dB |
+| ss_cold | 24.77 dBm | 24.86 dBm | 0.101 dB | 7.04 V | 1.32 | 0.013 dB | -1.31 dB |
+| ff_hot | 23.82 dBm | 23.84 dBm | 0.019 dB | 5.94 V | 1.40 | 0.005 dB | -1.37 dB |
+
+| Corner | Break / make / tau, MODE rise | MODE fall | SEL in TX | SEL in RX | Largest spread |
+|---|---|---|---|---|---|
+| tt | 4.27 / 7.54 / 1.37 ns | 5.04 / 7.53 / 0.99 ns | 5.08 / 7.19 / 1.36 ns | 4.29 / 7.09 / 0.96 ns | 0.26 ns, MODE fall |
+| ss_hot | 4.53 / 9.02 / 1.79 ns | 5.33 / 8.98 / 1.36 ns | 5.39 / 8.57 / 1.78 ns | 4.55 / 8.42 / 1.31 ns | 0.23 ns, MODE fall |
+| ss_cold | 4.05 / 9.74 / 1.99 ns | 4.72 / 9.62 / 1.54 ns | 4.79 / 9.36 / 2.00 ns | 4.08 / 9.09 / 1.51 ns | 0.22 ns, MODE fall |
+| ff_hot | 3.83 / 6.97 / 1.43 ns | 4.51 / 6.96 / 1.03 ns | 4.55 / 6.64 / 1.43 ns | 3.84 / 6.55 / 1.01 ns | 0.15 ns, MODE fall |
+
+The model's 1 dB point lies within 0.11 dB of the transistors' at every corner, closer than the
+SPDT's. The fit stops near the 1 dB point, so the Rapp form's softer knee costs little there. At
+ss_cold the core alone with its enables at DC compresses a little less than the whole DPDT, and the
+model reads 0.10 dB high. The largest spread within a class is the MODE fall's, whose move tx2 to
+rx1 is the slowest of its four, so the model's 90 % time of a move is off the transistors' by
+about that spread at most.
+
+The bench took 84 CPU-seconds at tt (`make model-parameters-dpdt` under /usr/bin/time). In the
+sign-off run its decks ran 72 to 85 s at each corner, at tt 26 s for the two core staircases,
+32 s for the two whole-DPDT staircases and 26 s for the timing decks. With it, `signoff run signoff/dpdt.toml -j 2` took 21.7 CPU-minutes (11.2 minutes of wall time) on
+this machine, against 15.4 CPU-minutes (8.0 minutes) for the same command on revision 56a2087
+before the model, with other work on the machine in both runs.
+
+### Testbench
+
+models/dpdt_tb.sv checks the model on round test parameters (tests/cases/dpdt_parameters.sv), in
+which every state, pair and timing class has its own value, and `make model-test` runs it. It
+starts with MODE and SEL unknown and then SEL floating, where every output must be zero, and takes
+the first known state as settled. In every settled state it reads all six gains one source at a
+time. It drives each TX path up a 40-step ramp, where the gain must fall at every step and end
+more than 1 dB down on the path's own Rapp curve. It then makes all twelve moves, two of the four
+moves of both pins in two steps at the same time. In each move every output is checked before the
+break, after it, before the make, and settled, the new path must reach 90 % of its way up at make +
+tau ln 10 within 0.12 ns, and the model must stop stepping once settled. Last, it checks that
+unknown pins in a settled state hold every output, that MODE unknown in the gap of rx1 to tx1
+holds the gap and that the move resumes on its own timeline, and that a move out of SEL unknown
+starts from the held gains with the timing of a MODE fall. No output may be non-finite once the
+pins are driven. Eight edited copies of the model were run against it once (SEL timing swapped
+between the modes, the idle antenna's leak taken from the wrong antenna, the two-step move timed
+as two moves, the Rapp curves swapped, rx1 and rx2 swapped, held gains not used, a model that never
+stops stepping, rising gains taken at the break), and each failed it.
+
+`make model-speed` also runs models/dpdt_speed.sv on the typical set, with a move of the twelve in
+turn in the middle of every period (100 us idle, 10 us busy, 200 moves each). It read 0.20 and
+1.69 CPU seconds per simulated millisecond, about 20 ms of CPU per move, against the SPDT's 0.092
+and 0.77 in the same make run. A DPDT move steps about as long as an SPDT edge, and each step
+evaluates six gains and two Rapp curves.
+
+### Planted fault
+
+tests/faults/tx_stack_long_channel.patch gives the TX stack's middle device L = 1.5 um. The
+[[fault]] in signoff/dpdt.toml reruns il_tx1, which reads 1.99 dB at tt against its limit of
+1.8 dB (`signoff sim signoff/dpdt.toml dpdt_sparam --corner tt` on a patched copy). In the same
+copy the model bench's core gives G_TX_ANT1_TX1 = 0.398 against 0.429, and the bench then fails,
+because the long device's gate no longer falls through 0.3 V within a move.
