@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt
+.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top
 
 all: sim
 
@@ -123,9 +123,11 @@ layout: layout-driver
 	tclsh layout/merge_fingers.tcl build/layout/magic/sw_core.spice build/layout/sw_core_merged.spice $(SMALLEST_COUPLING)
 
 # the DPDT core's GDS, LVS view and merged RC extraction, as the SPDT's core, with the poly
-# resistors' substrate pins on vss: 1078 wiring resistors in place of 5920, half the time of a
-# transient, and no figure moved by more than 0.02 dB (doc/layout.md)
+# resistors' substrate pins on vss and the couplings to the supplies and enables, which their
+# sources hold at AC ground, to vss: 1078 wiring resistors in place of 5920, a function run in
+# 1.5 minutes in place of 9, and every figure tried within 0.001 dB (doc/layout.md)
 DPDT_CORE_CIRCUITS := circuits/dpdt_core.spice circuits/tx_stack.spice circuits/rx_series.spice circuits/tx_shunt.spice circuits/rx_shunt.spice
+DPDT_QUIET := vdd,t1,t2,r1,r2,stx,srx,s1,s2
 
 layout-dpdt:
 	@mkdir -p build/layout
@@ -136,7 +138,7 @@ layout-dpdt:
 	@test -s build/layout/dpdt_core.gds
 	tclsh layout/lvs_view.tcl build/layout/dpdt_core.cdl $(DPDT_CORE_CIRCUITS)
 	signoff extract signoff/dpdt_core.toml -D extracted= -j 1 --to build/layout/dpdt_magic --out build/layout/dpdt_extract
-	tclsh layout/merge_fingers.tcl build/layout/dpdt_magic/dpdt_core.spice build/layout/dpdt_core_merged.spice $(SMALLEST_COUPLING) substrate=vss
+	tclsh layout/merge_fingers.tcl build/layout/dpdt_magic/dpdt_core.spice build/layout/dpdt_core_merged.spice $(SMALLEST_COUPLING) substrate=vss quiet=$(DPDT_QUIET)
 
 # the whole switch: both blocks placed and wired, and its LVS view
 layout-top: layout
@@ -149,9 +151,21 @@ layout-top: layout
 	signoff extract signoff/spdt_top.toml -D extracted= -j 1 --to build/layout/top_magic --out build/layout/top_extract
 	tclsh layout/merge_fingers.tcl build/layout/top_magic/spdt.spice build/layout/spdt_merged.spice $(SMALLEST_COUPLING)
 
+# the whole DPDT: the drawn core and decoder placed and wired, its LVS view and merged form
+layout-dpdt-top: layout-dpdt layout-dpdt-driver
+	rm -f build/layout/dpdt.gds build/layout/dpdt.cdl build/layout/dpdt_merged.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dpdt_top.tcl < /dev/null > build/layout/dpdt_top.log 2>&1 \
+	    || { tail -n 3 build/layout/dpdt_top.log; false; }
+	@grep "^dpdt:" build/layout/dpdt_top.log
+	@test -s build/layout/dpdt.gds
+	tclsh layout/lvs_view.tcl build/layout/dpdt.cdl build/layout/dpdt_core.cdl circuits/dpdt_driver.spice circuits/dpdt.spice
+	signoff extract signoff/dpdt_top.toml -D extracted= -j 1 --to build/layout/dpdt_top_magic --out build/layout/dpdt_top_extract
+	tclsh layout/merge_fingers.tcl build/layout/dpdt_top_magic/dpdt.spice build/layout/dpdt_merged.spice $(SMALLEST_COUPLING) substrate=vss quiet=$(DPDT_QUIET)
+
 # the switch's benches and every configuration read the drawn blocks
 sim crossings iso-terms: layout
-crossings signoff datasheet: layout-dpdt layout-dpdt-driver
+crossings: layout-dpdt layout-dpdt-driver
+signoff datasheet: layout-dpdt-top
 signoff datasheet: layout-top
 
 unit:

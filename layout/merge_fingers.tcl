@@ -1,6 +1,6 @@
 # Merged form of an extracted netlist: one nfet instance per drawn device, wiring kept
 #
-# Usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?substrate=NET? ?ideal=NET,...?
+# Usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?substrate=NET? ?ideal=NET,...? ?quiet=NET,...?
 #
 # The fingers of a device (same gate, body, drain and source nets) become one instance with
 # nf. Their terminal pieces are shorted together, and every other wiring node is removed by
@@ -9,8 +9,9 @@
 # A coupling capacitor between two nets under SMALLEST_COUPLING farads (default 0, none) is
 # written as the same capacitance from each of its two nodes to vss, which keeps every net's
 # total. Capacitors between pieces of one net stay. With substrate=NET (a port) the substrate pin
-# of every poly resistor is tied to that port, and with ideal=NET,... every piece of those nets is
-# one node, without wiring resistance.
+# of every poly resistor is tied to that port, with ideal=NET,... every piece of those nets is one
+# node, without wiring resistance, and with quiet=NET,... every coupling to those nets goes to vss
+# as the small ones do.
 
 proc net_of {node} {
     set cut [string first "__" $node]
@@ -18,19 +19,20 @@ proc net_of {node} {
 }
 
 if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?substrate=NET? ?ideal=NET,...?"
+    puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED ?SMALLEST_COUPLING? ?substrate=NET? ?ideal=NET,...? ?quiet=NET,...?"
     exit 1
 }
 lassign $argv input output smallest_coupling
 set substrate ""
 set ideal {}
+set quiet {}
 foreach option [lrange $argv 3 end] {
     if {[regexp {^substrate=(\S+)$} $option -> substrate]} continue
-    if {[regexp {^ideal=(\S+)$} $option -> nets]} {
-        set ideal [split $nets ,]
+    if {[regexp {^(ideal|quiet)=(\S+)$} $option -> kind nets]} {
+        set $kind [split $nets ,]
         continue
     }
-    puts stderr "option '$option' is neither substrate=NET nor ideal=NET,..."
+    puts stderr "option '$option' is none of substrate=NET, ideal=NET,... and quiet=NET,..."
     exit 1
 }
 if {$smallest_coupling eq ""} {
@@ -108,9 +110,9 @@ if {$substrate ne "" && $substrate ni $ports} {
     puts stderr "$input: no port $substrate for the resistors' substrate pins"
     exit 1
 }
-foreach net $ideal {
+foreach net [concat $ideal $quiet] {
     if {$net ni $ports} {
-        puts stderr "$input: no port $net to make ideal"
+        puts stderr "$input: no port $net to make ideal or quiet"
         exit 1
     }
 }
@@ -303,9 +305,10 @@ foreach a [lsort [array names adjacent]] {
 }
 # Small couplings to ground
 # Magic's coupling capacitors tie the nets densely together, and the matrix factoring is most of
-# a transient's time, so the smallest go to vss.
+# a transient's time, so the smallest go to vss, and every coupling to a quiet net. A quiet net
+# (a supply or a driven enable) is held at AC ground by its source.
 set grounded 0
-if {$smallest_coupling > 0} {
+if {$smallest_coupling > 0 || [llength $quiet] > 0} {
     if {"vss" ni $ports} {
         puts stderr "$input: no vss port to take the small couplings"
         exit 1
@@ -313,8 +316,10 @@ if {$smallest_coupling > 0} {
     set small {}
     foreach a [array names capacitance] {
         dict for {b c} $capacitance($a) {
-            if {[string compare $a $b] < 0 && [net_of $a] ne "vss" && [net_of $b] ne "vss"
-                    && [net_of $a] ne [net_of $b] && $c < $smallest_coupling} {
+            set net_a [net_of $a]
+            set net_b [net_of $b]
+            if {[string compare $a $b] < 0 && $net_a ne "vss" && $net_b ne "vss" && $net_a ne $net_b
+                    && ($c < $smallest_coupling || $net_a in $quiet || $net_b in $quiet)} {
                 lappend small $a $b $c
             }
         }
