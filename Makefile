@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt
+.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt
 
 all: sim
 
@@ -41,6 +41,33 @@ ISO_CORNERS := tt,ss_hot,ss_cold,ff_hot
 iso-terms:
 	signoff sim sweeps/iso_terms_schematic.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms_schematic
 	signoff sim sweeps/iso_terms.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms
+
+# the DPDT's insertion loss and isolation split into their budget terms at every corner, on the
+# circuit files and on the drawn core and decoder, then each run's figures corner by corner
+DPDT_TERMS_CORNERS := tt,ss_hot,ss_cold,ff_hot
+
+dpdt-terms:
+	signoff sim sweeps/dpdt_terms_schematic.toml dpdt_terms --corner $(DPDT_TERMS_CORNERS) --samples 0 -j 2 --out build/dpdt_terms_schematic
+	signoff sim sweeps/dpdt_terms.toml dpdt_terms --corner $(DPDT_TERMS_CORNERS) --samples 0 -j 2 --out build/dpdt_terms
+	@for run in dpdt_terms_schematic dpdt_terms; do \
+	    echo; echo "build/$$run:"; \
+	    awk -v corners=$(DPDT_TERMS_CORNERS) ' \
+	        FNR == 1 { run++ } \
+	        /^[a-z][a-z0-9_]* = [-+0-9.eE]+$$/ { if (run == 1) name[++count] = $$1; value[$$1, run] = $$3 } \
+	        END { \
+	            total = split(corners, corner, ","); \
+	            if (run != total || count == 0) { print "dpdt-terms: " run " of " total " runs read, " count " figures"; exit 1 } \
+	            line = "| figure |"; rule = "|---|"; \
+	            for (c = 1; c <= total; c++) { line = line " " corner[c] " |"; rule = rule "---|" } \
+	            print line; print rule; \
+	            for (f = 1; f <= count; f++) { \
+	                line = "| " name[f] " |"; \
+	                for (c = 1; c <= total; c++) { \
+	                    if (!((name[f], c) in value)) { print "dpdt-terms: no " name[f] " at " corner[c]; exit 1 } \
+	                    line = line " " value[name[f], c] " |" } \
+	                print line } }' \
+	        $(foreach corner,$(subst $(comma), ,$(DPDT_TERMS_CORNERS)),build/$$run/spec/dpdt_terms/$(corner)/run.log) || exit 1; \
+	done
 
 # the datasheet's runs, its summary table and plots, on the drawn blocks
 DATASHEET := build/datasheet
@@ -151,7 +178,7 @@ layout-top: layout
 
 # the switch's benches and every configuration read the drawn blocks
 sim crossings iso-terms: layout
-crossings signoff datasheet: layout-dpdt layout-dpdt-driver
+crossings signoff datasheet dpdt-terms: layout-dpdt layout-dpdt-driver
 signoff datasheet: layout-top
 
 unit:
