@@ -328,3 +328,197 @@ The figures have been made cheaper since, without dropping a row: the p1db stair
 coarsely below the knee, the model bench steps finely only near its fitted point, and the merged
 core grounds its smallest couplings. doc/compute.md holds the CPU table of each CI run and the
 locked figures against the run before those changes.
+
+## DPDT
+
+The DPDT's budget is the table "Budgets, worst corner, drawn" in Architecture, section "DPDT: two
+antennas", which starts from the SPDT's measured terms above. Every path still has one series arm,
+but each end of it now carries two off arms, and the RF holds at TX and at each antenna are about
+2 kohm, so the holds get a term of their own instead of sitting in the rest.
+
+The dpdt_terms bench measures each term on the arm files alone, as the sparam and iso_terms benches
+do for the SPDT, and the totals on the whole DPDT in all four states, with AC and S-parameter
+analyses only. The figures come from `make dpdt-terms` on ff9ae22, which runs `signoff sim
+sweeps/dpdt_terms.toml dpdt_terms --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 2` on the drawn
+core and decoder (the merged extractions of `make layout-dpdt` and `make layout-dpdt-driver`) and
+the same on sweeps/dpdt_terms_schematic.toml, the circuit files without any wiring. In the tables a
+term of an arm alone is marked schematic, and a total, or a rest taken from a total, extracted. One
+run takes about 4 s of ngspice on the drawn blocks and 1 s on the circuit files. The whole target
+took 160 CPU-seconds, about half of it drawing and extracting both blocks again.
+
+ANT2 mirrors ANT1. Both use the same arm files, and their drawn totals agree within 0.002 dB of
+insertion loss and of iso_tx and within 0.04 dB of ant_iso at every corner, so the tables give
+ANT1. Note that the drawn figures can move in their fourth digit from one layout run to the next:
+`make layout-dpdt` grounded 3211 small couplings in one run and 3209 in another on the same
+sources, and il_rx1 at ss_hot moved by 0.001 dB.
+
+### Insertion loss
+
+The equations are the SPDT's. A series resistance R between two 50 ohm ports costs
+20 log10(1 + R / 100 ohm), and a shunt admittance G + jB costs about 20 log10(1 + 25 ohm G) for its
+real part and 10 log10(1 + (25 ohm B)^2) for its imaginary part. The on-resistance is the on arm's
+at DC. The resistor loading is the on arm's real part at 2.45 GHz less its DC part, plus the real
+part of the off arms' admittance. The off arms are measured at 2.45 GHz with their far end
+grounded, which in the DPDT is where an on shunt holds it. The holds are the core's res_high_po
+sizes, measured alone at 2.45 GHz. The rest is the whole DPDT's worst loss over 2.40 to 2.50 GHz
+less all four terms: the on arm's junctions and wells and, once drawn, the wiring.
+
+| path | off arms at the near end | off arms at the far end | RF holds |
+|---|---|---|---|
+| TX to ANT1 (tx1) | tx_stack to ANT2, TX shunt | rx_series to RX, ANT1 shunt | TX and ANT1, about 2 kohm each |
+| ANT1 to RX (rx1) | tx_stack to TX, ANT1 shunt | rx_series to ANT2, RX shunt | ANT1 about 2 kohm, RX about 5 kohm |
+
+TX to ANT1, worst corner ff_hot (limit 1.8 dB):
+
+| term | equation | hand figure | budget | measured | from |
+|---|---|---|---|---|---|
+| series on-resistance (tx_stack, 3 x 600 um) | 20 log10(1 + R / 100 ohm) | 5.5 ohm, 0.46 dB | 0.46 dB | 4.70 ohm, 0.399 dB | schematic |
+| off arms at both ends | 10 log10(1 + (25 ohm B)^2) | | 0.03 dB | 223 fF, 0.032 dB | schematic |
+| gate and body resistor loading, on and off arms | 20 log10(1 + Re Z / 100 ohm) less the on-resistance term, plus 20 log10(1 + 25 ohm G) | | 0.05 dB | 0.170 dB | schematic |
+| RF holds at TX and ANT1 | 20 log10(1 + 25 ohm (G_TX + G_ANT1)) | 2 kohm each, 0.22 dB | 0.22 dB | 1.77 kohm each, 0.241 dB | schematic |
+| wiring and junctions (rest) | total less the terms above | | 0.40 dB | 0.557 dB | extracted |
+| total (il_tx1) | | | 1.16 dB, with 0.64 dB of margin to the limit | 1.400 dB | extracted |
+
+ANT1 to RX, worst corner ss_hot (limit 2.0 dB):
+
+| term | equation | hand figure | budget | measured | from |
+|---|---|---|---|---|---|
+| series on-resistance (rx_series, 3 x 400 um) | 20 log10(1 + R / 100 ohm) | 8.3 ohm, 0.69 dB | 0.67 dB | 7.97 ohm, 0.666 dB | schematic |
+| off arms at both ends | 10 log10(1 + (25 ohm B)^2) | | 0.03 dB | 291 fF, 0.054 dB | schematic |
+| gate and body resistor loading, on and off arms | as above | | 0.03 dB | 0.143 dB | schematic |
+| RF holds at ANT1 and RX | 20 log10(1 + 25 ohm (G_ANT1 + G_RX)) | 2 and 5 kohm, 0.15 dB | 0.15 dB | 2.20 and 6.17 kohm, 0.133 dB | schematic |
+| wiring and junctions (rest) | total less the terms above | | 0.55 dB | 0.595 dB | extracted |
+| total (il_rx1) | | | 1.43 dB, with 0.57 dB of margin to the limit | 1.590 dB | extracted |
+
+Every corner, in dB unless marked. The arm terms are schematic, and the rest and the total are given
+as circuit files (schematic) / drawn (extracted):
+
+| corner | TX: Ron (ohm) | on-resistance | off arms | loading | hold (kohm) | holds | rest | il_tx1 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.78 | 0.323 | 0.039 | 0.168 | 1.96 | 0.219 | 0.249 / 0.538 | 0.998 / 1.287 |
+| ss_hot | 5.30 | 0.449 | 0.052 | 0.160 | 2.20 | 0.195 | 0.263 / 0.537 | 1.118 / 1.392 |
+| ss_cold | 3.70 | 0.315 | 0.047 | 0.165 | 2.12 | 0.203 | 0.252 / 0.527 | 0.982 / 1.257 |
+| ff_hot | 4.70 | 0.399 | 0.032 | 0.170 | 1.77 | 0.241 | 0.218 / 0.557 | 1.060 / 1.400 |
+
+| corner | RX: Ron (ohm) | on-resistance | off arms | loading | RX hold (kohm) | holds | rest | il_rx1 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.68 | 0.480 | 0.041 | 0.150 | 5.44 | 0.150 | 0.216 / 0.597 | 1.036 / 1.417 |
+| ss_hot | 7.97 | 0.666 | 0.054 | 0.143 | 6.17 | 0.133 | 0.228 / 0.595 | 1.223 / 1.590 |
+| ss_cold | 5.55 | 0.469 | 0.049 | 0.147 | 5.84 | 0.139 | 0.216 / 0.588 | 1.020 / 1.392 |
+| ff_hot | 7.06 | 0.592 | 0.034 | 0.147 | 4.95 | 0.165 | 0.223 / 0.616 | 1.160 / 1.554 |
+
+Both paths stay inside their limits, with 0.40 dB to spare from TX to ANT1 and 0.41 dB from ANT1
+to RX, against the 0.64 and 0.57 dB of margin that the budget planned. The on-resistance is within
+its share at every corner. The holds exceed theirs only at ff_hot, where the poly is low and the
+2 kohm holds come out at 1.77 kohm. Because of the holds and the drawn rest, TX to ANT1 is worst at
+ff_hot once drawn (1.400 against 1.392 dB at ss_hot), while on the circuit files ss_hot is worst.
+
+Three terms are over their shares. The resistor loading reads 0.16 to 0.17 dB in TX mode against
+0.05 dB and 0.14 to 0.15 dB in RX mode against 0.03 dB, and nearly all of it is the off arms'
+conductance (the on arms' own part is -0.001 to -0.004 dB). At ss_hot the off tx_stack passes
+321 uS, the off rx_series 226 uS, an off tx_shunt 102 uS and the off rx_shunt 25 uS, so in TX mode
+TX and ANT1 each carry nearly as much conductance from their off arms as from their 2 kohm holds.
+The TX stack is the widest arm and has the smallest gate resistors (about 4 kohm), and it passes the
+most. The off arms' imaginary part reads 0.03 to 0.05 dB against 0.03 dB, for 222 to 291 fF on the
+two nodes together. The rest reads 0.53 to 0.56 dB in TX mode against 0.40 dB and 0.59 to 0.62 dB
+in RX mode against 0.55 dB. On the circuit files it is 0.22 to 0.26 dB in both modes, so the drawn
+core adds 0.27 to 0.34 dB from TX to ANT1 and 0.37 to 0.39 dB from ANT1 to RX, against the SPDT's
+0.19 dB and 0.28 to 0.29 dB.
+
+### Isolation
+
+The equation is the SPDT's. Each leak is an off series stack (an admittance Y) into an on shunt with
+a 50 ohm port beside it, and in dB it splits into one term for each element:
+
+    iso = -20 log10(|Y| 50 ohm) + 20 log10(1 + 50 ohm / Ron) + rest
+
+The series element is the off stack's transfer admittance on its arm file, driven at one end with
+the far end grounded, at 2.50 GHz, the band's worst point for a capacitive leak, and written as a
+capacitance C = |Y| / omega. Unlike the SPDT's iso_terms bench, this one keeps the arm's own gate
+and body resistors in the series element. The shunt element uses the on shunt's resistance at DC.
+The rest is the whole DPDT's isolation at 2.50 GHz less both elements: the on series arm's
+resistance, the other leak paths, the junctions and holds, the decoder and supply, and the wiring.
+The circuit-file run gives the rest without wiring, and the wiring is the drawn rest less that.
+
+| figure | state | series element | shunt element |
+|---|---|---|---|
+| iso_tx | tx1 | rx_series, ANT1 to RX | rx_shunt, beside the LNA's 50 ohm |
+| ant_iso | tx1 | tx_stack, TX to ANT2 | ANT2's tx_shunt, beside the antenna's 50 ohm |
+| ant_iso | rx1 | rx_series, RX to ANT2 | ANT2's tx_shunt, beside the antenna's 50 ohm |
+
+Architecture gives isolation as totals only. iso_tx's first path is the SPDT's, 38 dB drawn, and its
+second path, through the idle antenna's off TX stack, on shunt and off RX stack, is about -40 dB
+twice over. ant_iso is one off stack (about 66 fF, 985 ohm) into the idle antenna's on shunt (about
+15 ohm with 50 ohm beside it), about 36 dB by hand, with a limit of 20 dB and a goal of 30 dB. We
+set the shares here. iso_tx takes the SPDT's. The series element keeps 24.5 dB, the SPDT's 25.5 dB
+less the 1.0 dB it sets aside for resistor loading, because this bench measures the arm with its
+resistors. The shunt element keeps 12.5 dB, and the rest takes the SPDT's control and supply, rest
+and wiring shares together, -13.8 dB, which gives 23.2 dB in all. ant_iso is budgeted at its goal of 30 dB. Each
+element keeps about 2.3 dB under its hand figure, as the SPDT's two elements do, and the rest takes
+the remaining -3.8 dB. Note that by the equation above the Architecture's two elements give
+25.7 + 12.7 = 38.4 dB at 2.50 GHz. Its 36 dB is 985 ohm against the 15 ohm shunt alone, without the
+antenna's 50 ohm beside it.
+
+iso_tx, TX to RX in tx1, worst corner ss_hot (limit 20 dB):
+
+| term | equation | hand figure | budget | measured | from |
+|---|---|---|---|---|---|
+| series element: off rx_series, ANT1 to RX | -20 log10(omega C 50 ohm) | 52 fF, 27.8 dB | at least 24.5 dB (76 fF) | 34.5 fF, 31.34 dB | schematic |
+| shunt element: on rx_shunt, with the LNA | 20 log10(1 + 50 ohm / Ron) | 11 ohm, 14.9 dB | at least 12.5 dB (15.5 ohm) | 10.67 ohm, 15.10 dB | schematic |
+| rest: TX stack Ron, the path through the idle antenna, junctions, holds, decoder, wiring | total less both elements | | at least -13.8 dB | -7.30 dB | extracted |
+| total (iso_tx1) | | 42.7 dB | at least 23.2 dB | 39.14 dB | extracted |
+
+ant_iso, TX to the idle ANT2 in tx1, worst state and corner ss_hot (limit 20 dB, goal 30 dB):
+
+| term | equation | hand figure | budget | measured | from |
+|---|---|---|---|---|---|
+| series element: off tx_stack, TX to ANT2 | -20 log10(omega C 50 ohm) | 66 fF, 25.7 dB | at least 23.4 dB (86 fF) | 53.4 fF, 27.54 dB | schematic |
+| shunt element: ANT2's on tx_shunt, with the antenna | 20 log10(1 + 50 ohm / Ron) | 15 ohm, 12.7 dB | at least 10.4 dB (21.6 ohm) | 21.40 ohm, 10.47 dB | schematic |
+| rest: TX stack Ron, other paths, junctions, holds, decoder, wiring | total less both elements | | at least -3.8 dB | -8.35 dB | extracted |
+| total (ant_iso_tx1) | | 38.4 dB (Architecture: about 36 dB) | at least 30 dB | 29.66 dB | extracted |
+
+Every corner, in dB unless marked, with the rest and the totals as circuit files (schematic) / drawn
+(extracted):
+
+| corner | iso_tx: C (fF) | series | Ron (ohm) | shunt | rest | wiring | iso_tx1 |
+|---|---|---|---|---|---|---|---|
+| tt | 31.7 | 32.07 | 7.60 | 17.59 | 1.10 / -8.30 | -9.40 | 50.76 / 41.36 |
+| ss_hot | 34.5 | 31.34 | 10.67 | 15.10 | 1.30 / -7.30 | -8.60 | 47.74 / 39.14 |
+| ss_cold | 32.3 | 31.91 | 7.43 | 17.76 | 1.08 / -8.56 | -9.64 | 50.75 / 41.11 |
+| ff_hot | 30.5 | 32.42 | 9.45 | 15.97 | 1.17 / -7.52 | -8.69 | 49.57 / 40.87 |
+
+| corner | ant_iso: C (fF) | series | Ron (ohm) | shunt | rest | wiring | ant_iso_tx1 | ant_iso_rx1 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 49.1 | 28.28 | 15.21 | 12.64 | 0.52 / -9.24 | -9.76 | 41.44 / 31.68 | 45.93 / 36.35 |
+| ss_hot | 53.4 | 27.54 | 21.40 | 10.47 | 0.50 / -8.35 | -8.85 | 38.51 / 29.66 | 43.32 / 34.64 |
+| ss_cold | 50.1 | 28.10 | 14.89 | 12.79 | 0.52 / -9.45 | -9.97 | 41.41 / 31.43 | 45.89 / 36.08 |
+| ff_hot | 47.3 | 28.61 | 18.93 | 11.23 | 0.42 / -8.56 | -8.98 | 40.25 / 31.28 | 45.01 / 36.17 |
+
+In rx1 the series element is the idle antenna's off rx_series, which passes the same as in iso_tx
+(31.34 dB at ss_hot), and the shunt element is the same ANT2 shunt. The rest there is 1.2 to 1.5 dB
+on the circuit files and -7.2 to -8.6 dB drawn, and rx1 keeps about 5 dB more than tx1.
+
+iso_tx keeps 39.1 dB at ss_hot against its 23.2 dB budget and the 20 dB limit. Its elements are the
+SPDT's arms and read the SPDT's figures: the series element's 31.34 dB is the SPDT's 31.17 dB with
+ideal resistors plus their 0.17 dB. The second path, through the idle antenna, costs nothing
+visible, since the rest is positive on the circuit files. The drawn core takes 8.6 to 9.6 dB, close
+to the SPDT's 8.8 to 9.8 dB.
+
+ant_iso meets its limit by 9.7 dB at ss_hot but misses the 30 dB goal there by 0.34 dB; the other
+corners read 31.3 dB or more. Both elements are inside their budgets. The stack passes 53 fF
+against 66 fF by hand, much as rx_series passes 35 fF against 52 fF. The ANT shunt reads 21.4 ohm
+at ss_hot, and the Architecture's 15 ohm is its typical figure. On the circuit files the rest is
++0.4 to +0.5 dB and ant_iso reads 38.5 dB at ss_hot, close to the hand figure, so the goal is lost
+to the 8.8 to 10.0 dB that the drawn core takes.
+
+The extraction holds no coupling between TX and the idle antenna's plate. It does hold 155 fF of
+wiring capacitance across each 600 um device of a TX stack (TX to the first inner node, inner node
+to inner node, and the second inner node to the antenna), summed from
+build/layout/dpdt_core_merged.spice of `make layout-dpdt` on ff9ae22. Against the device's own
+off-capacitance of about 236 fF at ss_hot (0.394 fF/um, Device figures), that raises the stack's
+leak by about 20 log10((236 + 155) / 236) = 4.4 dB by hand. Each rx_series device carries 103 fF
+against 158 fF, about the same ratio, so the wiring across the stacks accounts for about half of
+both wiring terms. We have not split the other half. The levers are that wiring and the ANT
+shunt's width. By the shunt equation alone, a 3 x 225 um ANT shunt (about 14 ohm at ss_hot) would
+add about 2.6 dB to ant_iso, at the cost of more off-capacitance on the active antenna. Neither has
+been tried.
