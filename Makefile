@@ -53,17 +53,19 @@ dpdt-terms:
 	    echo; echo "build/$$run:"; \
 	    awk -v corners=$(DPDT_TERMS_CORNERS) ' \
 	        FNR == 1 { run++ } \
-	        /^[a-z][a-z0-9_]* = [-+0-9.eE]+$$/ { if (run == 1) name[++count] = $$1; value[$$1, run] = $$3 } \
+	        /^[a-z][a-z0-9_]* = / { if (run == 1) name[++count] = $$1; value[$$1, run] = $$3; seen[run]++ } \
 	        END { \
 	            total = split(corners, corner, ","); \
 	            if (run != total || count == 0) { print "dpdt-terms: " run " of " total " runs read, " count " figures"; exit 1 } \
+	            for (c = 1; c <= total; c++) if (seen[c] != count) { print "dpdt-terms: " seen[c] " figures at " corner[c] ", " count " at " corner[1]; exit 1 } \
 	            line = "| figure |"; rule = "|---|"; \
 	            for (c = 1; c <= total; c++) { line = line " " corner[c] " |"; rule = rule "---|" } \
 	            print line; print rule; \
 	            for (f = 1; f <= count; f++) { \
 	                line = "| " name[f] " |"; \
 	                for (c = 1; c <= total; c++) { \
-	                    if (!((name[f], c) in value)) { print "dpdt-terms: no " name[f] " at " corner[c]; exit 1 } \
+	                    if (value[name[f], c] !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/) { \
+	                        print "dpdt-terms: " name[f] " at " corner[c] " reads \"" value[name[f], c] "\""; exit 1 } \
 	                    line = line " " value[name[f], c] " |" } \
 	                print line } }' \
 	        $(foreach corner,$(subst $(comma), ,$(DPDT_TERMS_CORNERS)),build/$$run/spec/dpdt_terms/$(corner)/run.log) || exit 1; \
