@@ -348,9 +348,10 @@ took 160 CPU-seconds, about half of it drawing and extracting both blocks again.
 
 ANT2 mirrors ANT1. Both use the same arm files, and their drawn totals agree within 0.002 dB of
 insertion loss and of iso_tx and within 0.04 dB of ant_iso at every corner, so the tables give
-ANT1. Note that the drawn figures can move in their fourth digit from one layout run to the next:
-`make layout-dpdt` grounded 3211 small couplings in one run and 3209 in another on the same
-sources, and il_rx1 at ss_hot moved by 0.001 dB.
+ANT1. Note that the drawn figures move slightly from one layout run to the next. Magic's netlists of
+the same sources differ between runs, `make layout-dpdt` grounded 3211 small couplings in one run
+and 3209 in another, and between the two il_rx1 at ss_hot moved by 0.001 dB and ant_iso in rx1 by
+0.013 dB.
 
 ### Insertion loss
 
