@@ -78,6 +78,9 @@ DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_hot
 DATASHEET_BENCHES := band harmonics noise hotswitch
 DATASHEET_JOBS := 2
 PYTHON := build/venv/bin/python
+DPDT_DATASHEET_CONFIG := sweeps/dpdt_datasheet.toml
+# dpdt_model, the DPDT's own model bench, prints the model and transistor curves for the gain plot
+DPDT_DATASHEET_BENCHES := dpdt_band dpdt_harmonics dpdt_noise dpdt_hotswitch dpdt_model
 
 build/venv/plot.done:
 	python3 -m venv build/venv
@@ -109,6 +112,25 @@ datasheet: build/venv/plot.done
 	$(PYTHON) datasheet/gain.py doc/gain.png $(foreach corner,$(subst $(comma), ,$(DATASHEET_CORNERS)),$(DATASHEET)/model/spec/model/$(corner))
 	$(PYTHON) layout/plot.py build/layout/spdt.gds doc/spdt.png
 	python3 datasheet/summary.py $(DATASHEET) $(DATASHEET)/summary.md $(DATASHEET_BENCHES) switching model
+	@set -e; for bench in $(DPDT_DATASHEET_BENCHES); do \
+	    echo "signoff sim $(DPDT_DATASHEET_CONFIG) $$bench --corner $(DATASHEET_CORNERS)"; \
+	    signoff sim $(DPDT_DATASHEET_CONFIG) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) \
+	        --out $(DATASHEET)/$$bench > $(DATASHEET)/$$bench.log 2>&1 \
+	        || { cat $(DATASHEET)/$$bench.log; false; }; \
+	    cat $(DATASHEET)/$$bench.log; \
+	done
+	@echo "signoff sim $(DPDT_DATASHEET_CONFIG) dpdt_switching --corner ss_cold"
+	@signoff sim $(DPDT_DATASHEET_CONFIG) dpdt_switching --corner ss_cold --samples 0 -j 1 \
+	    --out $(DATASHEET)/dpdt_switching > $(DATASHEET)/dpdt_switching.log 2>&1 \
+	    || { cat $(DATASHEET)/dpdt_switching.log; false; }
+	@cat $(DATASHEET)/dpdt_switching.log
+	$(PYTHON) datasheet/dpdt_band.py $(DATASHEET)/dpdt_band/spec/dpdt_band doc/dpdt_band.png
+	$(PYTHON) datasheet/dpdt_switching.py $(DATASHEET)/dpdt_switching/spec/dpdt_switching/ss_cold/dpdt_switching.dat \
+	    doc/dpdt_switching.png --title "SEL toggled at ss_cold, 0 dBm tones, extracted"
+	$(PYTHON) datasheet/gain.py doc/dpdt_gain.png --transistors am_am_transistors_ant1.dat \
+	    $(foreach corner,$(subst $(comma), ,$(DATASHEET_CORNERS)),$(DATASHEET)/dpdt_model/spec/dpdt_model/$(corner))
+	$(PYTHON) layout/plot.py build/layout/dpdt.gds doc/dpdt.png
+	python3 datasheet/summary.py $(DATASHEET) $(DATASHEET)/dpdt_summary.md $(DPDT_DATASHEET_BENCHES) dpdt_switching
 
 # the control driver's GDS, drawn by Magic from the schematic's sizes
 layout-driver:
@@ -130,7 +152,7 @@ layout-dpdt-driver:
 	@grep "^dpdt_driver:" build/layout/dpdt_driver.log
 	@test -s build/layout/dpdt_driver.gds
 	rm -f build/layout/dpdt_driver_merged.spice
-	signoff extract signoff/dpdt_driver.toml -j 1 --to build/layout/dpdt_driver_magic --out build/layout/dpdt_driver_extract
+	signoff extract signoff/dpdt_driver.toml dpdt_driver -j 1 --to build/layout/dpdt_driver_magic --out build/layout/dpdt_driver_extract
 	tclsh layout/merge_fingers.tcl build/layout/dpdt_driver_magic/dpdt_driver.spice build/layout/dpdt_driver_merged.spice $(SMALLEST_COUPLING) substrate=vss ideal=vss,vdd
 
 # the switch core's GDS, its LVS view of the circuit files without the junction diodes, and

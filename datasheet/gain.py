@@ -25,15 +25,17 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the AM-AM curves of the model bench's runs.")
     parser.add_argument("png")
     parser.add_argument("runs", nargs="+",
-                        help="run folders, each with am_am_transistors.dat and am_am_model.dat; "
+                        help="run folders, each with the transistors' file and am_am_model.dat; "
                              "the folder's name is the corner")
+    parser.add_argument("--transistors", default="am_am_transistors.dat",
+                        help="the transistors' file in each run folder (the DPDT's: am_am_transistors_ant1.dat)")
     args = parser.parse_args()
 
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     for index, run in enumerate(map(pathlib.Path, args.runs)):
         corner = run.name
         colour = COLOURS.get(corner, f"C{index}")
-        pin, gain = read(run / "am_am_transistors.dat")
+        pin, gain = read(run / args.transistors)
         axes.plot(pin, gain, color=colour, marker="o", markersize=2.5, linewidth=1.2,
                   label=f"{corner} transistors")
         pin, gain = read(run / "am_am_model.dat")

@@ -110,9 +110,19 @@ if {$substrate ne "" && $substrate ni $ports} {
     puts stderr "$input: no port $substrate for the resistors' substrate pins"
     exit 1
 }
-foreach net [concat $ideal $quiet] {
+foreach net $ideal {
     if {$net ni $ports} {
-        puts stderr "$input: no port $net to make ideal or quiet"
+        puts stderr "$input: no port $net to make ideal"
+        exit 1
+    }
+}
+set named {}
+foreach words [concat $fingers $others $resistors $capacitors] {
+    foreach word [lrange $words 1 end] { dict set named [net_of $word] 1 }
+}
+foreach net $quiet {
+    if {![dict exists $named $net]} {
+        puts stderr "$input: no net $net to make quiet"
         exit 1
     }
 }

@@ -139,7 +139,7 @@ test merge-ideal-net {an ideal net keeps no wiring resistor, and its pieces are 
 
 test merge-ideal-no-port {an ideal net that is no port fails} -body {
     merge_test::run $merge_test::shared_tap 0 ideal=vss,gnd
-} -returnCodes error -match glob -result {*no port gnd to make ideal or quiet*}
+} -returnCodes error -match glob -result {*no port gnd to make ideal*}
 
 test merge-bad-option {an option that is neither form fails} -body {
     merge_test::run $merge_test::shared_tap 0 vss
@@ -148,5 +148,9 @@ test merge-bad-option {an option that is neither form fails} -body {
 test merge-quiet-net {a coupling to a quiet net goes to vss from both ends, whatever its size} -body {
     merge_test::capacitors [merge_test::run $merge_test::couplings 0 quiet=tail]
 } -result {{in out 5e-18} {out out__m1 4e-18} {out vss 1.02e-15} {tail vss 2e-17}}
+
+test merge-quiet-no-net {a quiet net that the netlist does not hold fails} -body {
+    merge_test::run $merge_test::couplings 0 quiet=gnd
+} -returnCodes error -match glob -result {*no net gnd to make quiet*}
 
 meas_test::finish
