@@ -144,7 +144,7 @@ layout-driver:
 # the DPDT decoder's GDS, drawn by Magic from the schematic's sizes and nets, and for the DPDT's
 # benches a merged form of its RC extraction with ideal supplies: Magic splits the rails and
 # guard rings into 3,894 of its 4,530 wiring resistors, which slow every transient (doc/layout.md)
-layout-dpdt-driver:
+layout-dpdt-driver: layout-dpdt
 	@mkdir -p build/layout
 	rm -f build/layout/dpdt_driver.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dpdt_driver.tcl < /dev/null > build/layout/dpdt_driver.log 2>&1 \
@@ -179,6 +179,7 @@ layout: layout-driver
 # 1.5 minutes in place of 9, and every figure tried within 0.001 dB (doc/layout.md)
 DPDT_CORE_CIRCUITS := circuits/dpdt_core.spice circuits/tx_stack.spice circuits/rx_series.spice circuits/tx_shunt.spice circuits/rx_shunt.spice
 DPDT_QUIET := vdd,t1,t2,r1,r2,stx,srx,s1,s2
+DPDT_TOP_QUIET := t1,t2,r1,r2,stx,srx,s1,s2
 
 layout-dpdt:
 	@mkdir -p build/layout
@@ -202,7 +203,9 @@ layout-top: layout
 	signoff extract signoff/spdt_top.toml -D extracted= -j 1 --to build/layout/top_magic --out build/layout/top_extract
 	tclsh layout/merge_fingers.tcl build/layout/top_magic/spdt.spice build/layout/spdt_merged.spice $(SMALLEST_COUPLING)
 
-# the whole DPDT: the drawn core and decoder placed and wired, its LVS view and merged form
+# the whole DPDT: the drawn core and decoder placed and wired, its LVS view and merged form, with
+# ideal supplies as the decoder's own: the top's one row is the function at tt, and the core's
+# supply wiring is judged in signoff/dpdt.toml
 layout-dpdt-top: layout-dpdt layout-dpdt-driver
 	rm -f build/layout/dpdt.gds build/layout/dpdt.cdl build/layout/dpdt_merged.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dpdt_top.tcl < /dev/null > build/layout/dpdt_top.log 2>&1 \
@@ -211,7 +214,7 @@ layout-dpdt-top: layout-dpdt layout-dpdt-driver
 	@test -s build/layout/dpdt.gds
 	tclsh layout/lvs_view.tcl build/layout/dpdt.cdl build/layout/dpdt_core.cdl circuits/dpdt_driver.spice circuits/dpdt.spice
 	signoff extract signoff/dpdt_top.toml -D extracted= -j 1 --to build/layout/dpdt_top_magic --out build/layout/dpdt_top_extract
-	tclsh layout/merge_fingers.tcl build/layout/dpdt_top_magic/dpdt.spice build/layout/dpdt_merged.spice $(SMALLEST_COUPLING) substrate=vss quiet=$(DPDT_QUIET)
+	tclsh layout/merge_fingers.tcl build/layout/dpdt_top_magic/dpdt.spice build/layout/dpdt_merged.spice $(SMALLEST_COUPLING) substrate=vss ideal=vss,vdd quiet=$(DPDT_TOP_QUIET)
 
 # the switch's benches and every configuration read the drawn blocks
 sim crossings iso-terms: layout

@@ -44,11 +44,12 @@ set num_threads=1
 * The rectified DC adds up an error at every time point. With the well diodes at rs = 0, TX in tx1
 * at tt read -25.9 mV with reltol 1e-3; +4.2, +1.6 and -12.8 mV with 1e-4 at steps of 5.1, 2.55
 * and 1.28 ps; +4.5 and +4.6 mV with 1e-5 and 1e-6, and +4.6 mV with 1e-5 at 2.55 ps. At 1e-5 it
-* settles within 0.1 mV by 200 ns.
+* settles within 0.1 mV by 200 ns. On the drawn core at tt the worst node reads 1.00 mV at a
+* step of 5.1 ps and 0.76 mV at 10.2 ps, which takes a fifth less time.
 * On the drawn core the run stops at its first time points at reltol 1e-5 unless abstol is
 * raised from 1 pA to 10 pA, still under a millionth of the holds' microamperes.
 option reltol=1e-5 abstol=1e-11
-set step = 5.1020408163p
+set step = 10.2040816327p
 set stop = 240n
 set early_from = 200n
 set early_to = 220n
