@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top
+.PHONY: all sim test unit model-test model-speed model-parameters signoff pending crossings esd iso-terms datasheet clean layout-driver layout layout-top rx-wiring
 
 all: sim
 
@@ -41,6 +41,11 @@ ISO_CORNERS := tt,ss_hot,ss_cold,ff_hot
 iso-terms:
 	signoff sim sweeps/iso_terms_schematic.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms_schematic
 	signoff sim sweeps/iso_terms.toml iso_terms --corner $(ISO_CORNERS) --samples 0 -j 1 --out build/iso_terms
+
+# each wiring group's share of the RX-mode insertion loss: one sparam run at ss_hot on a copy of
+# the merged core with that group shorted or removed (sweeps/rx_wiring.tcl)
+rx-wiring: layout
+	tclsh sweeps/rx_wiring.tcl build/layout/sw_core_merged.spice build/rx_wiring ss_hot
 
 # the datasheet's runs, its summary table and plots, on the drawn blocks
 DATASHEET := build/datasheet
