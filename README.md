@@ -161,8 +161,9 @@ corner, writes their figures to build/datasheet/summary.md and redraws the plots
 (doc/datasheet.md). `make model-parameters` writes the model's typical parameter set, `make
 model-speed` prints the model's CPU time per simulated millisecond, `make iso-terms` measures
 isolation's budget terms, `make esd` the compression point with a diode stack at ANT, `make
-layout` draws and extracts the SPDT's blocks into build/layout/, and `make crossings` runs both
-products at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which calls
+rx-wiring` each wiring group's share of the RX-mode insertion loss (doc/budget.md), `make layout`
+draws and extracts the SPDT's blocks into build/layout/, and `make crossings` runs both products
+at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which calls
 `make test` and then prints the CPU table of the run (doc/compute.md).
 
 ## Layout of the repository
@@ -176,6 +177,6 @@ products at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`,
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
 | signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT), the locked limits' copy and the pending list |
-| sweeps/ | configurations outside CI: the crossings of both products, the circuit files alone, the diode form of the extracted core, the datasheet's benches, the ESD stack |
+| sweeps/ | configurations outside CI: the crossings of both products, the circuit files alone, the diode form of the extracted core, the datasheet's benches, the ESD stack, the wiring-share copies of the core |
 | datasheet/ | Python scripts for the datasheet's plots and its summary table; Tcl scripts for the CPU table and the locked figures of two runs |
 | doc/ | datasheet, error budget, model, layout, the DPDT, compute, crossings, design review table, design failures, plots |

@@ -67,8 +67,9 @@ The on-resistance, off-capacitance and loading terms come from the schematic arm
 sparam deck includes them), so they read the same in both columns. The rest holds everything
 else: the junction capacitance of the on devices and their wells, the 5 kohm RF holds (about
 0.04 dB a node), and on the drawn core the wiring. Drawn, the RX rest is 0.55 dB against its
-0.30 dB share. The total stays inside its budget (1.245 against 1.45 dB) and the row (2.0 dB),
-because Ron came in under its share.
+0.30 dB share, and 0.530 dB once the strips and plates were mended (Wiring term, below). The
+total stays inside its budget (1.245 against 1.45 dB) and the row (2.0 dB), because Ron came in
+under its share.
 
 ### Wiring term
 
@@ -86,6 +87,58 @@ The drawn core costs 0.19 dB in TX mode and 0.28 to 0.29 dB in RX mode at every 
 isolation and 3 to 4 dB of RX-mode return loss. The difference also holds Magic's well capacitors
 in place of the kit's diodes, but the diode form of the same extraction moves il_rx by 0.03 dB
 only (doc/layout.md), so it is nearly all wiring resistance and capacitance.
+
+To find where the RX-mode part sits, we short or remove one group of the merged extraction at a
+time and run the sparam bench at ss_hot on each copy (`make rx-wiring`, which runs
+sweeps/rx_wiring.tcl and sweeps/rx_wiring.toml). A shorted group has its wiring resistors set to
+0.1 mohm, a removed one loses its capacitors, and opened holds become 1 Gohm so that the operating
+point keeps its DC path. A group's share is how far il_rx falls against the copy as drawn. The
+first pair of columns is the drawing of 56a2087 (`git checkout 56a2087 -- layout/draw.tcl && make
+rx-wiring` on 2cc80f2), the second the mended drawing (`make rx-wiring` on 2cc80f2). Every figure
+is extracted.
+
+| Group | il_rx, 56a2087 (dB) | share (dB) | il_rx, 2cc80f2 (dB) | share (dB) |
+|---|---|---|---|---|
+| none, as drawn | 1.245 | | 1.221 | |
+| joining plates n1 and n2 with their finger strips, shorted | 1.088 | 0.157 | 1.070 | 0.150 |
+| ANT bar and plates with the strips on them, shorted | 1.200 | 0.044 | 1.178 | 0.042 |
+| RX plate with its strips, shorted | 1.203 | 0.042 | 1.181 | 0.040 |
+| Magic's well capacitors (p-well to DNW, DNW to substrate), removed | 1.214 | 0.031 | 1.191 | 0.029 |
+| hold resistors of the RF nodes, opened | 1.170 | 0.075 | 1.145 | 0.075 |
+| other capacitors of ant, n1, n2 and rx, removed | 1.186 | 0.059 | 1.175 | 0.045 |
+| the RX path's own wiring: both plates, ANT, RX and capacitors together | 0.942 | 0.303 | 0.942 | 0.279 |
+| every group at once | 0.849 | 0.396 | 0.849 | 0.372 |
+
+The loss sits in the series resistance of the RX series stack. In the merged netlist of 56a2087 the
+wiring between the two devices' terminals is 0.99 ohm at n1 and at n2, and 0.56 and 0.52 ohm from
+the ANT and RX ports to the stack's ends, 3.06 ohm in all, and the plates' row gives 0.079 dB an
+ohm. Most of it is not metal. Magic counts each diffusion contact (licon) at 185 ohm, and a 10 um
+strip holds 29, so each side of a 40-finger device has about 0.31 ohm in its contacts, 1.87 ohm
+over the stack's six sides. The metal2 run of each strip out to its plate was 0.9 ohm a strip.
+The capacitors that count are the off devices' interleaved strips: 52 fF across the TX series
+device loads ANT, and the RX shunt's strips load RX. The holds' share is the circuit's own
+5 kohm, which the circuit files carry as well, and the wells' share is the junction term in
+Magic's form.
+
+Mended (doc/layout.md, Strips and plates), the strips' metal2 covers only the half of each finger
+towards its plate and the plates come to 0.2 um of the fingers. This takes 0.024 dB off il_rx at
+ss_hot and adds 1.2 dB of isolation. The 1.1 dB that the layout was aimed at is not reached
+(doc/failures.md): with every wiring resistance and capacitor of the path gone the copy reads
+0.942 dB, and the contacts alone would put back about 0.15 dB.
+
+The whole switch on the mended drawing, from `signoff run signoff/spdt.toml -j 2` on 3b76857
+(SIGNOFF PASS, 29 min on 2 cores), against the CI run of 08b5d58 (dB, extracted):
+
+| corner | il_tx | il_rx | iso_tx | rl_ant_tx | rl_ant_rx | il_rx rest |
+|---|---|---|---|---|---|---|
+| tt | 0.720 / 0.711 | 1.074 / 1.051 | 40.69 / 42.09 | 21.44 / 21.98 | 17.75 / 18.30 | 0.546 |
+| ss_hot | 0.833 / 0.824 | 1.245 / 1.221 | 38.47 / 39.71 | 20.49 / 20.94 | 16.90 / 17.36 | 0.530 |
+| ss_cold | 0.704 / 0.695 | 1.052 / 1.028 | 40.45 / 41.81 | 21.27 / 21.79 | 17.56 / 18.09 | 0.532 |
+| ff_hot | 0.810 / 0.801 | 1.203 / 1.180 | 40.15 / 41.58 | 21.37 / 21.89 | 17.74 / 18.26 | 0.566 |
+
+The compression point moved by +0.006 to +0.013 dB (24.495 dBm at ff_hot) and the DC of the RF
+nodes at ff_hot from 13.7 to 14.1 mV. The other tables of this document, the README and the
+datasheet still give the CI run of 08b5d58.
 
 ## Isolation and return loss
 

@@ -129,6 +129,22 @@ and the column widths all follow it. The core draws clean and matches from 0.15 
 length off the 10 nm grid is drawn rounded by the generator (0.205 um comes out at 0.21), which
 LVS reports.
 
+**The drawn core's RX-mode wiring took 0.55 dB against a 0.30 dB share.** il_rx went from
+0.96 dB on the circuit files to 1.245 dB extracted at ss_hot. Cause: 3.06 ohm of series
+wiring through the RX series stack, most of it at its two inner plates, and the couplings across
+the off devices' strips (`make rx-wiring`, doc/budget.md). About 1.87 ohm of it lies in the
+diffusion contacts that the kit's generator draws, which Magic counts at 185 ohm each, 29 to a
+strip. The strips' metal2 ran 1.45 um out to the plates (0.9 ohm a strip) and ran beside the
+other terminal's metal2 over every finger. Fix: plates start 0.2 um past the fingers, and each strip's metal2 covers only the
+half of its finger towards its plate (doc/layout.md). il_rx is 1.221 dB at ss_hot and iso_tx
+rises 1.2 dB, extracted. The 1.1 dB aimed at is out of the drawing's reach: the copy with all of
+the RX path's wiring resistance and capacitors gone reads 0.942 dB, and the contacts alone add
+about 0.15 dB to that (1.87 ohm at 0.079 dB an ohm), while the holds (0.075 dB) and the
+on-resistance are the circuit's. Getting there needs larger RF holds, whose DC of the RF nodes
+then rises, or wider RX series devices, which load ANT in TX mode. Neither was tried. We have not
+checked whether the kit's device model already holds part of the contact resistance that Magic
+adds.
+
 ## Benches and measurement
 
 **Switching time read 60 ns at ss_hot.** The rising edge's final envelope was taken over the 5 ns
@@ -298,6 +314,15 @@ series resistance took 20 to 27 Newton iterations a time point (525 s for 300 ns
 tt, 505 s for the gates bench at ff_hot against 8 s), the idle bench stopped with a time step too
 small after a MODE edge, and the KLU operating point took a million iterations. Fix: every
 transient DPDT deck runs the well diodes with rs = 0 (benches/well_diodes.spice).
+
+**The function bench stopped at ss_cold on the mended core.** With the strips and plates of
+2cc80f2 the run stopped at 50.8 ns, as the TX tone's gate finished turning off, with a time step
+too small at a vss node of the driver's extraction (xdut.xdrv.vss__label4xt25). The core of
+56a2087 ran through with the same deck, and without KLU, with method gear or at half the step the
+mended core ran through too. Cause: the trapezoidal steps at the default reltol of 1e-3 failed
+to converge there. Fix: reltol 1e-4 in benches/function.spice. At tt the window gains then agree
+with the default's to 0.0003 dB, while gear moved the RX windows by 0.013 dB, so it was not
+taken. A run at tt takes 93 CPU-seconds against 63 at the default.
 
 ## Model
 

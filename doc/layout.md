@@ -17,8 +17,10 @@ kit's ring, and the columns are 6.5 um apart, just over the 6.3 um DNW spacing.
 
 Devices in a column are joined drain to source by plates of metal2 and metal3 across the full
 width of the column. The even finger strips of a device rise on metal2 to the plate above and the
-odd ones fall to the plate below. The TX, ANT and RX plates carry metal4 as well. The tile pitch is
-24.06 um, set by the 19 um hold resistor drawn upright beside each stacked device.
+odd ones fall to the plate below, each over the half of its finger nearer its plate, and the plates
+come to within 0.2 um of the fingers (Strips and plates, below). The TX, ANT and RX plates carry
+metal4 as well. The tile pitch is 24.06 um, set by the 19 um hold resistor drawn upright beside
+each stacked device.
 
 Each column has its resistor bank and rails on its outer side. A device's gate, body and DNW tie
 run as rows of resistors out to metal3 rails (vc, vcb, vdd, vss from the inside out), and the DNW
@@ -39,6 +41,48 @@ plates, away from the RF plates.
 The core measures 112.5 x 110.9 um, and the sign-off report gives sw_core.area_um2 = 12,476 um2
 (0.0125 mm2).
 
+## Strips and plates
+
+The RX path passes through the finger strips of the three RX series devices six times and
+through the stack's two inner plates, so the strips and plates decide most of the drawn core's
+RX-mode wiring loss (doc/budget.md, Wiring
+term). Two rules in layout/draw.tcl keep them short and apart, and every core drawn with
+`device` and `column` follows them:
+
+- A strip's via1 and metal2 start at the middle of its finger and run to its own plate. The far
+  half is carried by the generator's metal1 alone, where the current along the strip is least.
+  Drain and source metal2 therefore never run side by side, which would add to an off device's
+  capacitance. A finger under 1.2 um keeps via1 and metal2 over its whole width.
+- A plate between two devices starts 0.2 um past each device's strip half (plate_gap), over the
+  gate ring and the guard ring, which are metal1 only. A 10 um finger's strip then runs out on
+  metal2 for 0.7 um, 0.5 um of which lies under the plate. An end plate keeps its outer edge
+  half a pitch less the strip half and 1.45 um from its row, because core scripts place columns
+  against each other by that reach, so the core's outline did not move.
+
+In the drawing of 56a2087 every strip carried metal2 over its whole finger and ran 1.45 um
+out to its plate on metal2 alone, 0.9 ohm a strip. The merged extraction and the sparam bench
+give, before and after, at ss_hot:
+
+| Figure, extracted | 56a2087 | 2cc80f2 |
+|---|---|---|
+| coupling across each RX series device (fF) | 103 | 74 |
+| coupling ANT to TX, mostly across the TX series device (fF) | 52 | 37 |
+| wiring resistance at n1 and at n2, between the two devices' terminals (ohm) | 0.99 | 0.95 |
+| wiring resistance ANT port to the first RX series device, last one to the RX port (ohm) | 0.56, 0.52 | 0.53, 0.50 |
+| wiring capacitance that Magic finds, sw_core.wiring_fF (fF) | 1548 | 1419 |
+| il_rx (dB) | 1.245 | 1.221 |
+| il_tx (dB) | 0.833 | 0.824 |
+| iso_tx (dB) | 38.47 | 39.71 |
+| rl_ant_rx, rl_ant_tx (dB) | 16.90, 20.49 | 17.36, 20.94 |
+
+The couplings and resistances are sums over the Cw and Rw elements of
+build/layout/sw_core_merged.spice between the named nets, after `make layout`, and the wiring
+capacitance is the figure that `signoff run signoff/sw_core.toml` reports. The other figures come
+from `signoff sim signoff/spdt.toml sparam --corner ss_hot --samples 0 -j 1` after `make
+layout-top` on each commit (the 56a2087 run agrees with the CI run of 08b5d58 to its digits).
+Most of the resistance that is left is the diffusion contacts that the kit's generator draws,
+which no routing above metal1 changes (doc/failures.md).
+
 ## Sign-off
 
 `signoff run signoff/sw_core.toml -j 2` ends in SIGNOFF PASS in about 10 s after `make layout`: no DRC
@@ -50,15 +94,16 @@ vc at the corner's vdd, vcb at 0, 50 ohm ports).
 
 | Corner | il_tx_core (dB), limit 1.8 |
 |---|---|
-| tt | 0.72 |
-| ss_hot | 0.83 |
-| ss_cold | 0.71 |
-| ff_hot | 0.81 |
+| tt | 0.71 |
+| ss_hot | 0.82 |
+| ss_cold | 0.70 |
+| ff_hot | 0.80 |
 
-These figures come from `signoff run signoff/sw_core.toml` in the CI run of the whole project in a
-clean clone, on the core with its 5 kohm RF holds, extracted. Magic finds 1546 fF of wiring capacitance (sw_core.wiring_fF), and the merged form keeps
-all of it. The wiring term of the whole switch, extracted against the circuit files, is in the
-error budget.
+These figures come from `signoff run signoff/sw_core.toml -j 2` on 3b76857 after `make
+layout-top`, which ended SIGNOFF PASS in 37 s, extracted. The CI run of 08b5d58, before the strips
+and plates were mended, gave 0.72, 0.83, 0.71 and 0.81 dB. Magic finds 1419 fF of wiring
+capacitance (sw_core.wiring_fF), and the merged form keeps all of it. The wiring term of the
+whole switch, extracted against the circuit files, is in the error budget.
 
 ## Top cell
 
@@ -78,14 +123,15 @@ The LVS view (build/layout/spdt.cdl) holds the core's view, the driver's schemat
 subcircuit. signoff/spdt_top.toml checks the top cell and runs the function bench on it at tt,
 on the merged form of the top's RC extraction that `make layout-top` writes with
 layout/merge_fingers.tcl (210 fingers in 13 nfet devices, the driver's pfets kept as drawn).
-The top is 112.5 x 152.0 um (17,095 um2) and signs off:
+The top is 112.5 x 152.0 um (17,095 um2) and signs off in `signoff run signoff/spdt_top.toml -j 2`
+on 3b76857 (82 s, extracted):
 
 | Check | Result |
 |---|---|
 | DRC | zero errors |
 | LVS | match, 53 devices, 6 ports |
 | pex | merged netlist accepted |
-| function_top at tt | 4 of 4 windows: TX -0.75 dB with -40.9 dB at RX, RX -1.11 dB |
+| function_top at tt | 4 of 4 windows: TX -0.74 dB with -42.3 dB at RX, RX -1.09 dB |
 
 The function bench takes about 2 minutes at tt on one thread (120 to 126 s in ngspice), and
 `signoff run signoff/spdt_top.toml -j 1` about 2 minutes 15 seconds. Magic's own finger-by-finger netlist of the top ran over 6 minutes
