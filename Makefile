@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top
+.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top rx-wiring
 
 all: sim
 
@@ -70,6 +70,11 @@ dpdt-terms:
 	                print line } }' \
 	        $(foreach corner,$(subst $(comma), ,$(DPDT_TERMS_CORNERS)),build/$$run/spec/dpdt_terms/$(corner)/run.log) || exit 1; \
 	done
+
+# each wiring group's share of the RX-mode insertion loss: one sparam run at ss_hot on a copy of
+# the merged core with that group shorted or removed (sweeps/rx_wiring.tcl)
+rx-wiring: layout
+	tclsh sweeps/rx_wiring.tcl build/layout/sw_core_merged.spice build/rx_wiring ss_hot
 
 # the datasheet's runs, its summary table and plots, on the drawn blocks
 DATASHEET := build/datasheet
