@@ -35,8 +35,8 @@ BANT ant 0 V = (1 - v(state))*v(ant1) + v(state)*v(ant2)
 set num_threads=1
 let high = @vmode[dc]
 set high = "$&high"
-foreach state tx1 tx2
-if $state eq tx2
+foreach state 1 2
+if $state eq 2
   alter vsel dc = $high
   alter vstate dc = 1
 end
@@ -78,12 +78,12 @@ let h2_dbc = h2_ant_dbm - fund_ant_dbm
 let h3_dbc = h3_ant_dbm - fund_ant_dbm
 let gain_db = fund_ant_dbm - 15
 
-echo "fund_{$state}_dbm = $&fund_ant_dbm"
-echo "gain_15dbm_{$state}_db = $&gain_db"
-echo "h2_{$state}_dbm = $&h2_ant_dbm"
-echo "h3_{$state}_dbm = $&h3_ant_dbm"
-echo "h2_{$state}_dbc = $&h2_dbc"
-echo "h3_{$state}_dbc = $&h3_dbc"
+echo "fund_tx{$state}_dbm = $&fund_ant_dbm"
+echo "gain_15dbm_tx{$state}_db = $&gain_db"
+echo "h2_tx{$state}_dbm = $&h2_ant_dbm"
+echo "h3_tx{$state}_dbm = $&h3_ant_dbm"
+echo "h2_tx{$state}_dbc = $&h2_dbc"
+echo "h3_tx{$state}_dbc = $&h3_dbc"
 end
 .endc
 .end
