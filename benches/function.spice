@@ -32,10 +32,8 @@ XLNA rx 0 lna_input
 .save v(mode) v(emftx) v(emfant) v(tx) v(ant) v(rx)
 
 * KLU: Magic's coupling capacitors make the drawn core's matrix dense, and KLU factors it in
-* about half the time of the default solver, with the same gain to 1e-5 dB.
-* reltol 1e-4: at the default the run on the core of 2cc80f2 stopped at ss_cold with a time step
-* too small as the TX tone turned off (50.8 ns); at tt the window gains agree to 0.0003 dB.
-.options klu reltol=1e-4
+* about half the time of the default solver, with the same gain to 1e-5 dB
+.options klu
 
 .control
 set num_threads=1

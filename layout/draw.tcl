@@ -8,11 +8,6 @@ proc finger_pitch {l} { expr {max($l, 0.19) + 0.29} }
 set res_pitch 1.6
 set res_clearance 1.0
 
-# Plates between devices start 0.2 um past a device's strip half, over its gate and guard rings
-# on metal1, so that the strips run out on metal2 for well under a micron (1.45 um of a strip's
-# metal2 is 0.9 ohm).
-set plate_gap 0.2
-
 # Half width and pitch of the metal3 rails
 set rail_half 0.4
 set rail_pitch 1.3
@@ -238,22 +233,17 @@ proc device {cx cy side w nf l} {
     place [nfet_cell $w $nf $l] $cx $cy
 
     # source and drain strips
-    # A strip's via1 and metal2 cover only the half of its finger towards its own plate, so that
-    # drain and source never run side by side on metal2. That coupling adds to an off device's
-    # capacitance, while the half nearer the plate carries most of the strip's current.
-    global plate_gap
-    set top [expr {$cy + [strip_half $w] + $plate_gap + 0.5}]
-    set bottom [expr {$cy - [strip_half $w] - $plate_gap - 0.5}]
-    set back [expr {$hw >= 0.6 ? 0.0 : $hw - 0.1}]
+    set top [expr {$cy + [strip_half $w] + 1.45 + 0.5}]
+    set bottom [expr {$cy - [strip_half $w] - 1.45 - 0.5}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx - $hs + $k * $pitch}]
-        set dir [expr {$k % 2 == 0 ? 1 : -1}]
-        set near [expr {$cy + $dir * ($hw - 0.1)}]
-        set far [expr {$cy - $dir * $back}]
-        set end [expr {$dir > 0 ? $top : $bottom}]
         rect m1 [expr {$x - 0.13}] [expr {$cy - $hw}] [expr {$x + 0.13}] [expr {$cy + $hw}]
-        via1 [expr {$x - 0.13}] $far [expr {$x + 0.13}] $near v
-        rect m2 [expr {$x - 0.13}] [expr {$far - $dir * 0.05}] [expr {$x + 0.13}] $end
+        via1 [expr {$x - 0.13}] [expr {$cy - $hw + 0.1}] [expr {$x + 0.13}] [expr {$cy + $hw - 0.1}] v
+        if {$k % 2 == 0} {
+            rect m2 [expr {$x - 0.13}] [expr {$cy - $hw + 0.05}] [expr {$x + 0.13}] $top
+        } else {
+            rect m2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$cy + $hw - 0.05}]
+        }
     }
 
     # gate ring
@@ -297,7 +287,7 @@ proc device {cx cy side w nf l} {
 # rails are named from the bank outwards; vdd follows past the DNW ties, and vss is the
 # outermost, over the bank's substrate tap. Returns the plates, the rails' x and the extent.
 proc column {cx side ytop tiles gaps rails} {
-    global res_pitch res_clearance rail_half rail_pitch plate_gap
+    global res_pitch res_clearance rail_half rail_pitch
 
     # pitch and bank position
     set hxmax 0
@@ -368,22 +358,20 @@ proc column {cx side ytop tiles gaps rails} {
         set yg [expr {$ytop - $k * $pitch}]
         set below [lindex $tiles [expr {min($k, $n - 1)}]]
         set above [lindex $tiles [expr {max($k - 1, 0)}]]
-        set low [expr {$yg - $pitch / 2.0 + [strip_half [dict get $below w]] + $plate_gap}]
-        set high [expr {$yg + $pitch / 2.0 - [strip_half [dict get $above w]] - $plate_gap}]
+        set low [expr {$yg - $pitch / 2.0 + [strip_half [dict get $below w]] + 1.45}]
+        set high [expr {$yg + $pitch / 2.0 - [strip_half [dict get $above w]] - 1.45}]
 
         # the plate's reach into the bank clears the DNW and the bank's rows on either side
         set rows_above [expr {[tie_count [dict get $above rw] $span] * $res_pitch + 0.7}]
         set rows_below [expr {$res_pitch + 0.7}]
         set low_bank [expr {$yg - $pitch / 2.0 + max([dnw_half_y [dict get $below w]] + 0.6, $rows_below)}]
         set high_bank [expr {$yg + $pitch / 2.0 - max([dnw_half_y [dict get $above w]] + 0.6, $rows_above)}]
-        # An end plate's outer edge stays half a pitch less the strip half and 1.45 um from its
-        # row, because core scripts place columns against each other by that reach.
         if {$k == 0} {
-            set high [expr {$yg + $pitch / 2.0 - [strip_half [dict get $below w]] - 1.45}]
+            set high [expr {2 * $yg - $low}]
             set high_bank [expr {2 * $yg - $low_bank}]
         }
         if {$k == $n} {
-            set low [expr {$yg - $pitch / 2.0 + [strip_half [dict get $above w]] + 1.45}]
+            set low [expr {2 * $yg - $high}]
             set low_bank [expr {2 * $yg - $high_bank}]
         }
         set x1 [expr {$cx - $hxmax}]

@@ -67,7 +67,7 @@ The on-resistance, off-capacitance and loading terms come from the schematic arm
 sparam deck includes them), so they read the same in both columns. The rest holds everything
 else: the junction capacitance of the on devices and their wells, the 5 kohm RF holds (about
 0.04 dB a node), and on the drawn core the wiring. Drawn, the RX rest is 0.55 dB against its
-0.30 dB share, and 0.530 dB once the strips and plates were mended (Wiring term, below). The
+0.30 dB share (Wiring term, below). The
 total stays inside its budget (1.245 against 1.45 dB) and the row (2.0 dB), because Ron came in
 under its share.
 
@@ -120,14 +120,16 @@ device loads ANT, and the RX shunt's strips load RX. The holds' share is the cir
 5 kohm, which the circuit files carry as well, and the wells' share is the junction term in
 Magic's form.
 
-Mended (doc/layout.md, Strips and plates), the strips' metal2 covers only the half of each finger
-towards its plate and the plates come to 0.2 um of the fingers. This takes 0.024 dB off il_rx at
-ss_hot and adds 1.2 dB of isolation. The 1.1 dB that the layout was aimed at is not reached
+A mended drawing (doc/layout.md, Strips and plates, tried), in which the strips' metal2 covers
+only the half of each finger towards its plate and the plates come to 0.2 um of the fingers, took
+0.024 dB off il_rx at ss_hot and added 1.2 dB of isolation, but it was put back because it slowed
+the DPDT's transients beyond the CI budget. The 1.1 dB that the layout was aimed at is not reached
 (doc/failures.md): with every wiring resistance and capacitor of the path gone the copy reads
-0.942 dB, and the contacts alone would put back about 0.15 dB.
+0.942 dB, and the contacts alone would put back about 0.15 dB. The core as drawn reads 1.245 dB.
 
 The whole switch on the mended drawing, from `signoff run signoff/spdt.toml -j 2` on 3b76857
-(SIGNOFF PASS, 29 min on 2 cores), against the CI run of 08b5d58 (dB, extracted):
+(SIGNOFF PASS, 29 min on 2 cores), against the CI run of 08b5d58 (dB, extracted), before it was
+put back:
 
 | corner | il_tx | il_rx | iso_tx | rl_ant_tx | rl_ant_rx | il_rx rest |
 |---|---|---|---|---|---|---|
@@ -137,8 +139,8 @@ The whole switch on the mended drawing, from `signoff run signoff/spdt.toml -j 2
 | ff_hot | 0.810 / 0.801 | 1.203 / 1.180 | 40.15 / 41.58 | 21.37 / 21.89 | 17.74 / 18.26 | 0.566 |
 
 The compression point moved by +0.006 to +0.013 dB (24.495 dBm at ff_hot) and the DC of the RF
-nodes at ff_hot from 13.7 to 14.1 mV. The other tables of this document, the README and the
-datasheet still give the CI run of 08b5d58.
+nodes at ff_hot from 13.7 to 14.1 mV. The drawing as it stands is that of the CI run of
+08b5d58, which the other tables of this document, the README and the datasheet give.
 
 ## Isolation and return loss
 

@@ -150,8 +150,12 @@ the off devices' strips (`make rx-wiring`, doc/budget.md). About 1.87 ohm of it 
 diffusion contacts that the kit's generator draws, which Magic counts at 185 ohm each, 29 to a
 strip. The strips' metal2 ran 1.45 um out to the plates (0.9 ohm a strip) and ran beside the
 other terminal's metal2 over every finger. Fix: plates start 0.2 um past the fingers, and each strip's metal2 covers only the
-half of its finger towards its plate (doc/layout.md). il_rx is 1.221 dB at ss_hot and iso_tx
-rises 1.2 dB, extracted. The 1.1 dB aimed at is out of the drawing's reach: the copy with all of
+half of its finger towards its plate (doc/layout.md, Strips and plates, tried). il_rx went to
+1.221 dB at ss_hot and iso_tx rose 1.2 dB, extracted, but the DPDT's merged core then ran its
+transients three to ten times slower (a switching run at ss_hot took 22 minutes against 2 to 4),
+past the CI budget, so the drawing was put back and il_rx stays 1.245 dB. The DPDT reads 1.59 dB
+at ss_hot in RX mode, its 2 kohm holds and the second pair of off arms taking the rest. The
+1.1 dB aimed at is out of the drawing's reach in both products: the SPDT's copy with all of
 the RX path's wiring resistance and capacitors gone reads 0.942 dB, and the contacts alone add
 about 0.15 dB to that (1.87 ohm at 0.079 dB an ohm), while the holds (0.075 dB) and the
 on-resistance are the circuit's. Getting there needs larger RF holds, whose DC of the RF nodes
@@ -334,7 +338,7 @@ transient DPDT deck runs the well diodes with rs = 0 (benches/well_diodes.spice)
 too small at a vss node of the driver's extraction (xdut.xdrv.vss__label4xt25). The core of
 56a2087 ran through with the same deck, and without KLU, with method gear or at half the step the
 mended core ran through too. Cause: the trapezoidal steps at the default reltol of 1e-3 failed
-to converge there. Fix: reltol 1e-4 in benches/function.spice. At tt the window gains then agree
+to converge there. Fix then: reltol 1e-4 in benches/function.spice, taken back out with the mended drawing. At tt the window gains then agree
 with the default's to 0.0003 dB, while gear moved the RX windows by 0.013 dB, so it was not
 taken. A run at tt takes 93 CPU-seconds against 63 at the default.
 

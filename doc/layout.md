@@ -17,10 +17,8 @@ kit's ring, and the columns are 6.5 um apart, just over the 6.3 um DNW spacing.
 
 Devices in a column are joined drain to source by plates of metal2 and metal3 across the full
 width of the column. The even finger strips of a device rise on metal2 to the plate above and the
-odd ones fall to the plate below, each over the half of its finger nearer its plate, and the plates
-come to within 0.2 um of the fingers (Strips and plates, below). The TX, ANT and RX plates carry
-metal4 as well. The tile pitch is 24.06 um, set by the 19 um hold resistor drawn upright beside
-each stacked device.
+odd ones fall to the plate below. The TX, ANT and RX plates carry metal4 as well. The tile pitch is
+24.06 um, set by the 19 um hold resistor drawn upright beside each stacked device.
 
 Each column has its resistor bank and rails on its outer side. A device's gate, body and DNW tie
 run as rows of resistors out to metal3 rails (vc, vcb, vdd, vss from the inside out), and the DNW
@@ -41,48 +39,6 @@ plates, away from the RF plates.
 The core measures 112.5 x 110.9 um, and the sign-off report gives sw_core.area_um2 = 12,476 um2
 (0.0125 mm2).
 
-## Strips and plates
-
-The RX path passes through the finger strips of the three RX series devices six times and
-through the stack's two inner plates, so the strips and plates decide most of the drawn core's
-RX-mode wiring loss (doc/budget.md, Wiring
-term). Two rules in layout/draw.tcl keep them short and apart, and every core drawn with
-`device` and `column` follows them:
-
-- A strip's via1 and metal2 start at the middle of its finger and run to its own plate. The far
-  half is carried by the generator's metal1 alone, where the current along the strip is least.
-  Drain and source metal2 therefore never run side by side, which would add to an off device's
-  capacitance. A finger under 1.2 um keeps via1 and metal2 over its whole width.
-- A plate between two devices starts 0.2 um past each device's strip half (plate_gap), over the
-  gate ring and the guard ring, which are metal1 only. A 10 um finger's strip then runs out on
-  metal2 for 0.7 um, 0.5 um of which lies under the plate. An end plate keeps its outer edge
-  half a pitch less the strip half and 1.45 um from its row, because core scripts place columns
-  against each other by that reach, so the core's outline did not move.
-
-In the drawing of 56a2087 every strip carried metal2 over its whole finger and ran 1.45 um
-out to its plate on metal2 alone, 0.9 ohm a strip. The merged extraction and the sparam bench
-give, before and after, at ss_hot:
-
-| Figure, extracted | 56a2087 | 2cc80f2 |
-|---|---|---|
-| coupling across each RX series device (fF) | 103 | 74 |
-| coupling ANT to TX, mostly across the TX series device (fF) | 52 | 37 |
-| wiring resistance at n1 and at n2, between the two devices' terminals (ohm) | 0.99 | 0.95 |
-| wiring resistance ANT port to the first RX series device, last one to the RX port (ohm) | 0.56, 0.52 | 0.53, 0.50 |
-| wiring capacitance that Magic finds, sw_core.wiring_fF (fF) | 1548 | 1419 |
-| il_rx (dB) | 1.245 | 1.221 |
-| il_tx (dB) | 0.833 | 0.824 |
-| iso_tx (dB) | 38.47 | 39.71 |
-| rl_ant_rx, rl_ant_tx (dB) | 16.90, 20.49 | 17.36, 20.94 |
-
-The couplings and resistances are sums over the Cw and Rw elements of
-build/layout/sw_core_merged.spice between the named nets, after `make layout`, and the wiring
-capacitance is the figure that `signoff run signoff/sw_core.toml` reports. The other figures come
-from `signoff sim signoff/spdt.toml sparam --corner ss_hot --samples 0 -j 1` after `make
-layout-top` on each commit (the 56a2087 run agrees with the CI run of 08b5d58 to its digits).
-Most of the resistance that is left is the diffusion contacts that the kit's generator draws,
-which no routing above metal1 changes (doc/failures.md).
-
 ## Sign-off
 
 `signoff run signoff/sw_core.toml -j 2` ends in SIGNOFF PASS in about 10 s after `make layout`: no DRC
@@ -94,16 +50,26 @@ vc at the corner's vdd, vcb at 0, 50 ohm ports).
 
 | Corner | il_tx_core (dB), limit 1.8 |
 |---|---|
-| tt | 0.71 |
-| ss_hot | 0.82 |
-| ss_cold | 0.70 |
-| ff_hot | 0.80 |
+| tt | 0.72 |
+| ss_hot | 0.83 |
+| ss_cold | 0.71 |
+| ff_hot | 0.81 |
 
-These figures come from `signoff run signoff/sw_core.toml -j 2` on 3b76857 after `make
-layout-top`, which ended SIGNOFF PASS in 37 s, extracted. The CI run of 08b5d58, before the strips
-and plates were mended, gave 0.72, 0.83, 0.71 and 0.81 dB. Magic finds 1419 fF of wiring
-capacitance (sw_core.wiring_fF), and the merged form keeps all of it. The wiring term of the
-whole switch, extracted against the circuit files, is in the error budget.
+These figures come from `signoff run signoff/sw_core.toml` in the CI run of the whole project in a
+clean clone, on the core with its 5 kohm RF holds, extracted. Magic finds 1546 fF of wiring capacitance (sw_core.wiring_fF), and the merged form keeps
+all of it. The wiring term of the whole switch, extracted against the circuit files, is in the
+error budget.
+
+## Strips and plates, tried
+
+A mended drawing was tried after the RX-mode wiring study (doc/budget.md, Wiring term): each
+strip's via1 and metal2 over only the half of its finger towards its own plate, and the plates
+0.2 um past the fingers in place of 1.45 um. On the SPDT it took il_rx at ss_hot from 1.245 to
+1.221 dB and added 1.2 dB of isolation (`signoff sim signoff/spdt.toml sparam --corner ss_hot` on
+2cc80f2, extracted), and the whole SPDT signed off with it. On the DPDT's drawn core, though, its
+merged netlist made the transients three to ten times slower (the function bench at tt 2.4 against
+more than 5.5 minutes, one switching run at ss_hot 22 minutes against 2 to 4), which the CPU
+budget of CI can't carry, so the drawing was put back as it was (doc/failures.md).
 
 ## Top cell
 
@@ -123,15 +89,14 @@ The LVS view (build/layout/spdt.cdl) holds the core's view, the driver's schemat
 subcircuit. signoff/spdt_top.toml checks the top cell and runs the function bench on it at tt,
 on the merged form of the top's RC extraction that `make layout-top` writes with
 layout/merge_fingers.tcl (210 fingers in 13 nfet devices, the driver's pfets kept as drawn).
-The top is 112.5 x 152.0 um (17,095 um2) and signs off in `signoff run signoff/spdt_top.toml -j 2`
-on 3b76857 (82 s, extracted):
+The top is 112.5 x 152.0 um (17,095 um2) and signs off:
 
 | Check | Result |
 |---|---|
 | DRC | zero errors |
 | LVS | match, 53 devices, 6 ports |
 | pex | merged netlist accepted |
-| function_top at tt | 4 of 4 windows: TX -0.74 dB with -42.3 dB at RX, RX -1.09 dB |
+| function_top at tt | 4 of 4 windows: TX -0.75 dB with -40.9 dB at RX, RX -1.11 dB |
 
 The function bench takes about 2 minutes at tt on one thread (120 to 126 s in ngspice), and
 `signoff run signoff/spdt_top.toml -j 1` about 2 minutes 15 seconds. Magic's own finger-by-finger netlist of the top ran over 6 minutes
@@ -344,20 +309,44 @@ alone with 50 ohm ports (benches/dpdt_core_sparam.spice), reads 1.42 dB at worst
 two TX paths agree within 0.001 dB at every corner. These figures come from that run on commit
 50b7025, extracted.
 
-The merged netlist of this core ties the substrate pin of every poly resistor to vss
-(layout/merge_fingers.tcl with a fourth argument). Magic gives each of the 135 resistors' pins a
-node of its own on the vss wiring, and the elimination of the wiring nodes then ties them densely
-together: 5371 of the 5920 wiring resistors ran between pieces of vss. The pin carries only the
-resistor's capacitance to the substrate, whose resistance Magic does not model. With the pins on
-vss there are 1078 wiring resistors, dpdt_gates at ss_cold takes about half the time (and 67 s
-against more than 10 minutes without KLU), and at ss_cold the bbm gaps agree to 0.1 ps, the
-insertion losses within 0.001 dB and ant_iso within 0.02 dB (`signoff sim signoff/dpdt.toml
-dpdt_gates dpdt_sparam --corner ss_cold` on both forms). The SPDT's merged netlists are made as
-before.
+The merged netlist of this core differs from the SPDT's in two ways, both options of
+layout/merge_fingers.tcl. First, it ties the substrate pin of every poly resistor to vss. Magic
+gives each of the 135 resistors' pins a node of its own on the vss wiring, and the elimination of
+the wiring nodes then ties them densely together: 5371 of the 5920 wiring resistors ran between
+pieces of vss. The pin carries only the resistor's capacitance to the substrate, whose resistance
+Magic does not model. Second, every coupling to vdd or to one of the eight enables goes to vss,
+as the couplings under 0.01 fF do. Those nets are held at AC ground by the supply and by the
+decoder's output stages, and their long rails tied the matrix together: on the first form a
+function run at tt took 9 minutes, on this one 1.5. At tt the insertion losses moved by under
+0.001 dB and the isolations by under 0.01 dB between the forms (`signoff sim signoff/dpdt.toml
+dpdt_sparam --corner tt -D core=...` on each), and the function bench's window gains by under
+0.004 dB (the first form's run had the decoder's circuit file). The decoder's merged form treats its supplies as ideal, and
+against Magic's own netlist of the decoder it moved the worst break-before-make gap by 0.01 ns
+(dpdt_driver_gates at ff_hot and ss_cold). The SPDT's merged netlists are made as before.
 
 The layout fault (tests/faults/dpdt_ant_bar_on_metal3.patch) paints the ANT bars on metal3 as
 well, as the TX and RX bars are. Each bar then shorts its antenna to the rails of the stack that
 it crosses, and `make layout-dpdt` refuses the drawing.
+
+### Top cell
+
+The whole DPDT (layout/dpdt_top.tcl, `make layout-dpdt-top`) reads the drawn core and decoder
+from their GDS and places the decoder centred over the axis, its south pads 12.5 um above the
+core's north edge. The script reads the places of the core's enable rails and RF plates and of
+the decoder's pads from their labels. Each enable leaves its pad on metal3, crosses the channel on
+its own metal4 level and meets its rail, which is carried up on metal3. The pads and the rails
+lie in the same order from west to east, so no two enables cross. The stx rail lies under the s2
+pad, so stx takes the lowest level. The decoder's vdd and vss pads drop on metal3 into the core,
+to its VDD and VSS straps on metal4. MODE and SEL rise out of the decoder's north edge. The top
+adds no RF wiring: tx, ant1, ant2 and rx are labelled on the core's own plates.
+
+The top measures 235.2 x 343.2 um. signoff/dpdt_top.toml checks it (DRC, LVS against
+build/layout/dpdt.cdl, which holds the core's view, the decoder's circuit file and the dpdt
+subcircuit) and runs the function bench on it at tt. Its merged netlist treats the supplies as
+ideal, as the decoder's merged form does, because Magic splits the decoder's rails and rings into
+several thousand resistors; the core's own supply wiring is judged in signoff/dpdt.toml.
+
+![dpdt](dpdt.png)
 
 ### Well junctions
 
