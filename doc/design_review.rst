@@ -212,8 +212,10 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        2 kohm at TX and at each antenna, 5 kohm at RX. Note that the failing case's figures were
        taken at the simulator's default tolerance, under which the DC is mostly the simulator's
        error (Design failures); at reltol 1e-5 the SPDT reads 0.8 mV at ss_cold instead of 45.6 mV.
-     - dpdt_dcbias in both SEL states at every corner: 11.0 mV worst (ff_hot), schematic; 24 mV
-       with 5 kohm holds. At the crossings: 1.1 mV at ss_cold_res_low, 1.8 to 2.0 mV at the other cold crossings, 12.6 mV worst (ff_hot_res_high) (doc/crossings.md). Met.
+     - dpdt_dcbias in both SEL states at every corner: 5.3 mV worst (ff_hot), extracted, in the
+       CI run of 4ab60fd; 11.0 mV on the circuit files, 24 mV there with 5 kohm holds. At the
+       crossings on the circuit files: 1.1 mV at ss_cold_res_low, 1.8 to 2.0 mV at the other cold
+       crossings, 12.6 mV worst (ff_hot_res_high); on the drawn core in doc/crossings.md. Met.
    * - DR21
      - The SPDT's sign-off used 145 to 183 CPU-minutes, and the DPDT's rows would need 330 or more
        at the SPDT's cost a figure, against 200 in all and 120 minutes on two cores.
@@ -223,10 +225,11 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        then 0.5 dB steps from 1 dB under the fitted model's point; the merged core's couplings
        under 0.01 fF go to vss; every DPDT move in one switching transient a corner, and the
        DPDT's gap from a bench without tones.
-     - The CPU table of each CI run (doc/compute.md). The CI run of 08b5d58 took 13 min 38 s on
-       8 cores and 61.1 CPU-minutes in all: the SPDT's configurations 48.5 against 145.8 in the
-       run of 492d6d9, the DPDT's 11.5. Every locked figure stayed within 0.02 dB or 0.05 ns of
-       that run. Met.
+     - The CPU table of each CI run (doc/compute.md). The CI run of 08b5d58 took 61.1 CPU-minutes
+       with the DPDT on its circuit files, every locked figure within 0.02 dB or 0.05 ns of the run
+       of 492d6d9. With the DPDT drawn, its merged core ties its resistors' substrate pins and its
+       couplings to the supplies and enables to vss, and its transient decks use KLU: the CI run of
+       4ab60fd is in doc/compute.md. Met.
    * - DR22
      - A shunt coil's loss was budgeted at 10 log10 instead of 20 log10(1 + 25 G), half its value,
        and ind_03_90 would put RX mode at 2.18 dB.
@@ -242,5 +245,5 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - Medium (rl_ant, DPDT)
      - The row is the active antenna's return loss in each of the four states, the port that
        the specification's row covers; the idle antenna's figure is printed and recorded.
-     - dpdt_sparam: rl_ant 14.1 dB worst (ss_hot), schematic; the idle antenna 6.1 to 8.5 dB
-       (doc/dpdt.md). Met.
+     - dpdt_sparam: rl_ant 13.9 dB worst (ss_hot), extracted, in the CI run of 4ab60fd; the idle
+       antenna 8.5 to 11.0 dB, printed (doc/dpdt.md). Met.

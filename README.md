@@ -6,7 +6,7 @@ at transistor level on SKY130 (sky130A). Two products share one set of arms:
 | Product | Pins | State |
 |---|---|---|
 | SPDT | TX, ANT, RX, MODE | drawn, extracted and signed off (signoff/spdt.toml and the drawn blocks' configurations) |
-| DPDT, for antenna diversity | TX, ANT1, ANT2, RX, MODE, SEL | on transistors, signed off on its circuit files with estimated wire loads (signoff/dpdt.toml); its layout and datasheet are still open in signoff/pending |
+| DPDT, for antenna diversity | TX, ANT1, ANT2, RX, MODE, SEL | drawn, extracted and signed off (signoff/dpdt.toml and the drawn blocks' configurations) |
 
 Both are series-shunt switches built from nfet_01v8 alone, with resistive body floating: every
 device sits in its own p-well inside its own deep n-well, the DNW tied to VDD through 50 kohm, the
@@ -109,31 +109,36 @@ control rails and adds no RF wiring of its own.
 
 The crossbar has one series arm in every path. Every arm that is off while TX carries power is a
 three-stack; the TX stacks are 3 x 600 um, the rest are the SPDT's arm files. doc/dpdt.md gives
-the blocks, the decoder's timing and every row at each corner. Each row takes the specification's
-limit of the SPDT path that it mirrors. The figures come from `signoff run signoff/dpdt.toml` in
-the same CI run of 08b5d58, which ended SIGNOFF PASS; they are schematic, on the circuit files
-with wire loads estimated from the SPDT's drawn core.
+the blocks, the decoder's timing and every row at each corner, and doc/datasheet.md the DPDT's
+datasheet. Each row takes the specification's limit of the SPDT path that it mirrors. Every row is
+judged on the drawn blocks: the core (dpdt_core, mirrored about the TX-RX axis, 235.2 x 280.1 um,
+65,887 um2) and the decoder (dpdt_driver) are drawn in Magic Tcl, and the rows simulate the merged
+forms of their RC extractions. The figures come from `signoff run signoff/dpdt.toml` in the CI run
+of 4ab60fd in a clean clone, which ended SIGNOFF PASS on every configuration.
 
 | Figure | Limit | Result | Corner | From |
 |---|---|---|---|---|
-| Insertion loss, TX to ANT1 and to ANT2 | at most 1.8 dB | 1.45 dB | ss_hot | schematic |
-| Insertion loss, ANT1 and ANT2 to RX | at most 2.0 dB | 1.57 dB | ss_hot | schematic |
-| Isolation TX to RX, both TX states | at least 20 dB | 39.5 dB | ss_hot | schematic |
-| Isolation to the idle antenna, all four states | at least 20 dB | 32.2 dB | ss_hot | schematic |
-| Return loss of the active antenna, all four states | at least 10 dB | 14.1 dB | ss_hot | schematic |
-| Input P1dB, TX to ANT1 and to ANT2 | at least 15 dBm | 23.82 dBm | ff_hot | schematic |
-| Switching time, all twelve moves of MODE and SEL | at most 20 ns | 14.4 ns | ss_cold | schematic |
-| Break-before-make gap at the gates, all twelve moves | at least 0 ns | 2.03 ns | ff_hot | schematic |
-| Break-before-make gap, 10 mismatch samples | at least 0 ns | 1.83 to 2.09 ns | ff_hot | schematic |
-| Static supply current, every state | at most 0.5 uA | 0.012 uA | tt | schematic |
-| DC of the RF nodes at 15 dBm, both TX states | at most 50 mV | 11.0 mV | ff_hot | schematic |
-| Windows routed, every state, both orders of SEL | 4 of 4 | 4 | every corner | schematic |
-| Model P1dB against the transistors, both TX paths | at most 1 dB | 0.10 dB (model 24.86, transistors 24.77 dBm) | ss_cold | model against schematic |
+| Insertion loss, TX to ANT1 and to ANT2 | at most 1.8 dB | 1.40 dB | ff_hot | extracted |
+| Insertion loss, ANT1 and ANT2 to RX | at most 2.0 dB | 1.59 dB | ss_hot | extracted |
+| Isolation TX to RX, both TX states | at least 20 dB | 39.1 dB | ss_hot | extracted |
+| Isolation to the idle antenna, all four states | at least 20 dB | 29.7 dB | ss_hot | extracted |
+| Return loss of the active antenna, all four states | at least 10 dB | 13.9 dB | ss_hot | extracted |
+| Input P1dB, TX to ANT1 and to ANT2 | at least 15 dBm | 23.92 dBm | ff_hot | extracted |
+| Switching time, all twelve moves of MODE and SEL | at most 20 ns | 16.9 ns | ss_cold | extracted |
+| Break-before-make gap at the gates, all twelve moves | at least 0 ns | 2.67 ns | ff_hot | extracted |
+| Break-before-make gap, 10 mismatch samples | at least 0 ns | 2.39 to 2.72 ns | ff_hot | extracted |
+| Static supply current, every state | at most 0.5 uA | 0.012 uA | tt | extracted |
+| DC of the RF nodes at 15 dBm, both TX states | at most 50 mV | 5.3 mV | ff_hot | extracted |
+| Windows routed, every state, both orders of SEL | 4 of 4 | 4 | every corner | extracted |
+| Model P1dB against the transistors, both TX paths | at most 1 dB | 0.07 dB (model 25.05, transistors 24.98 dBm) | ss_cold | model against extracted |
 
-The model's row comes from `signoff run signoff/dpdt.toml -j 2` on 131d53f, which ended SIGNOFF
-PASS, and doc/model.md gives it at every corner. The idle antenna looks into its on shunt and
-reads 6.1 to 8.5 dB of return loss; it has no row.
-A SEL edge in TX mode at 15 dBm leaves the LNA at its steady 0.016 to 0.019 V peak.
+The two antennas' insertion losses agree within 0.003 dB at every corner. The core alone
+(signoff/dpdt_core.toml), the decoder alone (signoff/dpdt_driver.toml) and the drawn top cell
+(signoff/dpdt_top.toml) sign off too. The idle antenna looks into its on shunt and reads 8.5 to
+11.0 dB of return loss; it has no row. A SEL edge in TX mode at 15 dBm leaves the LNA at its steady
+0.015 to 0.019 V peak.
+
+![DPDT layout](doc/dpdt.png)
 
 | Port | Kind | Note |
 |---|---|---|
@@ -159,13 +164,14 @@ make test                      # tcltest suite, the models' testbenches, signoff
 
 `make sim` took 2 min 16 s on 8 cores in a clone of 08b5d58, layout included. `make sim CORNER=ff_hot` runs the benches at another
 corner, and `signoff sim signoff/dpdt.toml BENCH --corner tt` runs one DPDT bench. `make
-datasheet` runs the datasheet's benches (sweeps/datasheet.toml) and the model bench at every
-corner, writes their figures to build/datasheet/summary.md and redraws the plots in doc/
-(doc/datasheet.md). `make model-parameters` and `make model-parameters-dpdt` write the models'
+datasheet` runs the datasheet's benches of both products (sweeps/datasheet.toml,
+sweeps/dpdt_datasheet.toml) and both model benches at every corner, writes their figures to
+build/datasheet/summary.md and dpdt_summary.md and redraws the plots in doc/ (doc/datasheet.md). `make model-parameters` and `make model-parameters-dpdt` write the models'
 typical parameter sets, `make model-speed` prints each model's CPU time per simulated millisecond, `make iso-terms` measures
 isolation's budget terms, `make esd` the compression point with a diode stack at ANT, `make
 rx-wiring` each wiring group's share of the RX-mode insertion loss (doc/budget.md), `make layout`
-draws and extracts the SPDT's blocks into build/layout/, and `make crossings` runs both products
+and `make layout-top` draw and extract the SPDT's blocks and top into build/layout/, `make
+layout-dpdt-top` the DPDT's, `make dpdt-terms` measures the DPDT's budget terms, and `make crossings` runs both products
 at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which calls
 `make test` and then prints the CPU table of the run (doc/compute.md).
 
@@ -174,8 +180,8 @@ at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which ca
 | Folder | Content |
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt; tx_stack, dpdt_core, dpdt_driver, dpdt |
-| layout/ | Magic Tcl scripts that draw sw_core, ctrl_driver and the DPDT's decoder dpdt_driver and the DPDT core dpdt_core from the circuit files and place the SPDT's two blocks in the top cell spdt, the drivers' shared procedures, the LVS view, the merged netlist form and the picture script |
-| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model benches (model.tcl, dpdt_model.tcl) and their core decks; the datasheet's band, harmonics and noise; the isolation terms; the DPDT's decks (dpdt_*) and the ESD stack's p1db |
+| layout/ | Magic Tcl scripts that draw sw_core, ctrl_driver, dpdt_core and dpdt_driver from the circuit files and place each product's two blocks in its top cell (spdt, dpdt), the shared procedures, the LVS view, the merged netlist form and the picture script |
+| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model benches (model.tcl, dpdt_model.tcl) and their core decks; the datasheets' band, harmonics and noise; the isolation and DPDT budget terms; the DPDT's decks (dpdt_*) and the ESD stack's p1db |
 | models/ | the real-number SystemVerilog envelope models of both products, each with its typical parameter set, its testbench, the sweep that its model bench runs and its speed test (doc/model.md) |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |

@@ -238,3 +238,197 @@ control rails (doc/layout.md):
 - A pad capacitance at ANT lowers return loss (100 fF gives 14.9 dB in RX mode at ss_hot).
 - For system simulation, models/spdt.sv is a real-number model of the whole switch, with its
   parameters fitted per corner by the model bench and the typical set in models/spdt_parameters.sv.
+
+# DPDT T/R switch for antenna diversity, 2.4 GHz, SKY130: datasheet
+
+The DPDT connects the PA and the LNA to either of two antennas. It is a crossbar of four series arms
+(TX to ANT1, TX to ANT2, ANT1 to RX, ANT2 to RX) with a shunt arm at each port, built from the
+SPDT's devices: nfet_01v8 with resistive body floating, each in its own p-well and DNW. Every arm
+that is off while TX carries power is a stack of three, the TX stacks of three 600 um devices. A
+decoder (dpdt_driver) makes the eight arm enables from MODE and SEL, each turned on late and off
+at once, so every move breaks before it makes. The core is mirrored about the TX-RX axis, so both
+antennas see the same wiring.
+
+Every figure below is from transistors on the drawn blocks: the merged RC extractions of the core
+(dpdt_core) and the decoder, at the sign-off corners. Where a figure comes from the model, it says
+so.
+
+## Ports
+
+| Port | Kind | Note |
+|---|---|---|
+| TX | RF, 50 ohm | from the PA; held at 0 V DC inside by about 2 kohm |
+| ANT1, ANT2 | RF, 50 ohm | to the antennas; each held at 0 V DC inside by about 2 kohm, 1.78 V peak at 15 dBm when it carries TX |
+| RX | RF | to the LNA input; held at 0 V DC inside by about 5 kohm |
+| MODE | 1.8 V CMOS input | 1 is TX, 0 is RX |
+| SEL | 1.8 V CMOS input | 0 is ANT1, 1 is ANT2 |
+| VDD | supply | decoder and every DNW tie |
+| VSS | ground | substrate, bodies and bias-resistor returns |
+
+| MODE | SEL | On path | Shunted to VSS |
+|---|---|---|---|
+| 1 | 0 | TX to ANT1 | RX, ANT2 |
+| 1 | 1 | TX to ANT2 | RX, ANT1 |
+| 0 | 0 | ANT1 to RX | TX, ANT2 |
+| 0 | 1 | ANT2 to RX | TX, ANT1 |
+
+## Operating conditions
+
+As the SPDT's: VDD 1.62 to 1.98 V, -40 to 85 C, judged over 2.40 to 2.50 GHz, 50 ohm at TX and at
+both antennas with a 100 fF pad where a row says so, RX into the LNA input model, up to 15 dBm
+available at TX in TX mode. MODE and SEL are 0 V or VDD and may move together. The sign-off corners
+and the crossings are the SPDT's (doc/crossings.md).
+
+## Performance
+
+Each row is the project's own, at the specification's limit of the SPDT path that it mirrors.
+Results are the worst over the four corners unless the row names fewer. Every row comes from the
+sign-off runs of `bash .ci/run` in a clean clone of 4ab60fd (every configuration SIGNOFF PASS); the
+last column names the configuration.
+
+| Row | Limit | Result | Margin | Worst corner | From | Configuration |
+|---|---|---|---|---|---|---|
+| il_tx1, insertion loss TX to ANT1, 2.40 to 2.50 GHz | at most 1.8 dB | 1.400 dB | 0.40 dB | ff_hot | extracted | dpdt |
+| il_tx2, insertion loss TX to ANT2 | at most 1.8 dB | 1.398 dB | 0.40 dB | ff_hot | extracted | dpdt |
+| il_rx1, insertion loss ANT1 to RX | at most 2.0 dB | 1.591 dB | 0.41 dB | ss_hot | extracted | dpdt |
+| il_rx2, insertion loss ANT2 to RX | at most 2.0 dB | 1.592 dB | 0.41 dB | ss_hot | extracted | dpdt |
+| iso_tx, TX to RX in both TX states | at least 20 dB | 39.14 dB | 19.1 dB | ss_hot | extracted | dpdt |
+| ant_iso, to the idle antenna in all four states | at least 20 dB | 29.66 dB | 9.7 dB | ss_hot | extracted | dpdt |
+| rl_ant, the active antenna in all four states | at least 10 dB | 13.86 dB | 3.9 dB | ss_hot | extracted | dpdt |
+| p1db_ant1, input P1dB TX to ANT1 at 2.45 GHz | at least 15 dBm | 23.92 dBm | 8.9 dB | ff_hot | extracted | dpdt |
+| p1db_ant2, input P1dB TX to ANT2 | at least 15 dBm | 23.92 dBm | 8.9 dB | ff_hot | extracted | dpdt |
+| t_switch, pin 50 % to 90 % of the new path's envelope, all twelve moves | at most 20 ns | 16.88 ns | 3.1 ns | ss_cold | extracted | dpdt |
+| bbm_gap, at the arm gates, all twelve moves | at least 0 ns | 2.67 ns | 2.67 ns | ff_hot | extracted | dpdt |
+| bbm_gap_mismatch, 10 fixed-seed samples | at least 0 ns | 2.39 ns (2.39 to 2.72) | 2.39 ns | ff_hot, sample 5 | extracted | dpdt |
+| i_static, every state, 1.8 V, 27 C | at most 0.5 uA | 0.012 uA | 0.49 uA | tt | extracted | dpdt |
+| dc_rf, DC of the RF nodes at 15 dBm in both TX states | at most 50 mV | 5.32 mV | 44.7 mV | ff_hot | extracted | dpdt |
+| function_tt and function, every state's windows, both orders of SEL | 4 of 4 | 4 | 0 | every corner | extracted | dpdt |
+| function_top, drawn top cell | 4 of 4 | 4 | 0 | tt | extracted top cell | dpdt_top |
+| model_p1db, model against the transistors, both TX paths | at most 1 dB (goal 0.5) | 0.072 dB | 0.93 dB | ss_cold | model against extracted | dpdt |
+| il_tx_dpdt_core, the core alone, worse TX path | at most 1.8 dB | 1.420 dB | 0.38 dB | ff_hot | extracted core | dpdt_core |
+| bbm_gap_dpdt_driver, the decoder alone into the drawn core | at least 0 ns | 2.66 ns | 2.66 ns | ff_hot | extracted decoder and core | dpdt_driver |
+
+The model row compares the model's and the transistors' 1 dB points on both TX paths at each corner
+(doc/model.md):
+
+| Corner | TX to ANT1, transistors | model | TX to ANT2, transistors | model | Larger difference |
+|---|---|---|---|---|---|
+| tt | 24.57 dBm | 24.53 dBm | 24.57 dBm | 24.54 dBm | 0.040 dB |
+| ss_hot | 25.19 dBm | 25.21 dBm | 25.19 dBm | 25.20 dBm | 0.019 dB |
+| ss_cold | 24.98 dBm | 25.04 dBm | 24.98 dBm | 25.05 dBm | 0.072 dB |
+| ff_hot | 23.92 dBm | 23.90 dBm | 23.92 dBm | 23.90 dBm | 0.016 dB |
+
+## Budgets
+
+doc/budget.md gives every term at every corner, from `make dpdt-terms` on ff9ae22. Each term below
+is at the worst corner, the arm terms measured on the arm files alone (schematic) and the rest and
+the total on the whole DPDT (extracted).
+
+TX to ANT1, ff_hot (limit 1.8 dB):
+
+| Term | Budget | Measured |
+|---|---|---|
+| on-resistance of tx_stack, 3 x 600 um (4.70 ohm) | 0.46 dB | 0.399 dB |
+| off arms at both ends (223 fF) | 0.03 dB | 0.032 dB |
+| gate and body resistor loading, on and off arms | 0.05 dB | 0.170 dB |
+| RF holds at TX and ANT1 (1.77 kohm each) | 0.22 dB | 0.241 dB |
+| wiring and junctions | 0.40 dB | 0.557 dB |
+| total | 1.16 dB | 1.400 dB |
+
+ANT1 to RX, ss_hot (limit 2.0 dB):
+
+| Term | Budget | Measured |
+|---|---|---|
+| on-resistance of rx_series, 3 x 400 um (7.97 ohm) | 0.67 dB | 0.666 dB |
+| off arms at both ends (291 fF) | 0.03 dB | 0.054 dB |
+| gate and body resistor loading | 0.03 dB | 0.143 dB |
+| RF holds at ANT1 and RX (2.20 and 6.17 kohm) | 0.15 dB | 0.133 dB |
+| wiring and junctions | 0.55 dB | 0.595 dB |
+| total | 1.43 dB | 1.590 dB |
+
+The loading and the wiring come in over their shares, mostly the off TX stacks' conductance and
+the drawn plates, and each path keeps about 0.4 dB to its limit.
+
+Isolation from TX to the idle antenna in TX mode (ant_iso, tx1 at ss_hot, limit 20 dB, goal 30 dB).
+Each term is the isolation it adds:
+
+| Term | Budget | Measured |
+|---|---|---|
+| off tx_stack, TX to ANT2 (53.4 fF) | at least 23.4 dB | 27.54 dB |
+| ANT2's on tx_shunt beside the antenna (21.4 ohm) | at least 10.4 dB | 10.47 dB |
+| rest: other paths, junctions, holds, decoder, wiring | at least -3.8 dB | -8.35 dB |
+| total | at least 30 dB | 29.66 dB |
+
+TX to RX isolation (iso_tx1 at ss_hot, limit 20 dB): the off rx_series stack adds 31.34 dB, the on
+RX shunt with the LNA 15.10 dB and the rest -7.30 dB, 39.14 dB in all against a budget of 23.2 dB.
+ant_iso meets its limit by 9.7 dB but misses its goal by 0.3 dB: the drawn core's wiring costs
+about 9 dB of it.
+
+## Datasheet runs
+
+These come from `make datasheet` runs (sweeps/dpdt_datasheet.toml) on 4ab60fd, on the drawn
+blocks at every corner. They are not rows, so CI does not run them.
+
+The idle antenna looks into its on shunt, so its return loss is low by construction and has no
+row (Design review, DR23). From the dpdt_sparam runs of the sign-off, 50 ohm ports, over 2.40 to
+2.50 GHz:
+
+| Corner | Idle antenna's return loss, all four states |
+|---|---|
+| tt | 8.65 dB |
+| ss_hot | 10.99 to 11.00 dB |
+| ss_cold | 8.51 dB |
+| ff_hot | 10.07 dB |
+
+Harmonics at the active antenna in TX mode, 15 dBm available at TX, both antennas into 50 ohm
+beside a 100 fF pad (dpdt_harmonics). TX to ANT2 agrees with TX to ANT1 within 0.03 dB in H2 and
+0.6 dB in H3:
+
+| Corner | Fundamental at ANT1 | H2 | H3 |
+|---|---|---|---|
+| tt | 13.63 dBm | -56.0 dBc (-42.4 dBm) | -85.5 dBc (-71.9 dBm) |
+| ss_hot | 13.53 dBm | -55.3 dBc (-41.8 dBm) | -90.9 dBc (-77.4 dBm) |
+| ss_cold | 13.67 dBm | -57.0 dBc (-43.3 dBm) | -87.3 dBc (-73.6 dBm) |
+| ff_hot | 13.52 dBm | -56.2 dBc (-42.7 dBm) | -66.5 dBc (-53.0 dBm) |
+
+RX-mode noise figure at 2.45 GHz from ANT1, the idle antenna and TX into noiseless 50 ohm, RX into
+a noiseless 50 ohm (dpdt_noise). As for the SPDT, the .noise figure reads 0.10 to 0.12 dB under the figure
+that the available loss implies, because the kit's nfet_01v8 makes less than its channel's
+thermal noise at Vds = 0, so we quote the latter. ANT2
+mirrors ANT1 (0.0005 dB apart at tt in a run on an earlier revision of the drawn core):
+
+| Corner | Insertion loss | Available loss | NF from .noise | NF implied by the loss |
+|---|---|---|---|---|
+| tt | 1.41 dB | 1.25 dB | 1.19 dB | 1.29 dB |
+| ss_hot | 1.58 dB | 1.41 dB | 1.56 dB | 1.68 dB |
+| ss_cold | 1.38 dB | 1.22 dB | 0.91 dB | 1.01 dB |
+| ff_hot | 1.54 dB | 1.40 dB | 1.56 dB | 1.67 dB |
+
+Hot switching on a SEL edge in TX mode, 15 dBm held at TX while SEL goes ANT1, ANT2, ANT1
+(dpdt_hotswitch). In the 20 ns after each edge the LNA input model peaks at 0.015 V (tt) to
+0.019 V (ss_hot), no more than in steady TX mode, and the antenna that the edge idles peaks at
+1.50 to 1.54 V, its steady swing before it breaks, with no overshoot. The idle antenna in steady
+TX mode carries 0.047 to 0.057 V peak.
+
+## Plots
+
+S21 and return loss at both antennas in each of the four states from 2.3 to 2.6 GHz at every
+corner, extracted (dpdt_band bench). The idle antenna's return loss is dashed:
+
+![DPDT band](dpdt_band.png)
+
+Gain against available input power, TX to ANT1, at every corner: the transistors' staircase and
+the fitted model beside it (dpdt_model bench):
+
+![DPDT gain against input power](dpdt_gain.png)
+
+The envelopes at the antennas and at RX over a SEL edge in TX mode and in RX mode at ss_cold, the
+slowest corner (dpdt_switching bench). In RX mode the new antenna's tone starts 2 ns before the
+pins move:
+
+![DPDT switching at ss_cold](dpdt_switching.png)
+
+The whole DPDT as drawn, 235.2 x 343.2 um: the core below, the decoder above its enable rails
+(doc/layout.md):
+
+![DPDT layout](dpdt.png)

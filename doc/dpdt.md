@@ -7,9 +7,9 @@ bodies returned to VSS through 20 kohm of res_high_po, gates driven through res_
 DNW tied to VDD through 50 kohm. A two-pin decoder at transistor level turns MODE and SEL into
 eight enables, each with its own delayed turn-on and an immediate turn-off.
 
-The DPDT is judged on its circuit files, with the kit's well diodes and estimated wire loads, by
-`signoff run signoff/dpdt.toml`. Its core and decoder are drawn, and the rows judge their merged
-RC extractions (doc/layout.md). Its envelope model (models/dpdt.sv, doc/model.md) is fitted at
+The DPDT is judged by `signoff run signoff/dpdt.toml` on its drawn core and decoder, the merged
+forms of their RC extractions (doc/layout.md), and the top cell that places them signs off in
+signoff/dpdt_top.toml. Its envelope model (models/dpdt.sv, doc/model.md) is fitted at
 every corner from dpdt_core and dpdt_driver and held to the transistors' P1dB by the row
 model_p1db. The crossings of the ranges are in doc/crossings.md.
 
@@ -33,7 +33,7 @@ is held by its own shunt and its off ANT-to-RX stack.
 | TX stack | circuits/tx_stack.spice | three 600 um devices in series (5.5 ohm at ss_hot), gate resistors of 4 kohm for Rg Cg of 3.5 ns, body and DC-hold resistors of 20 kohm |
 | RX series | circuits/rx_series.spice | the SPDT's, three 400 um devices |
 | shunts | circuits/tx_shunt.spice, circuits/rx_shunt.spice | the SPDT's: three 150 um devices at TX and at each antenna, one 100 um device at RX |
-| core | circuits/dpdt_core.spice | the eight arms, the four RF holds and the estimated wire loads |
+| core | circuits/dpdt_core.spice | the eight arms and the four RF holds |
 | decoder | circuits/dpdt_driver.spice | NAND2 delay stages for t1, t2, r1, r2 and inverter delay stages for stx, srx, s1, s2, each followed by an output inverter with a low trip point |
 | top | circuits/dpdt.spice | core and decoder |
 
@@ -53,63 +53,60 @@ one DC node, and the first devices of the off stacks on it add to 1300 um agains
 550 um, so TX and each antenna are held by about 2 kohm where the SPDT has 5 kohm. RX keeps 5 kohm,
 because the RX shunt holds it in TX mode.
 
-The wire loads come from the SPDT's drawn core. A copy of the SPDT's circuit files with a series
-resistor at each arm end and a capacitor at each node and across each arm reads the drawn core's
-insertion loss within 0.012 dB, its isolation within 0.4 dB and its ANT return loss within 0.9 dB
-at every corner. The fitted values are 1.45 ohm at each end of a three-stack, 2.7 ohm for
-tx_shunt and 5.8 ohm for rx_shunt, 7, 19.5 and 36 fF at TX, ANT and RX, and 31 fF across the RX
-series stack. In the core the node capacitances are scaled by 3/2 for the three arms that meet at
-each node, and the TX stack's coupling is scaled by its width to 46 fF. The routes of the crossbar
-itself are not in the estimate.
+Before the core was drawn, its circuit file carried wire loads estimated from the SPDT's drawn
+core (1.45 ohm at each end of a three-stack, node and coupling capacitances scaled from the SPDT's).
+They read 1.45 dB TX to ANT at ss_hot against 1.39 dB drawn, so the estimate was about 0.05 dB
+pessimistic. The drawn core replaced them.
 
 ## Results
 
 Every row takes the specification's limit of the SPDT path that it mirrors. The figures come from
-`signoff run signoff/dpdt.toml` in the CI run of 08b5d58 (`bash .ci/run` in a clean clone), which
-ended SIGNOFF PASS, on the circuit files with the estimated wire loads.
+`signoff run signoff/dpdt.toml` in the CI run of 4ab60fd (`bash .ci/run` in a clean clone), which
+ended SIGNOFF PASS on every configuration, on the drawn core and decoder, extracted.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|---|---|
-| il_tx1, il_tx2 | at most 1.8 dB | 1.32 | 1.45 | 1.31 | 1.37 | 1.45 dB, ss_hot |
-| il_rx1, il_rx2 | at most 2.0 dB | 1.38 | 1.57 | 1.37 | 1.51 | 1.57 dB, ss_hot |
-| iso_tx, TX to RX in tx1 and tx2 | at least 20 dB | 41.1 | 39.5 | 41.1 | 40.5 | 39.5 dB, ss_hot |
-| ant_iso, to the idle antenna in all four states | at least 20 dB | 34.5 | 32.2 | 34.5 | 32.7 | 32.2 dB, ss_hot |
-| rl_ant, the active antenna in all four states | at least 10 dB | 15.1 | 14.1 | 14.4 | 15.6 | 14.1 dB, ss_hot |
-| p1db_ant1 | at least 15 dBm | 24.49 | 24.98 | 24.76 | 23.82 | 23.82 dBm, ff_hot |
-| p1db_ant2 | at least 15 dBm | 24.49 | 24.97 | 24.76 | 23.82 | 23.82 dBm, ff_hot |
-| t_switch, all twelve moves | at most 20 ns | 10.8 | 13.3 | 14.4 | 10.4 | 14.4 ns, ss_cold |
-| bbm_gap, all twelve moves | at least 0 ns | 2.06 | 3.10 | 4.49 | 2.03 | 2.03 ns, ff_hot |
-| bbm_gap_mismatch, 10 samples | at least 0 ns | | | | 1.83 to 2.09 | 1.83 ns, ff_hot |
+| il_tx1 | at most 1.8 dB | 1.287 | 1.392 | 1.257 | 1.400 | 1.400 dB, ff_hot |
+| il_tx2 | at most 1.8 dB | 1.287 | 1.392 | 1.257 | 1.398 | 1.398 dB, ff_hot |
+| il_rx1 | at most 2.0 dB | 1.417 | 1.591 | 1.393 | 1.552 | 1.591 dB, ss_hot |
+| il_rx2 | at most 2.0 dB | 1.417 | 1.592 | 1.393 | 1.554 | 1.592 dB, ss_hot |
+| iso_tx, TX to RX in tx1 and tx2 | at least 20 dB | 41.4 | 39.1 | 41.1 | 40.9 | 39.1 dB, ss_hot |
+| ant_iso, to the idle antenna in all four states | at least 20 dB | 31.7 | 29.7 | 31.4 | 31.3 | 29.7 dB, ss_hot |
+| rl_ant, the active antenna in all four states | at least 10 dB | 14.3 | 13.9 | 14.1 | 14.5 | 13.9 dB, ss_hot |
+| p1db_ant1 | at least 15 dBm | 24.57 | 25.20 | 24.98 | 23.92 | 23.92 dBm, ff_hot |
+| p1db_ant2 | at least 15 dBm | 24.57 | 25.19 | 24.97 | 23.92 | 23.92 dBm, ff_hot |
+| t_switch, all twelve moves | at most 20 ns | 12.5 | 15.3 | 16.9 | 11.9 | 16.9 ns, ss_cold |
+| bbm_gap, all twelve moves | at least 0 ns | 2.76 | 4.03 | 5.72 | 2.67 | 2.67 ns, ff_hot |
+| bbm_gap_mismatch, 10 samples | at least 0 ns | | | | 2.39 to 2.72 | 2.39 ns, ff_hot |
 | i_static, every state | at most 0.5 uA | 0.012 | | | | 0.012 uA, tt |
-| dc_rf, tx1 and tx2 | at most 50 mV | 4.7 | 8.8 | 1.3 | 11.0 | 11.0 mV, ff_hot |
+| dc_rf, tx1 and tx2 | at most 50 mV | 0.76 | 1.91 | 0.51 | 5.32 | 5.32 mV, ff_hot |
 | function_tt, function | 4 of 4 windows | 4 | 4 | 4 | 4 | 4 |
-| model_p1db, both TX paths | at most 1 dB | 0.018 | 0.056 | 0.101 | 0.019 | 0.10 dB, ss_cold |
+| model_p1db, both TX paths | at most 1 dB | 0.040 | 0.019 | 0.072 | 0.016 | 0.072 dB, ss_cold |
 
-The model_p1db row comes from `signoff run signoff/dpdt.toml -j 2` on 131d53f, which ended SIGNOFF
-PASS, and compares the envelope model with the circuit files (doc/model.md). Insertion loss is the
-worst point of 2.40 to 2.50 GHz. The two antennas read the same to
-0.005 dB, because the circuit files are symmetric. The switching time and the gap are the worst of
-the twelve moves: every MODE edge, every SEL edge and both pins together. The slowest moves are
-those into a TX state (rx2 to tx1 at 14.4 ns, SEL edges in TX mode at 13.9 to 14.0 ns, at
-ss_cold). Note that the SPDT's switching time grew by about 18 % once drawn, which would put the
-DPDT near 17 ns.
+Insertion loss is the worst point of 2.40 to 2.50 GHz. The two antennas read the same within
+0.003 dB, because the core is mirrored about the TX-RX axis. The switching time and the gap are
+the worst of the twelve moves: every MODE edge, every SEL edge and both pins together. Drawn, the
+switching time grew from 14.4 to 16.9 ns at ss_cold, about the 18 % that the SPDT's grew, mostly
+in the decoder's wiring (doc/layout.md), and it keeps 3.1 ns to its limit.
 
-Against the plan's budget the DPDT spends more of its margin than planned. TX to ANT reads 1.45 dB
-at ss_hot against a budget of 1.16 dB without margin, and ANT to RX 1.57 dB against 1.43 dB. The
-2 kohm holds cost 0.12 dB in TX mode against 5 kohm, and the estimated wire loads stand in for a
-drawing that does not exist yet.
+Against the plan's budget the DPDT spends more of its margin than planned (doc/budget.md). TX to
+ANT reads 1.40 dB against a budget of 1.16 dB without margin, and ANT to RX 1.59 dB against
+1.43 dB; the off arms' resistor loading and the drawn wiring are over their shares. ant_iso keeps
+9.7 dB over its limit but misses its 30 dB goal by 0.3 dB at ss_hot.
 
-The idle antenna looks into its on shunt and reads 6.1 to 8.5 dB of return loss (6.1 to 8.4 dB
-with the 100 fF pad). It has no row: the specification's return-loss row covers the antenna port
-in use. With the pad, the active antenna reads 12.6 dB worst (ss_hot).
+The idle antenna looks into its on shunt and reads 8.5 to 11.0 dB of return loss. It has no row:
+the specification's return-loss row covers the antenna port in use. With the 100 fF pad, the
+active antenna reads 12.4 dB worst (ss_hot).
 
 The DC of the DC-blocked RF nodes at 15 dBm is the largest of TX, ANT1, ANT2 and RX in both TX
 states. It is taken at reltol 1e-5, because at the default tolerance the bench reads the
-simulator's own error (Design failures). With 5 kohm holds at TX and the antennas it would read
-24 mV at ff_hot.
+simulator's own error (Design failures), and abstol 10 pA, without which the run on the drawn core
+stops at its first points. On the circuit files it read 11.0 mV at ff_hot; drawn, Magic's well
+capacitors in place of the kit's diodes and the wiring give 5.3 mV.
 
-Static current is held at tt alone, as the specification states it. At ff_hot it is 2.0 uA, mostly
-the decoder's inverters leaking at 85 C, against the SPDT's 0.55 uA; no row limits it.
+Static current is held at tt alone, as the specification states it. On the circuit files it was
+2.0 uA at ff_hot, mostly the decoder's inverters leaking at 85 C, against the SPDT's 0.55 uA; no
+row limits it.
 
 P1dB over mismatch is not repeated on the DPDT. The SPDT's 10 samples of the same arms spread
 0.02 dB at ff_hot, against 9 dB of margin.
@@ -117,15 +114,15 @@ P1dB over mismatch is not repeated on the DPDT. The SPDT's 10 samples of the sam
 ## Hot switching
 
 dpdt_hotswitch moves SEL in TX mode with 15 dBm available at TX, both ways, and reads the peaks in
-the 20 ns after each edge. From `signoff sim signoff/dpdt.toml dpdt_hotswitch --corner
-tt,ss_hot,ss_cold,ff_hot --samples 0` on revision 08b5d58, peak volts:
+the 20 ns after each edge. From the datasheet's run, `signoff sim sweeps/dpdt_datasheet.toml
+dpdt_hotswitch --corner tt,ss_hot,ss_cold,ff_hot --samples 0` on 4ab60fd, extracted, peak volts:
 
 | Corner | RX, steady TX mode | RX, 20 ns after either edge | idle antenna, steady | antenna the edge leaves | antenna the edge makes | TX, steady | TX, 20 ns after either edge |
 |---|---|---|---|---|---|---|---|
-| tt | 0.016 V | 0.016 V | 0.035 V | 1.53 V | 1.52 V | 1.74 V | 3.03 V |
-| ss_hot | 0.019 V | 0.019 V | 0.044 V | 1.50 V | 1.49 V | 1.77 V | 3.06 V |
-| ss_cold | 0.016 V | 0.016 V | 0.033 V | 1.53 V | 1.51 V | 1.74 V | 3.09 V |
-| ff_hot | 0.017 V | 0.017 V | 0.038 V | 1.51 V | 1.50 V | 1.75 V | 2.99 V |
+| tt | 0.015 V | 0.015 V | 0.047 V | 1.54 V | 1.52 V | 1.72 V | 3.01 V |
+| ss_hot | 0.019 V | 0.019 V | 0.057 V | 1.52 V | 1.49 V | 1.75 V | 3.06 V |
+| ss_cold | 0.016 V | 0.016 V | 0.047 V | 1.54 V | 1.51 V | 1.72 V | 3.10 V |
+| ff_hot | 0.016 V | 0.016 V | 0.048 V | 1.52 V | 1.50 V | 1.73 V | 2.95 V |
 
 The antenna that an edge leaves carries its own swing until its stack breaks, so its peak is the
 steady TX-mode level; the antenna that an edge makes shows no overshoot over its steady 1.49 to
@@ -138,15 +135,9 @@ sees on its MODE edges.
 
 ## Compute
 
-The whole configuration took 1.8 minutes on 8 cores and 11.5 CPU-minutes in the CI run
-(doc/compute.md). The circuit files
-simulate faster than the SPDT's merged extraction, whose matrix Magic's coupling capacitors make
-dense: a p1db staircase of 21 steps takes about 40 s against about 100 s for the SPDT's 18. The
-switching bench steps at 1/40 of a period, which reads every move within 0.08 ns of 1/80 for 60 %
-of the time, and the break-before-make gap comes from a bench without tones at 50 ps steps, a
-quarter of the switching bench's time. With the tones on the gap reads 1.95 ns against 2.03 ns at
-ff_hot, from the gate means' ripple.
-
-The model bench dpdt_model adds about 80 CPU-seconds a corner, mostly its four staircases. With
-it, `signoff run signoff/dpdt.toml -j 2` took 21.7 CPU-minutes on this machine against 15.4 for
-the same command on 56a2087 before the model, both with other work on the machine.
+In the CI run of 4ab60fd the configuration's benches and checks are in the CPU table of
+doc/compute.md. The drawn core's merged netlist is the costly part: its coupling capacitors tie
+the matrix together, and two options of the merged form keep it fast (doc/layout.md, DPDT core).
+The switching bench steps at 1/40 of a period, and the break-before-make gap comes from a bench
+without tones at 50 ps steps. The model bench dpdt_model runs its own gates, switching and two
+staircases a corner, about 6.5 minutes at ss_cold on the drawn blocks (doc/model.md).

@@ -245,29 +245,25 @@ south pads come within 1.5 um.
 
 ### Sign-off
 
-`make layout-dpdt-driver && signoff run signoff/dpdt_driver.toml -j 2` on e15dc57 ended in SIGNOFF
-PASS after 4.4 minutes (8.5 CPU-minutes): no DRC error in the KLayout deck or in Magic's full rules,
-LVS matches 52 devices and 12 ports, and Magic's RC extraction holds 414.5 fF and 4,530 resistors
-of wiring. The one row, bbm_gap_dpdt_driver, is the break-before-make gap at the arm gates over the
-twelve moves of MODE and SEL, with the extracted decoder driving the schematic core
-(circuits/dpdt_core.spice and the arm files). Its testbench, benches/dpdt_driver_gates.spice, adds
-the core's files to benches/dpdt_gates.spice, and meas/dpdt_switching_post.tcl reads it as for the
-DPDT's own bbm_gap row. The schematic column comes from the same testbench with the decoder's
-circuit file, `signoff sim signoff/dpdt_driver.toml dpdt_driver_gates --corner
-tt,ss_hot,ss_cold,ff_hot --schematic --samples 0 -j 2` on e15dc57.
+`signoff run signoff/dpdt_driver.toml` ends SIGNOFF PASS: no DRC error in the KLayout deck or in
+Magic's full rules, LVS matches 52 devices and 12 ports, and Magic's RC extraction holds 414.5 fF
+and 4,530 resistors of wiring. The one row, bbm_gap_dpdt_driver, is the break-before-make gap at
+the arm gates over the twelve moves of MODE and SEL, with the extracted decoder driving the drawn
+core as its load (benches/dpdt_gates.spice, read by meas/dpdt_switching_post.tcl as for the DPDT's
+own bbm_gap row). The core is listed in the configuration with its merged netlist, so its own
+checks run again there. In the CI run of 4ab60fd the gap reads 2.66 ns at worst (ff_hot) and
+5.74 ns at most (ss_cold), extracted. An earlier run with the decoder's first drawing driving the
+core's circuit files (`signoff run signoff/dpdt_driver.toml -j 2` on e15dc57) gave 2.88 to
+5.88 ns, against 2.03 to 4.49 ns with the decoder's circuit file. The drawn gap is wider because
+each delay node carries 8 to 14 fF of wiring and each extra resistor segment adds its end
+resistance, so every enable also turns on later than on the schematic: the DPDT's worst switching
+time went from 14.4 ns on the circuit files to 16.9 ns drawn (ss_cold, limit 20 ns).
 
-| Corner | bbm_gap_dpdt_driver (ns), limit 0, extracted | Schematic decoder (ns) | Run time, extracted (s) |
-|---|---|---|---|
-| tt | 3.03 | 2.06 | 126 |
-| ss_hot | 4.27 | 3.10 | 131 |
-| ss_cold | 5.88 | 4.49 | 114 |
-| ff_hot | 2.88 | 2.03 | 121 |
-
-The drawn gap is 0.85 to 1.40 ns wider. Each delay node carries 8 to 14 fF of wiring, and each
-extra resistor segment adds its end resistance, so every enable also turns on later than on the
-schematic. The DPDT's switching time has not been run with the drawn decoder. Each run on the
-extraction takes about 2 minutes against a few seconds on the circuit file, because Magic splits
-the supply rails and guard rings into most of the wiring resistors (3,225 on vss and 669 on vdd).
+Each run on Magic's own netlist of the decoder takes about a minute against a few seconds on the
+circuit file, because Magic splits the supply rails and guard rings into 3,894 of the 4,530
+wiring resistors (3,225 on vss and 669 on vdd). The DPDT's benches therefore read a merged form
+with ideal supplies (`make layout-dpdt-driver`), which at ff_hot and ss_cold moved the worst gap by
+0.01 ns against Magic's netlist and took 40 s against 61 s for the pair of runs.
 
 ## DPDT core
 
@@ -303,11 +299,11 @@ rises outside the ANT2 shunt's rails.
 | vss | metal3 | VSS bar, bottom |
 
 The core measures 235.2 x 280.1 um (65,887 um2, 0.066 mm2). `signoff run signoff/dpdt_core.toml`
-ends SIGNOFF PASS: no DRC error, LVS matches 113 devices and 14 ports, Magic finds 5498 fF of
+ends SIGNOFF PASS: no DRC error, LVS matches 113 devices and 14 ports, Magic finds 5650 fF of
 wiring capacitance, and the one row, the worse of the two TX paths' insertion loss of the core
-alone with 50 ohm ports (benches/dpdt_core_sparam.spice), reads 1.42 dB at worst (limit 1.8). The
-two TX paths agree within 0.001 dB at every corner. These figures come from that run on commit
-50b7025, extracted.
+alone with 50 ohm ports (benches/dpdt_core_sparam.spice), reads 1.42 dB at worst (ff_hot, limit
+1.8). The two TX paths agree within 0.002 dB at every corner. These figures come from that run in
+the CI run of 4ab60fd, extracted.
 
 The merged netlist of this core differs from the SPDT's in two ways, both options of
 layout/merge_fingers.tcl. First, it ties the substrate pin of every poly resistor to vss. Magic

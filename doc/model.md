@@ -261,6 +261,23 @@ made twice, and when the model writes anything but finite numbers. A run leaves 
 package, both gain curves of each path (am_am_model.dat, am_am_transistors_ant1.dat and
 am_am_transistors_ant2.dat) and the model's record of the moves (model_switching.dat).
 
+### Model against the drawn blocks
+
+With the core and the decoder drawn, the bench reads their merged extractions through
+$SIGNOFF_NETLIST without a change. The figures come from `signoff run signoff/dpdt.toml` in the
+CI run of 4ab60fd, which ended SIGNOFF PASS, extracted. The two paths agree within 0.01 dB, so
+each corner shows ANT1.
+
+| Corner | P1dB, transistors | P1dB, model | Error (limit 1 dB, goal 0.5) | VSAT | P | Fit rms | TX to ANT gain |
+|---|---|---|---|---|---|---|---|
+| tt | 24.57 dBm | 24.53 dBm | 0.040 dB | 5.76 V | 1.67 | 0.011 dB | -1.35 dB |
+| ss_hot | 25.19 dBm | 25.21 dBm | 0.019 dB | 6.26 V | 1.62 | 0.008 dB | -1.46 dB |
+| ss_cold | 24.98 dBm | 25.04 dBm | 0.072 dB | 5.81 V | 1.84 | 0.011 dB | -1.32 dB |
+| ff_hot | 23.92 dBm | 23.90 dBm | 0.016 dB | 5.55 V | 1.54 | 0.010 dB | -1.46 dB |
+
+The error column is the larger of the two paths'. On the drawn blocks the bench takes about
+6.5 minutes at ss_cold (one `signoff sim signoff/dpdt.toml dpdt_model --corner ss_cold` run outside CI on the same drawn blocks).
+
 ### Model against schematic
 
 The figures come from `signoff run signoff/dpdt.toml -j 2` on revision 131d53f, with dpdt_core
