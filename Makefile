@@ -132,7 +132,7 @@ datasheet: build/venv/plot.done
 	$(PYTHON) datasheet/dpdt_band.py $(DATASHEET)/dpdt_band/spec/dpdt_band doc/dpdt_band.png
 	$(PYTHON) datasheet/dpdt_switching.py $(DATASHEET)/dpdt_switching/spec/dpdt_switching/ss_cold/dpdt_switching.dat \
 	    doc/dpdt_switching.png --title "SEL toggled at ss_cold, 0 dBm tones, extracted"
-	$(PYTHON) datasheet/gain.py doc/dpdt_gain.png --transistors am_am_transistors_ant1.dat \
+	$(PYTHON) datasheet/gain.py doc/dpdt_gain.png --points --transistors am_am_transistors_ant1.dat \
 	    $(foreach corner,$(subst $(comma), ,$(DATASHEET_CORNERS)),$(DATASHEET)/dpdt_model/spec/dpdt_model/$(corner))
 	$(PYTHON) layout/plot.py build/layout/dpdt.gds doc/dpdt.png
 	python3 datasheet/summary.py $(DATASHEET) $(DATASHEET)/dpdt_summary.md $(DPDT_DATASHEET_BENCHES) dpdt_switching

@@ -29,6 +29,8 @@ def main():
                              "the folder's name is the corner")
     parser.add_argument("--transistors", default="am_am_transistors.dat",
                         help="the transistors' file in each run folder (the DPDT's: am_am_transistors_ant1.dat)")
+    parser.add_argument("--points", action="store_true",
+                        help="the transistors' steps as points alone, for a staircase with a gap")
     args = parser.parse_args()
 
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
@@ -36,7 +38,7 @@ def main():
         corner = run.name
         colour = COLOURS.get(corner, f"C{index}")
         pin, gain = read(run / args.transistors)
-        axes.plot(pin, gain, color=colour, marker="o", markersize=2.5, linewidth=1.2,
+        axes.plot(pin, gain, color=colour, marker="o", markersize=2.5, linewidth=0 if args.points else 1.2,
                   label=f"{corner} transistors")
         pin, gain = read(run / "am_am_model.dat")
         axes.plot(pin, gain, color=colour, linestyle="--", linewidth=1.0, label=f"{corner} model")

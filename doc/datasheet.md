@@ -413,18 +413,19 @@ TX mode carries 0.047 to 0.057 V peak.
 ## Plots
 
 S21 and return loss at both antennas in each of the four states from 2.3 to 2.6 GHz at every
-corner, extracted (dpdt_band bench). The idle antenna's return loss is dashed:
+corner, extracted (`make datasheet`, dpdt_band bench). The idle antenna's return loss is dashed:
 
 ![DPDT band](dpdt_band.png)
 
-Gain against available input power, TX to ANT1, at every corner: the transistors' staircase and
-the fitted model beside it (dpdt_model bench):
+Gain against available input power, TX to ANT1, at every corner: the transistors' steps, the
+small-signal reference and the fine steps near the 1 dB point, with the fitted model beside them
+(the dpdt_model bench's runs in the CI run of 4ab60fd):
 
 ![DPDT gain against input power](dpdt_gain.png)
 
 The envelopes at the antennas and at RX over a SEL edge in TX mode and in RX mode at ss_cold, the
-slowest corner (dpdt_switching bench). In RX mode the new antenna's tone starts 2 ns before the
-pins move:
+slowest corner (the dpdt_switching bench's run in the CI run of 4ab60fd). In RX mode the new
+antenna's tone starts 2 ns before the pins move:
 
 ![DPDT switching at ss_cold](dpdt_switching.png)
 
