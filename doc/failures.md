@@ -138,6 +138,16 @@ its own in the vss wiring, which the elimination of the wiring nodes then tied d
 substrate pins tied to vss in the DPDT's merged form (1078 resistors, 35 s for dpdt_gates and
 dpdt_sparam together). Figures moved by under 0.001 dB in insertion loss and 0.02 dB in ant_iso.
 
+**The DPDT's function bench still took 9 minutes a run on the drawn core.** With KLU and the
+substrate pins on vss, dpdt_function at tt ran 9 minutes against 13 s on the circuit files, and
+the whole configuration took 84 CPU-minutes. Cause: Magic's coupling capacitors from the long vdd
+and enable rails to the RF nets tied the matrix together, so its factors filled in. Grounding
+every coupling under 1 fF instead moved il_tx by 0.06 dB and split the two antennas by 0.015 dB.
+Fix: every coupling to vdd or an enable goes to vss, since the supply and the decoder's output
+stages hold those nets at AC ground (1.5 minutes a run, figures within 0.001 dB). The same run
+also stopped at its first time points in dpdt_dcbias (reltol 1e-5 on the drawn core, fixed with
+abstol 10 pA) and at 28 ns in one switching run at ff_hot, which ran through on the new form.
+
 **The diode form of the DPDT's core stopped at ss_cold.** With Magic's well capacitors replaced by
 the kit's diodes, the p1db run from TX to ANT1 at ss_cold stopped with a time step too small 0.4 ns
 into the 24.5 dBm step, as the SPDT's diode form did at ff_hot. Fix: none; Magic's form, which is
