@@ -8,42 +8,72 @@ as the machine has cores.
 ## CPU table
 
 `bash .ci/run` times each `signoff run` with /usr/bin/time and prints the table below with
-datasheet/cpu_table.tcl, which generates it; it is copied here from the CI run of 08b5d58 in a
-clean clone with an empty HOME on 8 cores. That run ended SIGNOFF PASS on all five
-configurations in 13 min 38 s of wall time and 61.1 CPU-minutes for the whole of `.ci/run`
-(3613 s user and 52 s system), so a machine with two cores needs about 31 minutes. A bench's minutes are the sum of its runs' wall
-times, one thread each; a configuration's own line is its measured CPU, layout and extraction
-checks and fault rebuilds included.
+datasheet/cpu_table.tcl, which generates it; it is copied here from the CI run of 4ab60fd in a
+clean clone with an empty HOME on 8 cores, the first with the DPDT drawn. That run ended SIGNOFF
+PASS on all eight configurations, in 41 min 20 s of wall time and 167.0 CPU-minutes for the whole
+of `.ci/run`. Note that the machine also ran the DPDT's crossings and datasheet runs, four to five
+threads more, through the whole run, so its wall time is not CI's alone: at 167 CPU-minutes on
+8 cores the run needs about 21 minutes when the machine is its own, and a machine with two cores
+about 84 minutes, inside CI's 120. A bench's minutes are the sum of its runs' wall times, one
+thread each, so they too are stretched where threads shared a core; a configuration's own line is
+its measured CPU, layout and extraction checks and fault rebuilds included.
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| ctrl_driver | driver_load | 4 | 0.4 |
-| ctrl_driver | whole configuration, CPU (0.2 min wall) | | 0.6 |
-| dpdt | dpdt_dcbias | 4 | 3.5 |
-| dpdt | dpdt_function | 4 | 0.6 |
-| dpdt | dpdt_gates | 14 | 1.1 |
-| dpdt | dpdt_idle | 1 | 0.0 |
-| dpdt | dpdt_p1db | 8 | 6.1 |
-| dpdt | dpdt_sparam | 4 | 0.0 |
-| dpdt | dpdt_switching | 4 | 0.9 |
-| dpdt | faults, rebuilt and rerun | 1 | 0.1 |
-| dpdt | whole configuration, CPU (1.8 min wall) | | 11.5 |
-| spdt | dcbias | 4 | 12.2 |
-| spdt | function | 4 | 3.1 |
-| spdt | idle | 1 | 0.0 |
-| spdt | model | 4 | 6.8 |
-| spdt | p1db | 14 | 17.1 |
-| spdt | sparam | 4 | 0.1 |
-| spdt | switching | 14 | 8.3 |
-| spdt | faults, rebuilt and rerun | 2 | 0.7 |
-| spdt | whole configuration, CPU (9.1 min wall) | | 46.1 |
-| spdt_top | function | 1 | 1.0 |
-| spdt_top | whole configuration, CPU (1.0 min wall) | | 1.2 |
+| ctrl_driver | driver_load | 4 | 0.8 |
+| ctrl_driver | whole configuration, CPU (0.3 min wall) | | 0.9 |
+| dpdt | dpdt_dcbias | 4 | 41.2 |
+| dpdt | dpdt_function | 4 | 6.5 |
+| dpdt | dpdt_gates | 14 | 5.3 |
+| dpdt | dpdt_idle | 1 | 0.2 |
+| dpdt | dpdt_model | 4 | 24.6 |
+| dpdt | dpdt_p1db | 8 | 32.6 |
+| dpdt | dpdt_sparam | 4 | 0.2 |
+| dpdt | dpdt_switching | 4 | 11.1 |
+| dpdt | faults, rebuilt and rerun | 2 | 2.7 |
+| dpdt | whole configuration, CPU (18.9 min wall) | | 95.8 |
+| dpdt_core | dpdt_core_sparam | 4 | 0.1 |
+| dpdt_core | faults, rebuilt and rerun | 1 | 0.3 |
+| dpdt_core | whole configuration, CPU (1.6 min wall) | | 2.1 |
+| dpdt_driver | dpdt_driver_gates | 4 | 2.5 |
+| dpdt_driver | whole configuration, CPU (0.9 min wall) | | 3.6 |
+| dpdt_top | dpdt_function | 1 | 0.7 |
+| dpdt_top | whole configuration, CPU (0.9 min wall) | | 1.6 |
+| spdt | dcbias | 4 | 13.7 |
+| spdt | function | 4 | 5.3 |
+| spdt | idle | 1 | 0.1 |
+| spdt | model | 4 | 13.3 |
+| spdt | p1db | 14 | 32.2 |
+| spdt | sparam | 4 | 0.2 |
+| spdt | switching | 14 | 15.1 |
+| spdt | faults, rebuilt and rerun | 2 | 0.9 |
+| spdt | whole configuration, CPU (13.3 min wall) | | 57.0 |
+| spdt_top | function | 1 | 1.1 |
+| spdt_top | whole configuration, CPU (1.2 min wall) | | 1.4 |
 | sw_core | core_sparam | 4 | 0.0 |
 | sw_core | faults, rebuilt and rerun | 1 | 0.1 |
-| sw_core | whole configuration, CPU (0.5 min wall) | | 0.6 |
-| all configurations | CPU | | 60.0 |
+| sw_core | whole configuration, CPU (0.8 min wall) | | 0.9 |
+| all configurations | CPU | | 163.4 |
+| make test | CPU (41.3 min wall) | | 167.0 |
+
+The DPDT's configurations took 103.1 CPU-minutes, the SPDT's 60.2. The largest single figures are
+the DPDT's dcbias (41.2 minutes, 2 x 240 ns at reltol 1e-5 a corner), its p1db over 8 runs and its
+model bench, whose own staircases and switching deck take about 6 minutes a corner. The CI run of
+08b5d58 gives the SPDT alone, before the DPDT was drawn:
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| spdt | dcbias | 4 | 12.2 |
+| spdt | p1db | 14 | 17.1 |
+| spdt | model | 4 | 6.8 |
+| spdt | switching | 14 | 8.3 |
+| spdt | whole configuration, CPU (9.1 min wall) | | 46.1 |
 | make test | CPU (13.6 min wall) | | 61.1 |
+
+The SPDT's own figures rose from 46.1 to 57.0 CPU-minutes between the two runs with no change to
+its circuits or benches, which we put down to the shared cores.
+
+Before the DPDT was drawn, in the CI run of 08b5d58:
 
 The SPDT's four configurations took 48.5 CPU-minutes against 145.8 in the same kind of run of
 492d6d9 on this machine (23 min 58 s of wall time; the figure of 183 CPU-minutes came from a run
