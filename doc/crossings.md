@@ -18,7 +18,7 @@ sign-off run, and recorded here.
 sweeps/crossing_corners.toml holds them. sweeps/crossings.toml includes it with
 signoff/spdt.toml, and sweeps/dpdt_crossings.toml with signoff/dpdt.toml, so the crossings run
 the netlists that the sign-off judges: for the SPDT the drawn core's merged extraction and the
-drawn driver's extraction, for the DPDT its circuit files with the estimated wire loads. `make
+drawn driver's extraction, for the DPDT the merged extractions of its drawn core and decoder. `make
 crossings` runs sparam, dcbias, p1db, switching, function and idle of the SPDT, then every DPDT
 bench, at all seven, and writes the tables to build/crossings, build/dpdt_crossings and
 build/dpdt_crossings_p1db.
@@ -50,7 +50,39 @@ The cold crossings, which read 44.9 and 46.4 mV of dc_rf at the default toleranc
 The static current row is held at tt alone. At the crossings the idle bench reads up to 1.20 uA
 (ff_hv_hot_res_low, the driver's inverters leaking at 1.98 V and 85 C).
 
-## DPDT, circuit files
+## DPDT, drawn
+
+The figures come from `signoff sim sweeps/dpdt_crossings.toml dpdt_sparam dpdt_dcbias
+dpdt_switching dpdt_gates dpdt_function dpdt_idle` and `signoff sim sweeps/dpdt_crossings.toml
+dpdt_p1db --at sel=0,1` at all seven crossings, each with two threads, on the decks and drawn
+blocks of 4ab60fd while other runs shared the machine. They are extracted. Every row was met at
+every crossing where it ran, but the DC of the RF nodes did not run at ff_hv_cold_res_high (below).
+
+| Row | Limit | Worst | Where | Range over the crossings |
+|---|---|---|---|---|
+| il_tx1, il_tx2 | at most 1.8 dB | 1.534 dB | ss_hot_res_low | 1.046 to 1.534 |
+| il_rx1, il_rx2 | at most 2.0 dB | 1.710 dB | ss_hot_res_low | 1.118 to 1.710 |
+| iso_tx | at least 20 dB | 39.3 dB | ss_hot_res_low | 39.3 to 44.6 |
+| ant_iso | at least 20 dB | 29.8 dB | ss_hot_res_low | 29.8 to 34.5 |
+| rl_ant | at least 10 dB | 14.1 dB | ss_hot_res_low | 14.1 to 14.5 |
+| p1db_ant1, p1db_ant2 | at least 15 dBm | 23.89 dBm | ff_hot_res_high | 23.89 to 25.17 |
+| t_switch | at most 20 ns | 15.2 ns | ff_hot_res_high | 10.3 to 15.2 |
+| bbm_gap | at least 0 ns | 1.59 ns | ff_hv_hot_res_low | 1.59 to 4.53 |
+| dc_rf | at most 50 mV | 6.5 mV | ff_hot_res_high | 0.27 to 6.5, six crossings |
+| function | 4 of 4 | 4 | every crossing | 4 |
+
+The dcbias run at ff_hv_cold_res_high stopped at its first time points with a time step too
+small, as the sign-off corners did before abstol was raised to 10 pA (Design failures), so dc_rf
+has no figure there from the bench. A copy of that run's deck with abstol at 100 pA, run by hand with ngspice outside signoff,
+ran through and read 0.29 mV, as the other cold crossings do. The bench itself keeps 10 pA, which
+the four sign-off corners pass with; the crossing stays without a figure from the bench.
+
+The static current row is held at tt alone, as the specification states it. At the crossings the
+idle bench reads up to 4.3 uA at ff_hv_hot (the decoder's inverters leaking at 1.98 V and 85 C),
+2.0 uA at ff_hot_res_high, and under 0.03 uA at the cold crossings and at ss_hot_res_low.
+
+## DPDT, circuit files, before the drawing
+
 
 The figures come from `signoff sim sweeps/dpdt_crossings.toml dpdt_sparam dpdt_dcbias
 dpdt_switching dpdt_gates dpdt_function dpdt_idle` (1 min 13 s on eight threads, 9 CPU-minutes)

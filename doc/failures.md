@@ -148,6 +148,12 @@ stages hold those nets at AC ground (1.5 minutes a run, figures within 0.001 dB)
 also stopped at its first time points in dpdt_dcbias (reltol 1e-5 on the drawn core, fixed with
 abstol 10 pA) and at 28 ns in one switching run at ff_hot, which ran through on the new form.
 
+**dpdt_dcbias stopped at one crossing.** At ff_hv_cold_res_high the run stopped at its first
+time points with a time step too small, as the sign-off corners had at abstol 1 pA. Cause: the
+same start at reltol 1e-5 on the drawn core, which 10 pA cures at the sign-off corners but not
+there. Fix: none in the bench yet; a copy of the run with abstol 100 pA ran through and read
+0.29 mV (doc/crossings.md).
+
 **The diode form of the DPDT's core stopped at ss_cold.** With Magic's well capacitors replaced by
 the kit's diodes, the p1db run from TX to ANT1 at ss_cold stopped with a time step too small 0.4 ns
 into the 24.5 dBm step, as the SPDT's diode form did at ff_hot. Fix: none; Magic's form, which is
