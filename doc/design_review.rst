@@ -228,8 +228,10 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - The CPU table of each CI run (doc/compute.md). The CI run of 08b5d58 took 61.1 CPU-minutes
        with the DPDT on its circuit files, every locked figure within 0.02 dB or 0.05 ns of the run
        of 492d6d9. With the DPDT drawn, its merged core ties its resistors' substrate pins and its
-       couplings to the supplies and enables to vss, and its transient decks use KLU: the CI run of
-       4ab60fd is in doc/compute.md. Met.
+       couplings to the supplies and enables to vss, and its transient decks use KLU. The CI runs
+       of 4ab60fd and 3cb0ffa took 167 and 183 CPU-minutes, under 200 (met), but 40 minutes of
+       wall time on 8 cores against 30, with other runs on the machine (unmet, in
+       signoff/pending; doc/compute.md).
    * - DR22
      - A shunt coil's loss was budgeted at 10 log10 instead of 20 log10(1 + 25 G), half its value,
        and ind_03_90 would put RX mode at 2.18 dB.
