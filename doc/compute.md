@@ -73,7 +73,7 @@ model bench, whose own staircases and switching deck take about 6 minutes a corn
 The SPDT's own figures rose from 46.1 to 57.0 CPU-minutes between the two runs with no change to
 its circuits or benches, which we put down to the shared cores.
 
-A second clean-clone CI run, of 3cb0ffa (documents only changed since 4ab60fd), ended SIGNOFF PASS
+A second clean-clone CI run, of 3cb0ffa (documents, plots and the datasheet's plotting changed since 4ab60fd), ended SIGNOFF PASS
 on all eight configurations in 39 min 48 s and 183.0 CPU-minutes (dpdt 114.0, 20.9 minutes of wall
 time; spdt 54.5), with the DPDT's crossings running beside it for its first 20 minutes or so. The
 CPU budget holds (under 200, about 92 minutes on two cores), but the 30 minutes on 8 cores is not
