@@ -449,3 +449,41 @@ proc rail_label {name x y1 y2 {index ""}} {
     set half [expr {$rail_half - 0.1}]
     port_label $name m3 [expr {$x - $half}] [expr {$y - 0.5}] [expr {$x + $half}] [expr {$y + 0.5}] $index
 }
+
+# Top cells: blocks read from their GDS, placed by the lower left corner of their bounding boxes,
+# and found by their labels
+
+proc via {kind x y half} {
+    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+    sky130::${kind}_draw
+}
+
+proc bbox_of {cell} {
+    load $cell
+    select top cell
+    lmap value [box values] {expr {$value * 0.005}}
+}
+
+# A cell's label as x1 y1 x2 y2 in its own um
+proc label_of {cell name} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $name
+    set found [lmap value [box values] {expr {$value * 0.005}}]
+    if {$found eq {0.0 0.0 0.0 0.0}} { error "no label $name in $cell" }
+    return $found
+}
+
+proc centre_of {area} {
+    lassign $area x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+proc place_corner {cell x y} {
+    set bbox [bbox_of $cell]
+    load [set ::top]
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell
+    return $bbox
+}

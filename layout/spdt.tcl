@@ -2,48 +2,13 @@
 
 source layout/draw.tcl
 set out build/layout
+set top spdt
 gds read $out/sw_core.gds
 gds read $out/ctrl_driver.gds
-
-proc via {kind x y half} {
-    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
-        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
-    sky130::${kind}_draw
-}
 
 proc port_on {name layer x1 y1 x2 y2 index} {
     rect $layer $x1 $y1 $x2 $y2
     port_label $name $layer $x1 $y1 $x2 $y2 $index
-}
-
-proc bbox_of {cell} {
-    load $cell
-    select top cell
-    lmap value [box values] {expr {$value * 0.005}}
-}
-
-# A cell's label as x1 y1 x2 y2 in its own um
-proc label_of {cell name} {
-    load $cell
-    box values 0 0 0 0
-    findlabel $name
-    set found [lmap value [box values] {expr {$value * 0.005}}]
-    if {$found eq {0.0 0.0 0.0 0.0}} { error "no label $name in $cell" }
-    return $found
-}
-
-proc centre_of {area} {
-    lassign $area x1 y1 x2 y2
-    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
-}
-
-# Instances, placed by the lower left corner of their bounding boxes
-proc place_corner {cell x y} {
-    set bbox [bbox_of $cell]
-    load spdt
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell
-    return $bbox
 }
 
 # The core keeps its own coordinates, so its labels hold in the top cell too
