@@ -13,7 +13,7 @@ RMODE modein mode 500
 XDUT tx ant rx mode vdd 0 spdt
 
 * the user's DC blocks, 5 pF (13 ohm at 2.45 GHz): the DC at TX and ANT then rests on the IP's
-* own hold resistors alone, and settles within 100 ns
+* own hold resistors alone, and settles within 160 ns
 VRAMP ramp 0 PWL(0 0 5n 1)
 BEMF emf 0 V = aemf*v(ramp)*sin(2*pi*fc*time)
 RSRC emf txs 50
@@ -34,12 +34,14 @@ XLNA rx 0 lna_input
 
 .control
 set num_threads=1
-tran 5.1020408163p 400n 0 5.1020408163p
+* At ff_hot, TX read 14.139 mV over 160 to 180 ns, 14.143 mV over 180 to 200 ns and 14.137 to
+* 14.147 mV in every window from 220 to 400 ns, so the run stops at 200 ns.
+tran 5.1020408163p 200n 0 5.1020408163p
 * means over 49 whole periods (20 ns): the last window, and the one before to show settling
-meas tran tx_a avg v(tx) from=360n to=380n
-meas tran tx_b avg v(tx) from=380n to=400n
-meas tran ant_b avg v(ant) from=380n to=400n
-meas tran rx_b avg v(rx) from=380n to=400n
+meas tran tx_a avg v(tx) from=160n to=180n
+meas tran tx_b avg v(tx) from=180n to=200n
+meas tran ant_b avg v(ant) from=180n to=200n
+meas tran rx_b avg v(rx) from=180n to=200n
 let dc_tx_mv = 1000*tx_b
 let dc_ant_mv = 1000*ant_b
 let dc_rx_mv = 1000*rx_b

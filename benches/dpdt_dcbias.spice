@@ -47,14 +47,18 @@ set num_threads=1
 * settles within 0.1 mV by 200 ns. On the drawn core at tt the worst node reads 1.00 mV at a
 * step of 5.1 ps and 0.76 mV at 10.2 ps, which takes a fifth less time.
 * On the drawn core the run stops at its first time points at reltol 1e-5 unless abstol is
-* raised from 1 pA to 10 pA, still under a millionth of the holds' microamperes.
-option reltol=1e-5 abstol=1e-11
+* raised from 1 pA: at 10 pA it still stopped at the crossing ff_hv_cold_res_high, and 100 pA,
+* under a ten-thousandth of the holds' microamperes, runs there.
+* At ff_hot, 20 ns means of TX read 5.40 mV from 40 ns and 5.25 to 5.32 mV in every window from
+* 80 to 240 ns; at ss_hot 1.95 to 1.98 mV over 100 to 120 ns and 1.87 to 1.93 mV after. So the run
+* stops at 120 ns.
+option reltol=1e-5 abstol=1e-10
 set step = 10.2040816327p
-set stop = 240n
-set early_from = 200n
-set early_to = 220n
-set late_from = 220n
-set late_to = 240n
+set stop = 120n
+set early_from = 80n
+set early_to = 100n
+set late_from = 100n
+set late_to = 120n
 
 let high = @vmode[dc]
 let stop_time = $stop

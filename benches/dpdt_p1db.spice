@@ -47,7 +47,7 @@ set num_threads=1
 
 * the p1db bench's staircase
 let stair_first = 4
-let stair_coarse_first = 5
+let stair_coarse_first = 15
 let stair_coarse = 2
 let stair_fine = 0.5
 let stair_fine_below = 0.2

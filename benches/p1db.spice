@@ -39,12 +39,13 @@ BMIXQ mixq 0 V = v(ant)*cos(2*pi*2.45e9*time)
 .control
 set num_threads=1
 
-* staircase: a 4 dBm reference, 2 dB steps on odd levels (15 dBm among them, where the shares
-* are read) until the gain is 0.2 dB down, then 0.5 dB steps until one step past 1 dB
+* staircase: a 4 dBm reference, then 2 dB steps from 15 dBm (where the shares are read) until
+* the gain is 0.2 dB down, then 0.5 dB steps until one step past 1 dB. The gain moved 0.035 dB
+* from 4 to 15 dBm at ff_hot, so there are no steps between them.
 * The 0.02 dB over 1 dB leaves room for the post script's own DFT: the step before may hold the
 * crossing, never the step after. A 2 dB step that moves the gain 0.5 dB fails the run.
 let stair_first = 4
-let stair_coarse_first = 5
+let stair_coarse_first = 15
 let stair_coarse = 2
 let stair_fine = 0.5
 let stair_fine_below = 0.2
