@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top rx-wiring
+.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top rx-wiring matched-hot match-plot
 
 all: sim
 
@@ -34,6 +34,13 @@ crossings:
 esd: layout
 	signoff sim sweeps/esd.toml esd_p1db --corner ff_hot,ss_cold --samples 0 -j 2 --out build/esd
 	@echo; cat build/esd/spec/table.md
+
+# the matched configurations at 85 C with the coil's series resistance 23 % up, once outside CI
+matched-hot: layout layout-dpdt-driver
+	signoff sim sweeps/spdt_matched_hot.toml spdt_matched_sparam spdt_matched_p1db spdt_matched_dcbias --corner ss_hot_coil,ff_hot_coil --samples 0 -j $(JOBS) --out build/matched_hot/spdt
+	@echo; cat build/matched_hot/spdt/spec/table.md
+	signoff sim sweeps/dpdt_matched_hot.toml dpdt_matched_sparam dpdt_matched_p1db dpdt_matched_dcbias --corner ss_hot_coil,ff_hot_coil --samples 0 -j $(JOBS) --out build/matched_hot/dpdt
+	@echo; cat build/matched_hot/dpdt/spec/table.md
 
 # isolation's budget terms at every corner, on the circuit files and on the drawn core
 ISO_CORNERS := tt,ss_hot,ss_cold,ff_hot
@@ -92,7 +99,13 @@ build/venv/plot.done:
 	build/venv/bin/pip install matplotlib klayout
 	touch $@
 
-datasheet: build/venv/plot.done
+# the antenna port's return loss with and without the coil at every corner, both switches
+match-plot: build/venv/plot.done
+	signoff sim signoff/spdt_matched.toml spdt_matched_sparam --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/spdt_matched_sparam
+	signoff sim signoff/dpdt_matched.toml dpdt_matched_sparam --corner $(DATASHEET_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/dpdt_matched_sparam
+	$(PYTHON) datasheet/match_rl.py $(DATASHEET)/spdt_matched_sparam/spec/spdt_matched_sparam $(DATASHEET)/dpdt_matched_sparam/spec/dpdt_matched_sparam doc/match_rl.png
+
+datasheet: build/venv/plot.done match-plot
 	@mkdir -p $(DATASHEET)
 	@set -e; for bench in $(DATASHEET_BENCHES); do \
 	    echo "signoff sim $(DATASHEET_CONFIG) $$bench --corner $(DATASHEET_CORNERS)"; \
@@ -272,13 +285,27 @@ model-parameters-dpdt:
 	cp build/model/dpdt_tt/spec/dpdt_model/tt/dpdt_parameters.sv models/dpdt_parameters.sv
 
 # every configuration, each timed for the CPU table (datasheet/cpu_table.tcl)
+# Two run at once on half the cores each, the longest first. One after another, each left most
+# cores idle behind its last few long runs.
+SIGNOFF_FIRST := dpdt spdt dpdt_matched spdt_matched
+SIGNOFF_LANES := 2
 signoff:
 	@mkdir -p build/cpu
-	@set -e; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
+	@configs="$(SIGNOFF_FIRST)"; \
+	for config in signoff/*.toml; do \
 	    name=$$(basename $$config .toml); \
-	    /usr/bin/time -f "%e %U %S" -o build/cpu/$$name.time signoff run $$config; \
-	done
+	    case $$config in *.limits.toml) continue;; esac; \
+	    case " $$configs " in *" $$name "*) continue;; esac; \
+	    configs="$$configs $$name"; \
+	done; \
+	cores=$$(( $(JOBS) / $(SIGNOFF_LANES) )); [ $$cores -ge 1 ] || cores=1; \
+	echo "signoff run on $$configs, $(SIGNOFF_LANES) at once with -j $$cores"; \
+	status=0; \
+	printf '%s\n' $$configs | xargs -P $(SIGNOFF_LANES) -I NAME sh -c \
+	    '/usr/bin/time -f "%e %U %S" -o build/cpu/NAME.time signoff run signoff/NAME.toml -j '$$cores' > build/cpu/NAME.log 2>&1; \
+	     code=$$?; echo "NAME: $$(tail -n 1 build/cpu/NAME.log)"; exit $$code' || status=1; \
+	for name in $$configs; do echo; cat build/cpu/$$name.log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "  (none)"; fi

@@ -5,6 +5,9 @@
 .include circuits/ant_match.spice
 .include benches/supply.spice
 
+* the coil's series-resistance rise, 0 at the sign-off corners (make matched-hot)
+.param coil_rs_rise=0
+
 XSUP vdd 0 supply
 VMODE modein 0 {vdd}
 RMODE modein mode 500
@@ -21,15 +24,29 @@ CPAD1 ant1 0 100f
 CPAD2 ant2 0 100f
 * the matches, taken off for the return loss without them by opening RMATCH1 and RMATCH2
 RMATCH1 ant1 antm1 1e-6
-XMATCH1 antm1 0 ant_match wmim=3.5
+XMATCH1 antm1 0 ant_match wmim=3.5 rs_rise={coil_rs_rise}
 RMATCH2 ant2 antm2 1e-6
-XMATCH2 antm2 0 ant_match wmim=3.5
+XMATCH2 antm2 0 ant_match wmim=3.5 rs_rise={coil_rs_rise}
+
+* the match alone, for its budget term: its conductance at a 50 ohm node
+VYM ym 0 dc 0 ac 0
+XYM ym 0 ant_match wmim=3.5 rs_rise={coil_rs_rise}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let high = @vmode[dc]
+
+* the coil's term, 20 log10(1 + 25 G), worst over the band
+alter vym acmag = 1
+ac lin 11 2.40e9 2.50e9
+let g = real(-i(vym))
+let x = vecmax(20*log10(1 + 25*g))
+set coil_term = $&x
+let x = vecmin(1/g)
+set coil_rp = $&x
+alter vym acmag = 0
 
 * tx1: TX to ANT1, ANT2 idle
 sp lin 11 2.40e9 2.50e9
@@ -112,6 +129,8 @@ let iso_tx = min($iso_tx1, $iso_tx2)
 let ant_iso = min(min($ant_iso_tx1, $ant_iso_tx2), min($ant_iso_rx1, $ant_iso_rx2))
 let rl_ant = min(min($rl_ant_tx1, $rl_ant_tx2), min($rl_ant_rx1, $rl_ant_rx2))
 
+echo "coil_term_db = $coil_term"
+echo "coil_rp_ohm = $coil_rp"
 echo "il_tx1_db = $il_tx1"
 echo "il_tx2_db = $il_tx2"
 echo "il_rx1_db = $il_rx1"

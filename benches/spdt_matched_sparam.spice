@@ -4,6 +4,9 @@
 .include circuits/ant_match.spice
 .include benches/supply.spice
 
+* the coil's series-resistance rise, 0 at the sign-off corners (make matched-hot)
+.param coil_rs_rise=0
+
 XSUP vdd 0 supply
 VMODE modein 0 {vdd}
 RMODE modein mode 500
@@ -16,13 +19,27 @@ XDUT tx ant rx mode vdd 0 spdt
 CPAD ant 0 100f
 * the match, taken off for the return loss without it by opening RMATCH
 RMATCH ant antm 1e-6
-XMATCH antm 0 ant_match
+XMATCH antm 0 ant_match rs_rise={coil_rs_rise}
+
+* the match alone, for its budget term: its conductance at a 50 ohm node
+VYM ym 0 dc 0 ac 0
+XYM ym 0 ant_match rs_rise={coil_rs_rise}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let high = @vmode[dc]
+
+* the coil's term, 20 log10(1 + 25 G), worst over the band
+alter vym acmag = 1
+ac lin 11 2.40e9 2.50e9
+let g = real(-i(vym))
+let x = vecmax(20*log10(1 + 25*g))
+set coil_term = $&x
+let x = vecmin(1/g)
+set coil_rp = $&x
+alter vym acmag = 0
 
 * TX mode
 sp lin 11 2.40e9 2.50e9
@@ -66,6 +83,8 @@ let x = vecmin(rl_ant_tx_pad[10,20])
 set rl_ant_tx_nocoil = $&x
 
 let rl_ant = min($rl_ant_tx, $rl_ant_rx)
+echo "coil_term_db = $coil_term"
+echo "coil_rp_ohm = $coil_rp"
 echo "il_tx_db = $il_tx"
 echo "il_rx_db = $il_rx"
 echo "iso_tx_db = $iso_tx"

@@ -56,7 +56,8 @@ The figures come from `signoff sim sweeps/dpdt_crossings.toml dpdt_sparam dpdt_d
 dpdt_switching dpdt_gates dpdt_function dpdt_idle` and `signoff sim sweeps/dpdt_crossings.toml
 dpdt_p1db --at sel=0,1` at all seven crossings, each with two threads, on the decks and drawn
 blocks of 4ab60fd while other runs shared the machine. They are extracted. Every row was met at
-every crossing where it ran, but the DC of the RF nodes did not run at ff_hv_cold_res_high (below).
+every crossing. The DC of the RF nodes at ff_hv_cold_res_high comes from a later run of the
+changed bench (below).
 
 | Row | Limit | Worst | Where | Range over the crossings |
 |---|---|---|---|---|
@@ -68,14 +69,14 @@ every crossing where it ran, but the DC of the RF nodes did not run at ff_hv_col
 | p1db_ant1, p1db_ant2 | at least 15 dBm | 23.89 dBm | ff_hot_res_high | 23.89 to 25.17 |
 | t_switch | at most 20 ns | 15.2 ns | ff_hot_res_high | 10.3 to 15.2 |
 | bbm_gap | at least 0 ns | 1.59 ns | ff_hv_hot_res_low | 1.59 to 4.53 |
-| dc_rf | at most 50 mV | 6.5 mV | ff_hot_res_high | 0.27 to 6.5, six crossings |
+| dc_rf | at most 50 mV | 6.5 mV | ff_hot_res_high | 0.27 to 6.5 |
 | function | 4 of 4 | 4 | every crossing | 4 |
 
 The dcbias run at ff_hv_cold_res_high stopped at its first time points with a time step too
-small, as the sign-off corners did before abstol was raised to 10 pA (Design failures), so dc_rf
-has no figure there from the bench. A copy of that run's deck with abstol at 100 pA, run by hand with ngspice outside signoff,
-ran through and read 0.29 mV, as the other cold crossings do. The bench itself keeps 10 pA, which
-the four sign-off corners pass with; the crossing stays without a figure from the bench.
+small on the decks of 4ab60fd, whose abstol was 10 pA (Design failures). The bench now runs at
+100 pA and stops at 120 ns. `signoff sim sweeps/dpdt_crossings.toml dpdt_dcbias --corner
+ff_hv_cold_res_high` on the bench of 1e012da ran through and read 0.28 mV (TX in tx2), extracted.
+The other six crossings' figures are those of the bench of 4ab60fd.
 
 The static current row is held at tt alone, as the specification states it. At the crossings the
 idle bench reads up to 4.3 uA at ff_hv_hot (the decoder's inverters leaking at 1.98 V and 85 C),

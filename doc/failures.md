@@ -151,8 +151,8 @@ abstol 10 pA) and at 28 ns in one switching run at ff_hot, which ran through on 
 **dpdt_dcbias stopped at one crossing.** At ff_hv_cold_res_high the run stopped at its first
 time points with a time step too small, as the sign-off corners had at abstol 1 pA. Cause: the
 same start at reltol 1e-5 on the drawn core, which 10 pA cures at the sign-off corners but not
-there. Fix: none in the bench yet; a copy of the run with abstol 100 pA ran through and read
-0.29 mV (doc/crossings.md).
+there. Fix: abstol 100 pA in the bench (1e012da), which runs there and reads 0.28 mV
+(doc/crossings.md).
 
 **The diode form of the DPDT's core stopped at ss_cold.** With Magic's well capacitors replaced by
 the kit's diodes, the p1db run from TX to ANT1 at ss_cold stopped with a time step too small 0.4 ns
