@@ -84,6 +84,21 @@ incr port_index
 lassign [centre_of $core_label(vss)] x y
 port_label vss m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] $port_index
 
+# Antenna matches
+# Each antenna's area stands on the core's west or east edge, centred on its ANT plate. The ANT
+# bar ends at the shunt column's plate, so a metal4 lead from the label carries it on over the
+# shunt's bank and rails to the area's edge, where the coil's lead will land. The core has no
+# other metal4 at that height.
+lassign $core_bbox core_west - core_east
+foreach name {ant1 ant2} side {w e} edge [list $core_west $core_east] {
+    lassign [centre_of $core_label($name)] x y
+    rect m4 $x [expr {$y - 2.0}] $edge [expr {$y + 2.0}]
+    lassign [coil_box $side $edge $y] x1 y1 x2 y2
+    set inner [expr {$side eq "w" ? $edge - $reserve_clearance : $edge + $reserve_clearance}]
+    reserve $name [expr {min($x1, $inner)}] $y1 [expr {max($x2, $inner)}] $y2
+}
+fix_boundary
+
 select top cell
 puts "dpdt: [lmap value [box values] {format %.2f [expr {$value * 0.005}]}]"
 gds write $out/dpdt.gds

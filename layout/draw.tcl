@@ -487,3 +487,67 @@ proc place_corner {cell x y} {
     getcell $cell
     return $bbox
 }
+
+# Antenna match footprint
+
+# The kit draws ind_05_125 as its test coil 2: an octagon 265 um across, with both terminal tabs
+# 5 um out on one side, which faces the switch. The band between the coil and the switch is kept
+# clear of the switch's shapes and takes the MIM capacitor and the coil's two leads.
+set coil_across 265.0
+set coil_depth 270.0
+set coil_keepout 30.0
+
+# The coil's box, its tabs towards the switch's edge on side n, e or w, centred at along
+proc coil_box {side edge along} {
+    global coil_across coil_depth coil_keepout
+    set half [expr {$coil_across / 2.0}]
+    switch $side {
+        n { list [expr {$along - $half}] [expr {$edge + $coil_keepout}] \
+                [expr {$along + $half}] [expr {$edge + $coil_keepout + $coil_depth}] }
+        e { list [expr {$edge + $coil_keepout}] [expr {$along - $half}] \
+                [expr {$edge + $coil_keepout + $coil_depth}] [expr {$along + $half}] }
+        w { list [expr {$edge - $coil_keepout - $coil_depth}] [expr {$along - $half}] \
+                [expr {$edge - $coil_keepout}] [expr {$along + $half}] }
+        default { error "no coil side $side" }
+    }
+}
+
+# The reserved area is marked with the fill block, a layer that makes no mask and that the chip's
+# metal fill must keep out of under the coil anyway. Magic locks that layer, so it is unlocked for
+# the paint. Magic leaves it out of the cell's bounding box, so the areas are kept for the boundary.
+# Magic's DRC reads the fill block back as metal obstruction and checks metal spacing against it,
+# so the mark stops 2 um (over met5's 1.6 um spacing) short of the switch.
+set reserved {}
+set reserve_clearance 2.0
+
+proc reserve {name x1 y1 x2 y2} {
+    tech unlock fillblock
+    rect fillblock $x1 $y1 $x2 $y2
+    lappend ::reserved [box values]
+    puts "[set ::top]: $name area [format {%.2f %.2f %.2f %.2f} $x1 $y1 $x2 $y2],\
+        [format {%.2f x %.2f um} [expr {$x2 - $x1}] [expr {$y2 - $y1}]]"
+}
+
+# The cell's boundary (prBoundary in the GDS) takes in the drawn cell and the reserved areas
+proc fix_boundary {} {
+    select top cell
+    set bbox [box values]
+    foreach area $::reserved {
+        set bbox [list {*}[lmap low [lrange $bbox 0 1] new [lrange $area 0 1] {expr {min($low, $new)}}] \
+            {*}[lmap high [lrange $bbox 2 3] new [lrange $area 2 3] {expr {max($high, $new)}}]]
+    }
+
+    # Once a GDS read has halved Magic's grid, the property stores twice the value it is given and
+    # the GDS gets it so, so the value is scaled back by what was stored, rounded outwards.
+    property FIXED_BBOX $bbox
+    set stored [property FIXED_BBOX]
+    set scale [expr {double([lindex $stored 2] - [lindex $stored 0]) / ([lindex $bbox 2] - [lindex $bbox 0])}]
+    if {$scale != 1.0} {
+        lassign $bbox x1 y1 x2 y2
+        property FIXED_BBOX [list [expr {int(floor($x1 / $scale))}] [expr {int(floor($y1 / $scale))}] \
+            [expr {int(ceil($x2 / $scale))}] [expr {int(ceil($y2 / $scale))}]]
+    }
+    lassign [lmap value $bbox {expr {$value * 0.005}}] x1 y1 x2 y2
+    puts [format "%s: boundary %.2f %.2f %.2f %.2f, %.2f x %.2f um, %.0f um2" [set ::top] \
+        $x1 $y1 $x2 $y2 [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+}

@@ -30,6 +30,12 @@ SKY130 = [
 # the poly resistors' body marker, drawn as an outline
 RESISTOR_MARKER = (66, 13)
 
+# outlines of the cell boundary and of the fill block that marks the coils' reserved areas
+OUTLINES = [
+    (235, 4, "boundary", 0x606060),
+    (62, 24, "fill block", 0x2a9a2a),
+]
+
 
 def parse_arguments():
     parser = argparse.ArgumentParser(description="Write a small PNG of a GDS layout.")
@@ -89,6 +95,11 @@ def main():
             layer, datatype = RESISTOR_MARKER
             view.insert_layer(view.end_layers(),
                               layer_properties(0x000000, "res", f"{layer}/{datatype}@{index + 1}", False))
+        for layer, datatype, name, colour in OUTLINES:
+            if (layer, datatype) in present:
+                props = layer_properties(colour, name, f"{layer}/{datatype}@{index + 1}", False)
+                props.width = 2
+                view.insert_layer(view.end_layers(), props)
     else:
         view.add_missing_layers()
 

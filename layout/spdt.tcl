@@ -100,6 +100,16 @@ incr port_index
 lassign [centre_of $core_label(vss)] x y
 port_on vss m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] $port_index
 
+# Antenna match
+# The ANT bar lies along the core's north edge, so the area stands on that edge with its keep-out
+# band against the ANT bar. The coil keeps the same clearance from the driver to its west.
+lassign $driver_bbox - - driver_x2
+set driver_east [expr {$dx + $driver_x2}]
+set along [expr {$driver_east + $coil_keepout + $coil_across / 2.0}]
+lassign [coil_box n $core_top $along] - - coil_x2 coil_y2
+reserve ant [expr {$driver_east + $reserve_clearance}] [expr {$core_top + $reserve_clearance}] $coil_x2 $coil_y2
+fix_boundary
+
 select top cell
 puts "spdt: [lmap value [box values] {format %.2f [expr {$value * 0.005}]}]"
 gds write $out/spdt.gds
