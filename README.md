@@ -66,11 +66,14 @@ of the drawn core, is in doc/budget.md.
 |---|---|---|---|
 | sw_core | 112.5 x 110.9 um | 12,476 um2 | signoff/sw_core.toml, SIGNOFF PASS |
 | ctrl_driver | 28.0 x 34.6 um | 968 um2 | signoff/ctrl_driver.toml, SIGNOFF PASS |
-| spdt (top) | 112.5 x 152.0 um | 17,095 um2 | signoff/spdt_top.toml, SIGNOFF PASS |
+| spdt (top), with the match area | 327.96 x 410.90 um | 134,759 um2 | signoff/spdt_top.toml, SIGNOFF PASS |
 
 The arms stand in two columns mirrored about ANT, each device in its own p-well and DNW, with TX,
 ANT and RX on metal3 and metal4 (doc/layout.md). The top cell places the driver above the core's
-control rails and adds no RF wiring of its own.
+control rails and adds no RF wiring of its own. North of the ANT bar it reserves 293 x 298 um for
+the antenna match's coil and capacitor, which stay a schematic block because Magic extracts no
+inductance (doc/layout.md, Antenna match areas). The DPDT's top reserves 298 x 265 um
+on each side of its core, one area for each antenna.
 
 ![sw_core](doc/sw_core.png)
 

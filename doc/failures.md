@@ -383,3 +383,16 @@ the core alone with its enables at DC compresses a little less than the whole DP
 more step. Fix: the staircase takes a 4 dBm reference and stops one step past 0.9 dB, so the Rapp
 fit reaches the 1 dB point by a tenth of a dB of extrapolation. The model's P1dB then lies within
 0.11 dB of the transistors' at every corner.
+
+## Antenna match areas
+
+**Magic's DRC flagged the SPDT's match area against the driver.** The first mark of the area
+touched the driver's bounding box, and Magic's full rules reported met1.2 and met1.3b between it
+and the driver's metal1. Cause: Magic reads the fill block back from the GDS as metal obstruction
+and checks the metal spacing rules against it. Fix: the mark stops 2 um short of the switch on
+every side that faces it, more than the widest metal spacing (met5, 1.6 um).
+
+**The first boundary came out twice the cell's size.** Cause: once a GDS read has halved Magic's
+internal grid, the FIXED_BBOX property stores twice the value that it is given, and the GDS
+boundary follows the stored value. Fix: layout/draw.tcl reads the stored value back and sets it
+again scaled down, rounded outwards, and the boundary was checked against the cell in the GDS.

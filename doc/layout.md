@@ -89,7 +89,8 @@ The LVS view (build/layout/spdt.cdl) holds the core's view, the driver's schemat
 subcircuit. signoff/spdt_top.toml checks the top cell and runs the function bench on it at tt,
 on the merged form of the top's RC extraction that `make layout-top` writes with
 layout/merge_fingers.tcl (210 fingers in 13 nfet devices, the driver's pfets kept as drawn).
-The top is 112.5 x 152.0 um (17,095 um2) and signs off:
+The switch's drawing is 112.5 x 152.0 um (17,095 um2). With the antenna match's reserved area
+(Antenna match areas, below) the top's boundary is 327.96 x 410.90 um, and it signs off:
 
 | Check | Result |
 |---|---|
@@ -333,10 +334,12 @@ the decoder's pads from their labels. Each enable leaves its pad on metal3, cros
 its own metal4 level and meets its rail, which is carried up on metal3. The pads and the rails
 lie in the same order from west to east, so no two enables cross. The stx rail lies under the s2
 pad, so stx takes the lowest level. The decoder's vdd and vss pads drop on metal3 into the core,
-to its VDD and VSS straps on metal4. MODE and SEL rise out of the decoder's north edge. The top
-adds no RF wiring: tx, ant1, ant2 and rx are labelled on the core's own plates.
+to its VDD and VSS straps on metal4. MODE and SEL rise out of the decoder's north edge. The ports
+tx, ant1, ant2 and rx are labelled on the core's own plates. The only RF wiring of the top is the
+two metal4 leads that carry the ANT bars out to the antenna match areas (below).
 
-The top measures 235.2 x 343.2 um. signoff/dpdt_top.toml checks it (DRC, LVS against
+The switch's drawing measures 235.2 x 343.2 um, and with the two match areas the top's boundary is
+835.20 x 363.37 um. signoff/dpdt_top.toml checks it (DRC, LVS against
 build/layout/dpdt.cdl, which holds the core's view, the decoder's circuit file and the dpdt
 subcircuit) and runs the function bench on it at tt. Its merged netlist treats the supplies as
 ideal, as the decoder's merged form does, because Magic splits the decoder's rails and rings into
@@ -360,3 +363,86 @@ At ss_cold, TX to ANT1, Magic's form reads a 1 dB point of 24.98 dBm (3.2 minute
 form stops with a time step too small 0.4 ns into the step at 24.5 dBm, after the steps up to
 24.0 dBm ran, so it gives no 1 dB point. The SPDT's diode form stopped the same way at ff_hot. Both
 runs were made on commit 50b7025 with the decoder's circuit file, extracted core.
+
+## Antenna match areas
+
+The antenna match (circuits/ant_match.spice) puts the kit's coil sky130_fd_pr__ind_05_125 and a
+MIM capacitor (sky130_fd_pr__cap_mim_m3_1) from each antenna port to VSS. The coil's model has no
+drawn cell under its own name, and Magic extracts no inductance, so the match stays a schematic
+block and is not drawn. Each top cell reserves the coil's and the capacitor's footprint beside its antenna
+port instead, so that the chip's floorplan has room for them.
+
+### The coil's size
+
+The kit's primitive library (sky130_fd_pr) holds three drawn coils, sky130_fd_pr__rf_test_coil1
+to coil3, which have no models of their own, and the kit's documentation does not say which model
+goes with which layout. The kit's KLayout LVS deck does, in its section on inductor derivations:
+it recognises the three models by their turns and inner diameter, 3 turns round 90 um, 5 turns
+round 125 um and 5 turns round 220 um. So the name's two numbers are the turn count and the inner
+diameter in um, and ind_05_125 is test coil 2. We measured that cell in the kit's library GDS with
+KLayout's Python module:
+
+| Property | Test coil 2 |
+|---|---|
+| Shape | octagonal spiral on metal3, underpass on metal2 |
+| Turns | 5 |
+| Track and space | 10 um and 5 um |
+| Inner diameter | 125 um |
+| Outer size | 265 um across, both terminal tabs 5 um out on one side (270 x 265 um in the library's LEF) |
+| Metal3 | 32,810 um2 of area, 6,650 um of edge |
+
+As a check, the modified Wheeler expression for an octagonal spiral with n = 5, d_out = 265 um and
+d_in = 125 um gives 6.06 nH and the current-sheet expression 6.15 nH, against 5.79 nH for the two
+halves of the model (6.7 nH effective at 2.45 GHz, where its capacitance adds). Magic's metal3 to
+substrate figures (12.37 aF/um2 and 40.99 aF/um of edge) put about 680 fF under the coil's metal3,
+against 2 x 357 fF in the model. Both agree with the model to within 6 %, so we take the test
+coil's outline as the footprint.
+
+### Placing the areas
+
+Each area is the coil's box with its tabs facing the switch, plus a band of 30 um between the coil
+and the switch's drawing. The band takes the MIM capacitor, whose kit cell is 13.9 x 12.4 um for
+the SPDT's 12 um plate and 5.4 x 3.9 um for the DPDT's 3.5 um plate, between the coil's two leads,
+which are 30 um apart. We chose 30 um, three track widths of the coil, to keep the switch's wiring
+out of the coil's fringe field, where it would carry eddy currents and couple to the coil. No field
+solver was run, so neither that coupling nor the leads are in any figure.
+
+| Top cell | Port | Side | Marked area, x1 y1 x2 y2 (um) | Size (um) |
+|---|---|---|---|---|
+| spdt | ant | north of the core, east of the driver | -16.495 7.58 276.505 305.58 | 293.0 x 298.0 |
+| dpdt | ant1 | west of the core | -416.65 -204.68 -118.65 60.32 | 298.0 x 265.0 |
+| dpdt | ant2 | east of the core | 120.55 -204.68 418.55 60.32 | 298.0 x 265.0 |
+
+The areas are marked with Magic's fill block, which is written to the GDS as the waffle-drop layer
+of each metal (62/24 for metal1). It makes no mask, and the chip's metal fill must keep out from
+under the coil anyway. The cell's boundary (prBoundary, 235/4) is enlarged to take the areas in.
+The mark stops 2 um short of the switch, because Magic's DRC reads the fill block back as metal
+obstruction and checks the metal spacing rules against it (doc/failures.md). We do not use the
+kit's inductor marker (82/24), because the kit's LVS deck takes the metal under it out of the
+nets; it belongs to the coil's own cell.
+
+On the SPDT the ANT bar lies along the core's north edge, so its metal3 and metal4 already reach
+the area where the coil's lead will land, and the top adds no wiring. On the DPDT each ANT bar ends
+at its shunt column's plate, so the top carries it on to the core's edge by a metal4 lead 4 um
+wide over the shunt's bank and rails, where the core has no other metal4. The leads are in the
+top's extraction only. In the function bench at tt they move the window gains by under 0.005 dB
+(TX -1.347 to -1.351 dB, RX -1.471 to -1.476 dB, `signoff run signoff/dpdt_top.toml -j 2` on the
+top without and with them, extracted). The rows of signoff/dpdt.toml read the core's own
+extraction, so they do not see the leads.
+
+The SPDT's area also rises past the driver, so MODE's pad now lies inside the boundary, reached
+from the north through the 35 um channel west of the area.
+
+| Top cell | Drawing | Boundary | Boundary area |
+|---|---|---|---|
+| spdt | 112.5 x 152.0 um | 327.96 x 410.90 um | 134,759 um2 |
+| dpdt | 235.2 x 343.2 um | 835.20 x 363.37 um | 303,487 um2 |
+
+`signoff run signoff/spdt_top.toml -j 2` and `signoff run signoff/dpdt_top.toml -j 2` end
+SIGNOFF PASS on the cells with their areas: no DRC error in the KLayout deck or in Magic's full
+rules, LVS matched, and function_top 4 of 4 windows at tt. The signoff/spdt.toml and
+signoff/dpdt.toml runs were not repeated, since the drawn core and decoder are unchanged.
+
+The pictures of the two top cells above are drawn by layout/plot.py from the GDS that
+`make layout-top` and `make layout-dpdt-top` wrote on 590fee1 (drawn layout). The grey outline is
+the boundary and the green one the fill block.
