@@ -375,12 +375,13 @@ port instead, so that the chip's floorplan has room for them.
 ### The coil's size
 
 The kit's primitive library (sky130_fd_pr) holds three drawn coils, sky130_fd_pr__rf_test_coil1
-to coil3, which have no models of their own, and the kit's documentation does not say which model
-goes with which layout. The kit's KLayout LVS deck does, in its section on inductor derivations:
-it recognises the three models by their turns and inner diameter, 3 turns round 90 um, 5 turns
-round 125 um and 5 turns round 220 um. So the name's two numbers are the turn count and the inner
-diameter in um, and ind_05_125 is test coil 2. We measured that cell in the kit's library GDS with
-KLayout's Python module:
+to coil3, which have no models of their own, and we found no statement in the kit's documentation
+of which model goes with which layout. The kit's KLayout LVS deck gives it. Its section on inductor
+derivations describes three coils by their turns and inner diameter (3 turns round 90 um, 5 round
+125 um and 5 round 220 um), and its device extraction, which is commented out, names them
+rf_ind_03_90, rf_ind_05_125 and rf_ind_05_220. So the name's two numbers are the turn count and
+the inner diameter in um, and ind_05_125 is the only test coil with 5 turns round 125 um, test
+coil 2. We measured that cell in the kit's library GDS with KLayout's Python module:
 
 | Property | Test coil 2 |
 |---|---|
@@ -395,7 +396,7 @@ As a check, the modified Wheeler expression for an octagonal spiral with n = 5, 
 d_in = 125 um gives 6.06 nH and the current-sheet expression 6.15 nH, against 5.79 nH for the two
 halves of the model (6.7 nH effective at 2.45 GHz, where its capacitance adds). Magic's metal3 to
 substrate figures (12.37 aF/um2 and 40.99 aF/um of edge) put about 680 fF under the coil's metal3,
-against 2 x 357 fF in the model. Both agree with the model to within 6 %, so we take the test
+against 2 x 357 fF in the model. Both agree with the model to within 7 %, so we take the test
 coil's outline as the footprint.
 
 ### Placing the areas
@@ -426,8 +427,9 @@ the area where the coil's lead will land, and the top adds no wiring. On the DPD
 at its shunt column's plate, so the top carries it on to the core's edge by a metal4 lead 4 um
 wide over the shunt's bank and rails, where the core has no other metal4. The leads are in the
 top's extraction only. In the function bench at tt they move the window gains by under 0.005 dB
-(TX -1.347 to -1.351 dB, RX -1.471 to -1.476 dB, `signoff run signoff/dpdt_top.toml -j 2` on the
-top without and with them, extracted). The rows of signoff/dpdt.toml read the core's own
+(TX -1.347 to -1.351 dB, RX -1.471 to -1.476 dB, extracted), from
+`signoff run signoff/dpdt_top.toml -j 2 --only spec` on the top without them and the full run with
+them. The rows of signoff/dpdt.toml read the core's own
 extraction, so they do not see the leads.
 
 The SPDT's area also rises past the driver, so MODE's pad now lies inside the boundary, reached
