@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top rx-wiring
+.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd hbm ant-mismatch iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top rx-wiring
 
 all: sim
 
@@ -34,6 +34,30 @@ crossings:
 esd: layout
 	signoff sim sweeps/esd.toml esd_p1db --corner ff_hot,ss_cold --samples 0 -j 2 --out build/esd
 	@echo; cat build/esd/spec/table.md
+
+# ruggedness estimates on the drawn cores with the schematic match (doc/ruggedness.md): an HBM
+# strike at ANT and ANT1 at tt, each protection, polarity and supply; then 15 dBm into a 3:1
+# antenna at eight phases and the matched reference, every TX state, at every corner
+RUGGED_CORNERS := tt,ss_hot,ss_cold,ff_hot
+RUGGED_PHASES := 0,45,90,135,180,225,270,315
+RUGGED_JOBS := 2
+HBM_CASES := --at protection=0,1 --at polarity=1,-1 --at powered=0,1
+
+hbm: layout layout-dpdt layout-dpdt-driver
+	signoff sim sweeps/ruggedness.toml hbm --corner tt $(HBM_CASES) --samples 0 -j $(RUGGED_JOBS) --out build/hbm/spdt
+	signoff sim sweeps/dpdt_ruggedness.toml dpdt_hbm --corner tt $(HBM_CASES) --samples 0 -j $(RUGGED_JOBS) --out build/hbm/dpdt
+	@echo; echo "SPDT, strike at ANT, tt:"; tclsh meas/ruggedness_table.tcl hbm --runs build/hbm/spdt/spec/hbm
+	@echo; echo "DPDT, strike at ANT1, tt:"; tclsh meas/ruggedness_table.tcl hbm --runs build/hbm/dpdt/spec/dpdt_hbm
+
+ant-mismatch: layout layout-dpdt layout-dpdt-driver
+	signoff sim sweeps/ruggedness.toml ant_mismatch --corner $(RUGGED_CORNERS) --at gamma=0 --samples 0 -j $(RUGGED_JOBS) --out build/ant_mismatch/spdt_matched
+	signoff sim sweeps/ruggedness.toml ant_mismatch --corner $(RUGGED_CORNERS) --at phase=$(RUGGED_PHASES) --samples 0 -j $(RUGGED_JOBS) --out build/ant_mismatch/spdt
+	signoff sim sweeps/dpdt_ruggedness.toml dpdt_ant_mismatch --corner $(RUGGED_CORNERS) --at sel=0,1 --at gamma=0 --samples 0 -j $(RUGGED_JOBS) --out build/ant_mismatch/dpdt_matched
+	signoff sim sweeps/dpdt_ruggedness.toml dpdt_ant_mismatch --corner $(RUGGED_CORNERS) --at sel=0,1 --at phase=$(RUGGED_PHASES) --samples 0 -j $(RUGGED_JOBS) --out build/ant_mismatch/dpdt
+	@echo; echo "SPDT, TX mode:"; tclsh meas/ruggedness_table.tcl mismatch --matched build/ant_mismatch/spdt_matched/spec/ant_mismatch \
+	    --runs build/ant_mismatch/spdt/spec/ant_mismatch --corners $(RUGGED_CORNERS) --phases $(RUGGED_PHASES)
+	@echo; echo "DPDT, tx1 and tx2:"; tclsh meas/ruggedness_table.tcl mismatch --matched build/ant_mismatch/dpdt_matched/spec/dpdt_ant_mismatch \
+	    --runs build/ant_mismatch/dpdt/spec/dpdt_ant_mismatch --corners $(RUGGED_CORNERS) --phases $(RUGGED_PHASES)
 
 # isolation's budget terms at every corner, on the circuit files and on the drawn core
 ISO_CORNERS := tt,ss_hot,ss_cold,ff_hot
