@@ -38,14 +38,10 @@ LLOAD load1 load2 {xload > 0 ? xload/omega : 1e-15}
 CLOAD load2 0 {xload < 0 ? -1/(omega*xload) : 1e-6}
 XLNA rx 0 lna_input
 
-* off devices' terminals, by the merged core's nets: drain, gate, source
+* every device's terminal nets, written by make hbm and make ant-mismatch from the simulated core
+.include build/probes/sw_core.spice
+
 .save v(ant) v(load1)
-+ v(xdut.xcore.ant__m0) v(xdut.xcore.xrxs_g1) v(xdut.xcore.xrxs_n1)
-+ v(xdut.xcore.xrxs_n1__m3) v(xdut.xcore.xrxs_g2) v(xdut.xcore.xrxs_n2)
-+ v(xdut.xcore.rx__m2) v(xdut.xcore.xrxs_g3) v(xdut.xcore.xrxs_n2__m2)
-+ v(xdut.xcore.tx__m7) v(xdut.xcore.xtxsh_g1) v(xdut.xcore.xtxsh_n1)
-+ v(xdut.xcore.xtxsh_n1__m4) v(xdut.xcore.xtxsh_g2) v(xdut.xcore.xtxsh_n2)
-+ v(xdut.xcore.vss__m6) v(xdut.xcore.xtxsh_g3) v(xdut.xcore.xtxsh_n2__m6)
 
 .options klu
 
@@ -78,12 +74,12 @@ let x = 10*log10(energy_late/energy_early)
 echo "p_settle_db = $&x"
 echo "r_load_ohm = $&resistance"
 
-* peaks over the last 8 periods: device, drain, gate, source
+* peaks over the last 8 periods
 let window = time ge late
-set devices = ( rxs1 rxs2 rxs3 txsh1 txsh2 txsh3 )
-set drains = ( ant__m0 xrxs_n1__m3 rx__m2 tx__m7 xtxsh_n1__m4 vss__m6 )
-set gates = ( xrxs_g1 xrxs_g2 xrxs_g3 xtxsh_g1 xtxsh_g2 xtxsh_g3 )
-set sources = ( xrxs_n1 xrxs_n2 xrxs_n2__m2 xtxsh_n1 xtxsh_n2 xtxsh_n2__m6 )
+set devices = ( $rxs_devices $txsh_devices )
+set drains = ( $rxs_drains $txsh_drains )
+set gates = ( $rxs_gates $txsh_gates )
+set sources = ( $rxs_sources $txsh_sources )
 let index = 1
 foreach device $devices
   set drain = $drains[$&index]

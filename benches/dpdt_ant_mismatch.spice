@@ -46,29 +46,9 @@ LLOAD2 load21 load22 {sel < 0.5 ? 1e-15 : lload}
 CLOAD2 load22 0 {sel < 0.5 ? 1e-6 : cload}
 XLNA rx 0 lna_input
 
-* every device's terminals, by the merged core's nets: drain, gate, source
+* every device's terminal nets, written by make hbm and make ant-mismatch from the simulated core
+.include build/probes/dpdt_core.spice
 .save v(ant1) v(ant2) v(load11) v(load21)
-+ v(xdut.xcore.tx__m9) v(xdut.xcore.xtx1_g1) v(xdut.xcore.xtx1_n1__m9)
-+ v(xdut.xcore.xtx1_n1) v(xdut.xcore.xtx1_g2) v(xdut.xcore.xtx1_n2__m0)
-+ v(xdut.xcore.ant1__m17) v(xdut.xcore.xtx1_g3) v(xdut.xcore.xtx1_n2)
-+ v(xdut.xcore.tx__m7) v(xdut.xcore.xtx2_g1) v(xdut.xcore.xtx2_n1__m7)
-+ v(xdut.xcore.xtx2_n1) v(xdut.xcore.xtx2_g2) v(xdut.xcore.xtx2_n2__m6)
-+ v(xdut.xcore.ant2__m10) v(xdut.xcore.xtx2_g3) v(xdut.xcore.xtx2_n2)
-+ v(xdut.xcore.ant1__m1) v(xdut.xcore.xrx1_g1) v(xdut.xcore.xrx1_n1)
-+ v(xdut.xcore.xrx1_n1__m11) v(xdut.xcore.xrx1_g2) v(xdut.xcore.xrx1_n2)
-+ v(xdut.xcore.rx__m12) v(xdut.xcore.xrx1_g3) v(xdut.xcore.xrx1_n2__m12)
-+ v(xdut.xcore.ant2__m8) v(xdut.xcore.xrx2_g1) v(xdut.xcore.xrx2_n1)
-+ v(xdut.xcore.xrx2_n1__m2) v(xdut.xcore.xrx2_g2) v(xdut.xcore.xrx2_n2__m2)
-+ v(xdut.xcore.rx__m3) v(xdut.xcore.xrx2_g3) v(xdut.xcore.xrx2_n2__m3)
-+ v(xdut.xcore.tx__m16) v(xdut.xcore.xshtx_g1) v(xdut.xcore.xshtx_n1)
-+ v(xdut.xcore.xshtx_n1__m19) v(xdut.xcore.xshtx_g2) v(xdut.xcore.xshtx_n2)
-+ v(xdut.xcore.vss__m15) v(xdut.xcore.xshtx_g3) v(xdut.xcore.xshtx_n2__m15)
-+ v(xdut.xcore.ant1__m21) v(xdut.xcore.xsh1_g1) v(xdut.xcore.xsh1_n1)
-+ v(xdut.xcore.xsh1_n1__m20) v(xdut.xcore.xsh1_g2) v(xdut.xcore.xsh1_n2)
-+ v(xdut.xcore.vss__m13) v(xdut.xcore.xsh1_g3) v(xdut.xcore.xsh1_n2__m13)
-+ v(xdut.xcore.ant2__m14) v(xdut.xcore.xsh2_g1) v(xdut.xcore.xsh2_n1)
-+ v(xdut.xcore.xsh2_n1__m18) v(xdut.xcore.xsh2_g2) v(xdut.xcore.xsh2_n2__m18)
-+ v(xdut.xcore.vss__m4) v(xdut.xcore.xsh2_g3) v(xdut.xcore.xsh2_n2)
 
 .options klu
 
@@ -108,24 +88,18 @@ let x = 10*log10(energy_late/energy_early)
 echo "p_settle_db = $&x"
 echo "r_load_ohm = $&resistance"
 
-* the off arms: the idle TX stack, both RX stacks, the TX shunt and the active antenna's shunt
+* the off arms: the idle TX stack, the active antenna's shunt, both RX stacks and the TX shunt
 if $active eq 1
-  set devices = ( tx2_1 tx2_2 tx2_3 sh1_1 sh1_2 sh1_3 )
-  set drains = ( tx__m7 xtx2_n1 ant2__m10 ant1__m21 xsh1_n1__m20 vss__m13 )
-  set gates = ( xtx2_g1 xtx2_g2 xtx2_g3 xsh1_g1 xsh1_g2 xsh1_g3 )
-  set sources = ( xtx2_n1__m7 xtx2_n2__m6 xtx2_n2 xsh1_n1 xsh1_n2 xsh1_n2__m13 )
+  set devices = ( $tx2_devices $sh1_devices $rx1_devices $rx2_devices $shtx_devices )
+  set drains = ( $tx2_drains $sh1_drains $rx1_drains $rx2_drains $shtx_drains )
+  set gates = ( $tx2_gates $sh1_gates $rx1_gates $rx2_gates $shtx_gates )
+  set sources = ( $tx2_sources $sh1_sources $rx1_sources $rx2_sources $shtx_sources )
 else
-  set devices = ( tx1_1 tx1_2 tx1_3 sh2_1 sh2_2 sh2_3 )
-  set drains = ( tx__m9 xtx1_n1 ant1__m17 ant2__m14 xsh2_n1__m18 vss__m4 )
-  set gates = ( xtx1_g1 xtx1_g2 xtx1_g3 xsh2_g1 xsh2_g2 xsh2_g3 )
-  set sources = ( xtx1_n1__m9 xtx1_n2__m0 xtx1_n2 xsh2_n1 xsh2_n2__m18 xsh2_n2 )
+  set devices = ( $tx1_devices $sh2_devices $rx1_devices $rx2_devices $shtx_devices )
+  set drains = ( $tx1_drains $sh2_drains $rx1_drains $rx2_drains $shtx_drains )
+  set gates = ( $tx1_gates $sh2_gates $rx1_gates $rx2_gates $shtx_gates )
+  set sources = ( $tx1_sources $sh2_sources $rx1_sources $rx2_sources $shtx_sources )
 end
-set devices = ( $devices rx1_1 rx1_2 rx1_3 rx2_1 rx2_2 rx2_3 shtx1 shtx2 shtx3 )
-set drains = ( $drains ant1__m1 xrx1_n1__m11 rx__m12 ant2__m8 xrx2_n1__m2 rx__m3 )
-set drains = ( $drains tx__m16 xshtx_n1__m19 vss__m15 )
-set gates = ( $gates xrx1_g1 xrx1_g2 xrx1_g3 xrx2_g1 xrx2_g2 xrx2_g3 xshtx_g1 xshtx_g2 xshtx_g3 )
-set sources = ( $sources xrx1_n1 xrx1_n2 xrx1_n2__m12 xrx2_n1 xrx2_n2__m2 xrx2_n2__m3 )
-set sources = ( $sources xshtx_n1 xshtx_n2 xshtx_n2__m15 )
 
 * peaks over the last 8 periods
 let window = time ge late

@@ -55,30 +55,10 @@ XDDN21 0 dn21 sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 XDDN22 dn21 dn22 sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 XDDN23 dn22 stack2 sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
-* every device's terminals, by the merged core's nets: drain, gate, source
+* every device's terminal nets, written by make hbm and make ant-mismatch from the simulated core
+.include build/probes/dpdt_core.spice
+
 .save v(ant1) v(ant2) v(tx) v(rx) i(vstrike) i(vcoil) i(vstack)
-+ v(xdut.xcore.tx__m9) v(xdut.xcore.xtx1_g1) v(xdut.xcore.xtx1_n1__m9)
-+ v(xdut.xcore.xtx1_n1) v(xdut.xcore.xtx1_g2) v(xdut.xcore.xtx1_n2__m0)
-+ v(xdut.xcore.ant1__m17) v(xdut.xcore.xtx1_g3) v(xdut.xcore.xtx1_n2)
-+ v(xdut.xcore.tx__m7) v(xdut.xcore.xtx2_g1) v(xdut.xcore.xtx2_n1__m7)
-+ v(xdut.xcore.xtx2_n1) v(xdut.xcore.xtx2_g2) v(xdut.xcore.xtx2_n2__m6)
-+ v(xdut.xcore.ant2__m10) v(xdut.xcore.xtx2_g3) v(xdut.xcore.xtx2_n2)
-+ v(xdut.xcore.ant1__m1) v(xdut.xcore.xrx1_g1) v(xdut.xcore.xrx1_n1)
-+ v(xdut.xcore.xrx1_n1__m11) v(xdut.xcore.xrx1_g2) v(xdut.xcore.xrx1_n2)
-+ v(xdut.xcore.rx__m12) v(xdut.xcore.xrx1_g3) v(xdut.xcore.xrx1_n2__m12)
-+ v(xdut.xcore.ant2__m8) v(xdut.xcore.xrx2_g1) v(xdut.xcore.xrx2_n1)
-+ v(xdut.xcore.xrx2_n1__m2) v(xdut.xcore.xrx2_g2) v(xdut.xcore.xrx2_n2__m2)
-+ v(xdut.xcore.rx__m3) v(xdut.xcore.xrx2_g3) v(xdut.xcore.xrx2_n2__m3)
-+ v(xdut.xcore.tx__m16) v(xdut.xcore.xshtx_g1) v(xdut.xcore.xshtx_n1)
-+ v(xdut.xcore.xshtx_n1__m19) v(xdut.xcore.xshtx_g2) v(xdut.xcore.xshtx_n2)
-+ v(xdut.xcore.vss__m15) v(xdut.xcore.xshtx_g3) v(xdut.xcore.xshtx_n2__m15)
-+ v(xdut.xcore.ant1__m21) v(xdut.xcore.xsh1_g1) v(xdut.xcore.xsh1_n1)
-+ v(xdut.xcore.xsh1_n1__m20) v(xdut.xcore.xsh1_g2) v(xdut.xcore.xsh1_n2)
-+ v(xdut.xcore.vss__m13) v(xdut.xcore.xsh1_g3) v(xdut.xcore.xsh1_n2__m13)
-+ v(xdut.xcore.ant2__m14) v(xdut.xcore.xsh2_g1) v(xdut.xcore.xsh2_n1)
-+ v(xdut.xcore.xsh2_n1__m18) v(xdut.xcore.xsh2_g2) v(xdut.xcore.xsh2_n2__m18)
-+ v(xdut.xcore.vss__m4) v(xdut.xcore.xsh2_g3) v(xdut.xcore.xsh2_n2)
-+ v(xdut.xcore.rx__m5) v(xdut.xcore.xshrx_g1) v(xdut.xcore.vss__m5)
 
 .options klu
 
@@ -110,21 +90,11 @@ echo "i_coil_pk_a = $&x"
 let x = vecmax(abs(i(vstack)))
 echo "i_stack_pk_a = $&x"
 
-* device, drain, gate, source
-set devices = ( tx1_1 tx1_2 tx1_3 tx2_1 tx2_2 tx2_3 rx1_1 rx1_2 rx1_3 rx2_1 rx2_2 rx2_3 )
-set devices = ( $devices shtx1 shtx2 shtx3 sh1_1 sh1_2 sh1_3 sh2_1 sh2_2 sh2_3 shrx )
-set drains = ( tx__m9 xtx1_n1 ant1__m17 tx__m7 xtx2_n1 ant2__m10 )
-set drains = ( $drains ant1__m1 xrx1_n1__m11 rx__m12 ant2__m8 xrx2_n1__m2 rx__m3 )
-set drains = ( $drains tx__m16 xshtx_n1__m19 vss__m15 ant1__m21 xsh1_n1__m20 vss__m13 )
-set drains = ( $drains ant2__m14 xsh2_n1__m18 vss__m4 rx__m5 )
-set gates = ( xtx1_g1 xtx1_g2 xtx1_g3 xtx2_g1 xtx2_g2 xtx2_g3 )
-set gates = ( $gates xrx1_g1 xrx1_g2 xrx1_g3 xrx2_g1 xrx2_g2 xrx2_g3 )
-set gates = ( $gates xshtx_g1 xshtx_g2 xshtx_g3 xsh1_g1 xsh1_g2 xsh1_g3 )
-set gates = ( $gates xsh2_g1 xsh2_g2 xsh2_g3 xshrx_g1 )
-set sources = ( xtx1_n1__m9 xtx1_n2__m0 xtx1_n2 xtx2_n1__m7 xtx2_n2__m6 xtx2_n2 )
-set sources = ( $sources xrx1_n1 xrx1_n2 xrx1_n2__m12 xrx2_n1 xrx2_n2__m2 xrx2_n2__m3 )
-set sources = ( $sources xshtx_n1 xshtx_n2 xshtx_n2__m15 xsh1_n1 xsh1_n2 xsh1_n2__m13 )
-set sources = ( $sources xsh2_n1 xsh2_n2__m18 xsh2_n2 vss__m5 )
+* every device
+set devices = ( $tx1_devices $tx2_devices $rx1_devices $rx2_devices $shtx_devices $sh1_devices $sh2_devices $shrx_devices )
+set drains = ( $tx1_drains $tx2_drains $rx1_drains $rx2_drains $shtx_drains $sh1_drains $sh2_drains $shrx_drains )
+set gates = ( $tx1_gates $tx2_gates $rx1_gates $rx2_gates $shtx_gates $sh1_gates $sh2_gates $shrx_gates )
+set sources = ( $tx1_sources $tx2_sources $rx1_sources $rx2_sources $shtx_sources $sh1_sources $sh2_sources $shrx_sources )
 let index = 1
 foreach device $devices
   set drain = $drains[$&index]

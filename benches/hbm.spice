@@ -46,16 +46,10 @@ XDDN1 0 dn1 sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 XDDN2 dn1 dn2 sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 XDDN3 dn2 stack sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
-* every device's terminals, by the merged core's nets: drain, gate, source
+* every device's terminal nets, written by make hbm and make ant-mismatch from the simulated core
+.include build/probes/sw_core.spice
+
 .save v(ant) v(tx) v(rx) i(vstrike) i(vcoil) i(vstack)
-+ v(xdut.xcore.ant__m5) v(xdut.xcore.xtxs_g1) v(xdut.xcore.tx__m5)
-+ v(xdut.xcore.ant__m0) v(xdut.xcore.xrxs_g1) v(xdut.xcore.xrxs_n1)
-+ v(xdut.xcore.xrxs_n1__m3) v(xdut.xcore.xrxs_g2) v(xdut.xcore.xrxs_n2)
-+ v(xdut.xcore.rx__m2) v(xdut.xcore.xrxs_g3) v(xdut.xcore.xrxs_n2__m2)
-+ v(xdut.xcore.tx__m7) v(xdut.xcore.xtxsh_g1) v(xdut.xcore.xtxsh_n1)
-+ v(xdut.xcore.xtxsh_n1__m4) v(xdut.xcore.xtxsh_g2) v(xdut.xcore.xtxsh_n2)
-+ v(xdut.xcore.vss__m6) v(xdut.xcore.xtxsh_g3) v(xdut.xcore.xtxsh_n2__m6)
-+ v(xdut.xcore.rx__m1) v(xdut.xcore.xrxsh_g1) v(xdut.xcore.vss__m1)
 
 .options klu
 
@@ -87,11 +81,11 @@ echo "i_coil_pk_a = $&x"
 let x = vecmax(abs(i(vstack)))
 echo "i_stack_pk_a = $&x"
 
-* device, drain, gate, source
-set devices = ( txs rxs1 rxs2 rxs3 txsh1 txsh2 txsh3 rxsh )
-set drains = ( ant__m5 ant__m0 xrxs_n1__m3 rx__m2 tx__m7 xtxsh_n1__m4 vss__m6 rx__m1 )
-set gates = ( xtxs_g1 xrxs_g1 xrxs_g2 xrxs_g3 xtxsh_g1 xtxsh_g2 xtxsh_g3 xrxsh_g1 )
-set sources = ( tx__m5 xrxs_n1 xrxs_n2 xrxs_n2__m2 xtxsh_n1 xtxsh_n2 xtxsh_n2__m6 vss__m1 )
+* every device
+set devices = ( $txs_devices $rxs_devices $txsh_devices $rxsh_devices )
+set drains = ( $txs_drains $rxs_drains $txsh_drains $rxsh_drains )
+set gates = ( $txs_gates $rxs_gates $txsh_gates $rxsh_gates )
+set sources = ( $txs_sources $rxs_sources $txsh_sources $rxsh_sources )
 let index = 1
 foreach device $devices
   set drain = $drains[$&index]
