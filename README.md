@@ -168,7 +168,8 @@ datasheet` runs the datasheet's benches of both products (sweeps/datasheet.toml,
 sweeps/dpdt_datasheet.toml) and both model benches at every corner, writes their figures to
 build/datasheet/summary.md and dpdt_summary.md and redraws the plots in doc/ (doc/datasheet.md). `make model-parameters` and `make model-parameters-dpdt` write the models'
 typical parameter sets, `make model-speed` prints each model's CPU time per simulated millisecond, `make iso-terms` measures
-isolation's budget terms, `make esd` the compression point with a diode stack at ANT, `make
+isolation's budget terms, `make esd` the compression point with a diode stack at ANT, `make hbm` and `make
+ant-mismatch` the ruggedness estimates of both products with the antenna-port match (doc/ruggedness.md), `make
 rx-wiring` each wiring group's share of the RX-mode insertion loss (doc/budget.md), `make layout`
 and `make layout-top` draw and extract the SPDT's blocks and top into build/layout/, `make
 layout-dpdt-top` the DPDT's, `make dpdt-terms` measures the DPDT's budget terms, and `make crossings` runs both products
@@ -186,6 +187,6 @@ at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which ca
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
 | tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
 | signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT, its drawn core, decoder and top), the locked limits' copy and the pending list |
-| sweeps/ | configurations outside CI: the crossings of both products, the circuit files alone, the diode form of the extracted core, the datasheet's benches, the ESD stack, the DPDT's budget terms and diode form, the wiring-share copies of the core |
+| sweeps/ | configurations outside CI: the crossings of both products, the circuit files alone, the diode form of the extracted core, the datasheet's benches, the ESD stack, the ruggedness estimates of both products, the DPDT's budget terms and diode form, the wiring-share copies of the core |
 | datasheet/ | Python scripts for the datasheet's plots and its summary table; Tcl scripts for the CPU table and the locked figures of two runs |
-| doc/ | datasheet, error budget, model, layout, the DPDT, compute, crossings, design review table, design failures, plots |
+| doc/ | datasheet, error budget, model, layout, the DPDT, compute, crossings, ruggedness estimates, design review table, design failures, plots |

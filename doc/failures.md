@@ -81,6 +81,20 @@ the NAND stacks, moves of MODE alone turned on 0.3 to 0.4 ns before moves of SEL
 input at the bottom must also drain the middle node; SEL's input went on top, which took the
 slowest move from 14.56 to 14.44 ns.
 
+**An HBM strike of 2 kV at the antenna puts the devices over their 1.8 V rating (estimate).**
+With the coil alone at ANT (`make hbm`, tt, extracted core with the schematic match) a +2 kV strike
+lifts ANT to 5.24 V, and the SPDT's TX series device sees 4.76 V Vds with the chip off. A -2 kV
+strike turns on every device whose gate sits at 0 V, and the shunts then take up to 3.25 V. The
+datasheet's stack of three diodes each way holds ANT to 2.95 V, which still leaves the TX series
+device at 2.95 V. The DPDT is alike: 4.37 V Vgd at ANT1's first shunt device with the coil and
+2.46 V with the diodes, the chip off. Cause: the coil's 3.55 ohm carries the whole 1.29 A
+(4.6 V), and any clamp must leave alone the 2.4 V peak that ANT reaches at 15 dBm into a 3:1
+antenna, while the SPDT's TX series arm is one device and the stacks share a 10 ns edge
+unevenly. Fix: none yet. The kit's models are not made for ESD currents, so the figures may be
+far from what silicon does. A clamp beside the coil (the diode stack and the coil together), a
+lower-resistance DC path at the pin and a stacked SPDT TX series arm are the choices to study
+(doc/ruggedness.md).
+
 ## Layout
 
 **Driver LVS failed after its resistors were folded.** The delay resistors were split into 22 um
@@ -357,6 +371,14 @@ mended core ran through too. Cause: the trapezoidal steps at the default reltol 
 to converge there. Fix then: reltol 1e-4 in benches/function.spice, taken back out with the mended drawing. At tt the window gains then agree
 with the default's to 0.0003 dB, while gear moved the RX windows by 0.013 dB, so it was not
 taken. A run at tt takes 93 CPU-seconds against 63 at the default.
+
+**The ruggedness benches lost their device nets after a rebuild.** The first cut of the HBM and
+mismatch decks named each device's terminals by the merged core's pieces (for example
+xsh1_n1__m20). After the next `make layout-dpdt` the same device's drain was xsh1_n1 and its
+neighbour's xsh1_n1__m21, so every DPDT run stopped with `RHS "v(xdut.xcore.xsh1_n1__m20)"
+invalid`. Cause: Magic gives the bare net name to a different piece from one extraction to the
+next. Fix: meas/device_probes.tcl writes the terminal nets from the merged netlist before each
+run (build/probes), and the decks include them.
 
 ## Model
 
