@@ -45,23 +45,19 @@ matched-hot: layout layout-dpdt-driver
 # ruggedness estimates on the drawn cores with the schematic match (doc/ruggedness.md): an HBM
 # strike at ANT and ANT1 at tt, each protection, polarity and supply; then 15 dBm into a 3:1
 # antenna at eight phases and the matched reference, every TX state, at every corner
-# The benches take each device's terminal nets from build/probes, written from the merged cores.
+# The benches take each device's terminal nets from build/probes, written with the merged cores.
 RUGGED_CORNERS := tt,ss_hot,ss_cold,ff_hot
 RUGGED_PHASES := 0,45,90,135,180,225,270,315
 RUGGED_JOBS := 2
 HBM_CASES := --at protection=0,1 --at polarity=1,-1 --at powered=0,1
 
 hbm: layout layout-dpdt layout-dpdt-driver
-	tclsh meas/device_probes.tcl --netlist build/layout/sw_core_merged.spice --out build/probes/sw_core.spice
-	tclsh meas/device_probes.tcl --netlist build/layout/dpdt_core_merged.spice --out build/probes/dpdt_core.spice
 	signoff sim sweeps/ruggedness.toml hbm --corner tt $(HBM_CASES) --samples 0 -j $(RUGGED_JOBS) --out build/hbm/spdt
 	signoff sim sweeps/dpdt_ruggedness.toml dpdt_hbm --corner tt $(HBM_CASES) --samples 0 -j $(RUGGED_JOBS) --out build/hbm/dpdt
 	@echo; echo "SPDT, strike at ANT, tt:"; tclsh meas/ruggedness_table.tcl hbm --runs build/hbm/spdt/spec/hbm
 	@echo; echo "DPDT, strike at ANT1, tt:"; tclsh meas/ruggedness_table.tcl hbm --runs build/hbm/dpdt/spec/dpdt_hbm
 
 ant-mismatch: layout layout-dpdt layout-dpdt-driver
-	tclsh meas/device_probes.tcl --netlist build/layout/sw_core_merged.spice --out build/probes/sw_core.spice
-	tclsh meas/device_probes.tcl --netlist build/layout/dpdt_core_merged.spice --out build/probes/dpdt_core.spice
 	signoff sim sweeps/ruggedness.toml ant_mismatch --corner $(RUGGED_CORNERS) --at gamma=0 --samples 0 -j $(RUGGED_JOBS) --out build/ant_mismatch/spdt_matched
 	signoff sim sweeps/ruggedness.toml ant_mismatch --corner $(RUGGED_CORNERS) --at phase=$(RUGGED_PHASES) --samples 0 -j $(RUGGED_JOBS) --out build/ant_mismatch/spdt
 	signoff sim sweeps/dpdt_ruggedness.toml dpdt_ant_mismatch --corner $(RUGGED_CORNERS) --at sel=0,1 --at gamma=0 --samples 0 -j $(RUGGED_JOBS) --out build/ant_mismatch/dpdt_matched
@@ -219,6 +215,7 @@ layout: layout-driver
 	tclsh layout/lvs_view.tcl build/layout/sw_core.cdl $(CORE_CIRCUITS)
 	signoff extract signoff/sw_core.toml -D extracted= -j 1 --to build/layout/magic --out build/layout/extract
 	tclsh layout/merge_fingers.tcl build/layout/magic/sw_core.spice build/layout/sw_core_merged.spice $(SMALLEST_COUPLING)
+	tclsh meas/device_probes.tcl --netlist build/layout/sw_core_merged.spice --out build/probes/sw_core.spice
 
 # the DPDT core's GDS, LVS view and merged RC extraction, as the SPDT's core, with the poly
 # resistors' substrate pins on vss and the couplings to the supplies and enables, which their
@@ -238,6 +235,7 @@ layout-dpdt:
 	tclsh layout/lvs_view.tcl build/layout/dpdt_core.cdl $(DPDT_CORE_CIRCUITS)
 	signoff extract signoff/dpdt_core.toml -D extracted= -j 1 --to build/layout/dpdt_magic --out build/layout/dpdt_extract
 	tclsh layout/merge_fingers.tcl build/layout/dpdt_magic/dpdt_core.spice build/layout/dpdt_core_merged.spice $(SMALLEST_COUPLING) substrate=vss quiet=$(DPDT_QUIET)
+	tclsh meas/device_probes.tcl --netlist build/layout/dpdt_core_merged.spice --out build/probes/dpdt_core.spice
 
 # the whole switch: both blocks placed and wired, and its LVS view
 layout-top: layout

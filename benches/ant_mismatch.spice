@@ -76,6 +76,7 @@ echo "r_load_ohm = $&resistance"
 
 * peaks over the last 8 periods
 let window = time ge late
+let v_off_max = 0
 set devices = ( $rxs_devices $txsh_devices )
 set drains = ( $rxs_drains $txsh_drains )
 set gates = ( $rxs_gates $txsh_gates )
@@ -90,13 +91,19 @@ foreach device $devices
   let vs = v(xdut.xcore.$source)
   let x = vecmax(abs(vd - vs)*window)
   echo "vds_$device = $&x"
+  let v_off_max = max(v_off_max, x)
   let x = vecmax(abs(vg - vs)*window)
   echo "vgs_$device = $&x"
+  let v_off_max = max(v_off_max, x)
   let x = vecmax(abs(vg - vd)*window)
   echo "vgd_$device = $&x"
+  let v_off_max = max(v_off_max, x)
   let index = index + 1
 end
 let x = vecmax(abs(v(ant))*window)
 echo "vant_pk_v = $&x"
+
+* the largest of them, for the row at the worst phase
+echo "v_off_max_v = $&v_off_max"
 .endc
 .end

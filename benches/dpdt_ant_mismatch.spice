@@ -103,6 +103,7 @@ end
 
 * peaks over the last 8 periods
 let window = time ge late
+let v_off_max = 0
 let index = 1
 foreach device $devices
   set drain = $drains[$&index]
@@ -113,13 +114,19 @@ foreach device $devices
   let vs = v(xdut.xcore.$source)
   let x = vecmax(abs(vd - vs)*window)
   echo "vds_$device = $&x"
+  let v_off_max = max(v_off_max, x)
   let x = vecmax(abs(vg - vs)*window)
   echo "vgs_$device = $&x"
+  let v_off_max = max(v_off_max, x)
   let x = vecmax(abs(vg - vd)*window)
   echo "vgd_$device = $&x"
+  let v_off_max = max(v_off_max, x)
   let index = index + 1
 end
 let x = vecmax(abs(v(ant$active))*window)
 echo "vant_pk_v = $&x"
+
+* the largest of them, for the row at the worst phase
+echo "v_off_max_v = $&v_off_max"
 .endc
 .end
