@@ -218,8 +218,11 @@ corner (`make datasheet`, switching bench):
 
 ![Switching at ss_cold](switching.png)
 
-The whole switch as drawn, 112.5 x 152.0 um (17,095 um2): the core below, the driver above its
-control rails (doc/layout.md):
+The whole switch as drawn: the core below, the driver above its control rails, 112.5 x 152.0 um
+together. The top cell is 327.96 x 410.90 um (134,759 um2), because it reserves an area of 293 x
+298 um north of the ANT bar for the antenna match's coil (the kit's ind_05_125, 265 um across) and
+its MIM capacitor, with 30 um kept clear between the coil and the switch. The match itself is not
+drawn (doc/layout.md):
 
 ![Layout](spdt.png)
 
@@ -429,7 +432,9 @@ antenna's tone starts 2 ns before the pins move:
 
 ![DPDT switching at ss_cold](dpdt_switching.png)
 
-The whole DPDT as drawn, 235.2 x 343.2 um: the core below, the decoder above its enable rails
-(doc/layout.md):
+The whole DPDT as drawn: the core below, the decoder above its enable rails, 235.2 x 343.2 um
+together. The top cell is 835.20 x 363.37 um (303,487 um2), because each antenna has an area of
+298 x 265 um on its side of the core for its coil and capacitor, reached by a metal4 lead from its
+ANT bar. The match itself is not drawn (doc/layout.md):
 
 ![DPDT layout](dpdt.png)

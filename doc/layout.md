@@ -402,8 +402,8 @@ coil's outline as the footprint.
 ### Placing the areas
 
 Each area is the coil's box with its tabs facing the switch, plus a band of 30 um between the coil
-and the switch's drawing. The band takes the MIM capacitor, whose kit cell is 13.9 x 12.4 um for
-the SPDT's 12 um plate and 5.4 x 3.9 um for the DPDT's 3.5 um plate, between the coil's two leads,
+and the switch's drawing. The band takes the MIM capacitor, whose kit cell is about 12.9 x 11.4 um for
+the SPDT's 11 um plate and 5.4 x 3.9 um for the DPDT's 3.5 um plate, between the coil's two leads,
 which are 30 um apart. We chose 30 um, three track widths of the coil, to keep the switch's wiring
 out of the coil's fringe field, where it would carry eddy currents and couple to the coil. No field
 solver was run, so neither that coupling nor the leads are in any figure.
