@@ -6,7 +6,7 @@ CORNER  := tt
 JOBS    := $(shell nproc)
 comma   := ,
 
-.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top rx-wiring
+.PHONY: all sim test unit model-test model-speed model-parameters model-parameters-dpdt signoff pending crossings esd iso-terms dpdt-terms datasheet clean layout-driver layout layout-top layout-dpdt-driver layout-dpdt layout-dpdt-top rx-wiring touchstone touchstone-check
 
 all: sim
 
@@ -75,6 +75,23 @@ dpdt-terms:
 # the merged core with that group shorted or removed (sweeps/rx_wiring.tcl)
 rx-wiring: layout
 	tclsh sweeps/rx_wiring.tcl build/layout/sw_core_merged.spice build/rx_wiring ss_hot
+
+# Touchstone files of both products, every state at every corner, from the S-parameter benches
+# on the drawn blocks, then read back against the figures that the same runs printed
+TOUCHSTONE := build/touchstone
+TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_hot
+TOUCHSTONE_JOBS := 2
+TOUCHSTONE_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
+touchstone: layout layout-dpdt-driver
+	rm -rf $(TOUCHSTONE)
+	signoff sim signoff/spdt.toml sparam --corner $(TOUCHSTONE_CORNERS) --samples 0 -j $(TOUCHSTONE_JOBS) --out $(TOUCHSTONE)/runs/spdt
+	signoff sim signoff/dpdt.toml dpdt_sparam --corner $(TOUCHSTONE_CORNERS) --samples 0 -j $(TOUCHSTONE_JOBS) --out $(TOUCHSTONE)/runs/dpdt
+	tclsh meas/touchstone_write.tcl spdt $(TOUCHSTONE)/runs/spdt $(TOUCHSTONE) $(TOUCHSTONE_CORNERS) $(TOUCHSTONE_COMMIT)
+	tclsh meas/touchstone_write.tcl dpdt $(TOUCHSTONE)/runs/dpdt $(TOUCHSTONE) $(TOUCHSTONE_CORNERS) $(TOUCHSTONE_COMMIT)
+
+touchstone-check: touchstone
+	tclsh tests/touchstone_check.tcl $(TOUCHSTONE) $(TOUCHSTONE_CORNERS)
 
 # the datasheet's runs, its summary table and plots, on the drawn blocks
 DATASHEET := build/datasheet
@@ -283,7 +300,7 @@ signoff:
 pending:
 	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "  (none)"; fi
 
-test: unit model-test signoff pending
+test: unit model-test signoff touchstone-check pending
 
 clean:
 	rm -rf build

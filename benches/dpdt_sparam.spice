@@ -19,6 +19,8 @@ CPAD2 ant2 0 1e-18
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let high = @vmode[dc]
 
 * tx1: TX to ANT1, ANT2 idle
@@ -33,6 +35,9 @@ let x = vecmin(-db(s_2_2))
 set rl_ant_tx1 = $&x
 let x = vecmin(-db(s_3_3))
 set rl_idle_tx1 = $&x
+* full matrix for the Touchstone file, no pad
+sp lin 301 1.0e9 4.0e9
+wrdata dpdt_sparam_tx1.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 
 * tx2: TX to ANT2, ANT1 idle
 alter vsel dc = $&high
@@ -47,6 +52,9 @@ let x = vecmin(-db(s_3_3))
 set rl_ant_tx2 = $&x
 let x = vecmin(-db(s_2_2))
 set rl_idle_tx2 = $&x
+* full matrix for the Touchstone file, no pad
+sp lin 301 1.0e9 4.0e9
+wrdata dpdt_sparam_tx2.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 
 * rx2: ANT2 to RX, isolation from ANT2 to ANT1
 alter vmode dc = 0
@@ -59,6 +67,9 @@ let x = vecmin(-db(s_3_3))
 set rl_ant_rx2 = $&x
 let x = vecmin(-db(s_2_2))
 set rl_idle_rx2 = $&x
+* full matrix for the Touchstone file, no pad
+sp lin 301 1.0e9 4.0e9
+wrdata dpdt_sparam_rx2.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 
 * rx1: ANT1 to RX, isolation from ANT1 to ANT2
 alter vsel dc = 0
@@ -71,6 +82,9 @@ let x = vecmin(-db(s_2_2))
 set rl_ant_rx1 = $&x
 let x = vecmin(-db(s_3_3))
 set rl_idle_rx1 = $&x
+* full matrix for the Touchstone file, no pad
+sp lin 301 1.0e9 4.0e9
+wrdata dpdt_sparam_rx1.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 
 * return losses with the pads, same states backwards
 alter cpad1 c = 100f

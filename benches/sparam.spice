@@ -43,6 +43,8 @@ XYRXSH yrxsh 0 vdd 0 rx_shunt
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * on resistance at DC
 op
@@ -101,6 +103,9 @@ let x = vecmin(-db(s_3_1))
 set iso_tx = $&x
 let x = vecmin(-db(s_2_2))
 set rl_ant_tx = $&x
+* full matrix for the Touchstone file, no pad
+sp lin 301 1.0e9 4.0e9
+wrdata sparam_tx.dat s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 alter cpad c = 100f
 sp lin 11 2.40e9 2.50e9
 let x = vecmin(-db(s_2_2))
@@ -114,6 +119,9 @@ let x = vecmax(-db(s_3_2))
 set il_rx = $&x
 let x = vecmin(-db(s_2_2))
 set rl_ant_rx = $&x
+* full matrix for the Touchstone file, no pad
+sp lin 301 1.0e9 4.0e9
+wrdata sparam_rx.dat s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 alter cpad c = 100f
 sp lin 11 2.40e9 2.50e9
 let x = vecmin(-db(s_2_2))

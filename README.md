@@ -159,7 +159,7 @@ the list in signoff/pending.
 
 ```
 bash .ci/setup && make sim     # install what is missing, draw the SPDT's blocks, then every SPDT bench at typical on every core, with its table
-make test                      # tcltest suite, the models' testbenches, signoff run on every configuration, then signoff/pending
+make test                      # tcltest suite, the models' testbenches, signoff run on every configuration, the Touchstone check, then signoff/pending
 ```
 
 `make sim` took 2 min 16 s on 8 cores in a clone of 08b5d58, layout included. `make sim CORNER=ff_hot` runs the benches at another
@@ -175,6 +175,44 @@ layout-dpdt-top` the DPDT's, `make dpdt-terms` measures the DPDT's budget terms,
 at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which calls
 `make test` and then prints the CPU table of the run (doc/compute.md).
 
+## Touchstone files
+
+`make touchstone` writes S-parameter files of both products into build/touchstone, one for every
+mode or state at each of the corners tt, ss_hot, ss_cold and ff_hot. They come from the
+S-parameter benches (benches/sparam.spice and benches/dpdt_sparam.spice) run by `signoff sim` on
+the merged RC extractions of the drawn blocks, so the layouts are built first if they are missing.
+Each bench writes its full S-matrix in every state next to the figures it prints, and
+meas/touchstone_write.tcl turns these tables into the files.
+
+| File | Ports | States |
+|---|---|---|
+| spdt_STATE_CORNER.s3p | 1 TX, 2 ANT, 3 RX | tx (MODE = 1), rx (MODE = 0) |
+| dpdt_STATE_CORNER.s4p | 1 TX, 2 ANT1, 3 ANT2, 4 RX | tx1, tx2, rx1, rx2, as in the DPDT's state table |
+
+The files are Touchstone version 1 with the option line `# GHZ S RI R 50`: frequency in GHz,
+S-parameters as real and imaginary parts, and 50 ohm at every port. The grid runs from 1.00 to
+4.00 GHz in 10 MHz steps, so it holds the benches' own points from 2.40 to 2.50 GHz exactly. For
+three and four ports the format writes the matrix row by row, with S11 S12 S13 on the frequency's
+line and S21 S22 S23 on the next. Comment lines at the top of each file give the product, state,
+corner, netlist and commit. The files describe the IP's pins alone, without the 100 fF pad that
+the benches switch in for their second return-loss figures. For example, the SPDT's TX mode at
+typical is build/touchstone/spdt_tx_tt.s3p.
+
+`make touchstone-check` (run by `make test` after the sign-off) reads every file back and takes
+each state's insertion loss, isolation and return loss again over 2.40 to 2.50 GHz. Every figure
+must agree within 0.01 dB with what the bench printed in the same run, and a missing, short or
+malformed file fails the check.
+
+The files should load in any tool that reads Touchstone version 1, for example scikit-rf
+(`skrf.Network("build/touchstone/spdt_tx_tt.s3p")`), Qucs-S (an S-parameter file component with
+three or four ports) or a SPICE simulator's S-parameter block. None of these was tried here. The
+files have been read only by the project's own reader (meas/touchstone.tcl).
+
+Two builds of the DPDT's layout from the same sources gave rx1 figures at ss_hot that differ by up
+to 0.05 dB (isolation from ANT1 to ANT2 of 34.61 or 34.66 dB), because Magic's extraction of
+dpdt_core comes out with its nodes named and ordered differently from run to run. Compare a file
+only with the run that made it.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -183,8 +221,8 @@ at the crossings outside CI (doc/crossings.md). CI runs `bash .ci/run`, which ca
 | layout/ | Magic Tcl scripts that draw sw_core, ctrl_driver, dpdt_core and dpdt_driver from the circuit files and place each product's two blocks in its top cell (spdt, dpdt), the shared procedures, the LVS view, the merged netlist form and the picture script |
 | benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model benches (model.tcl, dpdt_model.tcl) and their core decks; the datasheets' band, harmonics and noise; the isolation and DPDT budget terms; the DPDT's decks (dpdt_*) and the ESD stack's p1db |
 | models/ | the real-number SystemVerilog envelope models of both products, each with its typical parameter set, its testbench, the sweep that its model bench runs and its speed test (doc/model.md) |
-| meas/ | Tcl measurement code (single-bin DFT, envelope, compression search) and the post scripts the benches run |
-| tests/ | tcltest known-answer tests of meas/, and the planted faults under tests/faults/ |
+| meas/ | Tcl measurement code (single-bin DFT, envelope, compression search), the post scripts the benches run and the Touchstone writer |
+| tests/ | tcltest known-answer tests of meas/, the Touchstone files' check, and the planted faults under tests/faults/ |
 | signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT, its drawn core, decoder and top), the locked limits' copy and the pending list |
 | sweeps/ | configurations outside CI: the crossings of both products, the circuit files alone, the diode form of the extracted core, the datasheet's benches, the ESD stack, the DPDT's budget terms and diode form, the wiring-share copies of the core |
 | datasheet/ | Python scripts for the datasheet's plots and its summary table; Tcl scripts for the CPU table and the locked figures of two runs |

@@ -358,6 +358,14 @@ to converge there. Fix then: reltol 1e-4 in benches/function.spice, taken back o
 with the default's to 0.0003 dB, while gear moved the RX windows by 0.013 dB, so it was not
 taken. A run at tt takes 93 CPU-seconds against 63 at the default.
 
+**The Touchstone check missed the DPDT's rx1 state at ss_hot by 0.05 dB (first run).** The
+isolation from ANT1 to ANT2 read 34.66 dB in the file against 34.61 dB printed by the bench.
+Cause: the bench's S-matrix tables in that run folder had been overwritten by a timing run of
+run.sp with plain ngspice, which does not read the settings that `signoff sim` gives ngspice
+(ngbehavior=hsa among them). At ss_hot, the one corner compared, only the rx1 state moved between
+the two settings. Fix: `make touchstone` deletes build/touchstone and takes every table from the fresh
+`signoff sim` run, and the check compares each file only with the run that wrote it.
+
 ## Model
 
 **The model bench's first deck wrote its data into the project's root.** The bench runs in the
