@@ -380,6 +380,14 @@ invalid`. Cause: Magic gives the bare net name to a different piece from one ext
 next. Fix: meas/device_probes.tcl writes the terminal nets from the merged netlist before each
 run (build/probes), and the decks include them.
 
+**The Touchstone check missed the DPDT's rx1 state at ss_hot by 0.05 dB (first run).** The
+isolation from ANT1 to ANT2 read 34.66 dB in the file against 34.61 dB printed by the bench.
+Cause: the bench's S-matrix tables in that run folder had been overwritten by a timing run of
+run.sp with plain ngspice, which does not read the settings that `signoff sim` gives ngspice
+(ngbehavior=hsa among them). At ss_hot, the one corner compared, only the rx1 state moved between
+the two settings. Fix: `make touchstone` deletes build/touchstone and takes every table from the fresh
+`signoff sim` run, and the check compares each file only with the run that wrote it.
+
 ## Model
 
 **The model bench's first deck wrote its data into the project's root.** The bench runs in the
