@@ -112,7 +112,7 @@ rx-wiring: layout
 # on the drawn blocks, then read back against the figures that the same runs printed
 TOUCHSTONE := build/touchstone
 TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_hot
-TOUCHSTONE_JOBS := 2
+TOUCHSTONE_JOBS := $(JOBS)
 TOUCHSTONE_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
 touchstone: layout layout-dpdt-driver
