@@ -194,7 +194,9 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
      - High (IL)
      - The top adds no RF routing; its RF pins are the core's.
      - The top cell's RF ports are the core's plates. Its function row meets 4 of 4 windows at
-       tt on the top's merged extraction.
+       tt on the top's merged extraction. The DPDT's top carries each ANT bar to the edge of the
+       core on a 4 um metal4 lead for the coil's reserved area; its function row on the top's
+       merged extraction moved under 0.005 dB with the leads.
    * - DR19
      - Isolation's split into on-resistance, off-capacitance and resistor loading has only a hand
        figure, so a term over its share would go unseen while the total passes.
@@ -229,18 +231,24 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        with the DPDT on its circuit files, every locked figure within 0.02 dB or 0.05 ns of the run
        of 492d6d9. With the DPDT drawn, its merged core ties its resistors' substrate pins and its
        couplings to the supplies and enables to vss, and its transient decks use KLU. The CI runs
-       of 4ab60fd and 3cb0ffa took 167 and 183 CPU-minutes, under 200 (met), but 40 minutes of
-       wall time on 8 cores against 30, with other runs on the machine (unmet, in
-       signoff/pending; doc/compute.md).
+       of 4ab60fd and 3cb0ffa took 167 and 183 CPU-minutes, under 200, but 40 minutes of wall time
+       on 8 cores against 30. The DC benches then stopped at 200 ns (SPDT) and 120 ns (DPDT)
+       once their windows had settled, the p1db staircases' coarse steps start at 15 dBm, and
+       the configurations sign off two at a time on half the cores each. The CI run of 9b74839,
+       with the matched configurations added, took 148.9 CPU-minutes and 23 min 54 s on 8 cores
+       (doc/compute.md). Met.
    * - DR22
      - A shunt coil's loss was budgeted at 10 log10 instead of 20 log10(1 + 25 G), half its value,
        and ind_03_90 would put RX mode at 2.18 dB.
-     - Medium (coil work to come)
-     - Recorded for the coil work: a coil term of 0.16 dB in both paths (ind_05_125 with about
-       0.25 pF added), ind_03_90 excluded, one run at 85 C with the coil's series resistance
-       raised 23 %.
-     - Not built yet: no coil is in the project. The matched configurations' il rows and the
-       recorded 85 C run will cover it.
+     - Medium (il, matched configurations)
+     - A coil term of 0.16 dB in both paths: ind_05_125 with a MIM plate (11 um for the SPDT,
+       3.5 um at each DPDT antenna, whose port carries more than expected), ind_03_90 excluded.
+       One run at 85 C with the coil's series resistance raised 23 % (``make matched-hot``).
+     - The matched configurations' il rows (il_tx, il_rx in spdt_matched; il_tx1, il_tx2, il_rx1,
+       il_rx2 in dpdt_matched), extracted cores with the schematic match, in the CI run of
+       9b74839: 0.974 and 1.348 dB (SPDT, ss_hot), 1.408 and 1.582 dB (DPDT). The match's own
+       term reads 0.163 dB. The recorded 85 C run with the coil 23 % up: 0.180 dB for the term,
+       0.992 and 1.364 dB (SPDT), 1.427 and 1.600 dB (DPDT), every row met (doc/matching.md). Met.
    * - DR23
      - TX to ANT1 at ss_hot: ANT2 looks into its on shunt and reads 5.4 to 8 dB of return loss,
        under the 10 dB of a row held at both antennas.

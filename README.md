@@ -8,6 +8,11 @@ at transistor level on SKY130 (sky130A). Two products share one set of arms:
 | SPDT | TX, ANT, RX, MODE | drawn, extracted and signed off (signoff/spdt.toml and the drawn blocks' configurations) |
 | DPDT, for antenna diversity | TX, ANT1, ANT2, RX, MODE, SEL | drawn, extracted and signed off (signoff/dpdt.toml and the drawn blocks' configurations) |
 
+Each antenna port can take an on-chip match, the kit's ind_05_125 coil with a MIM capacitor
+(circuits/ant_match.spice, doc/matching.md). It stays a schematic block beside the drawn cores,
+signed off by signoff/spdt_matched.toml and signoff/dpdt_matched.toml, and each top cell reserves
+its footprint.
+
 Both are series-shunt switches built from nfet_01v8 alone, with resistive body floating: every
 device sits in its own p-well inside its own deep n-well, the DNW tied to VDD through 50 kohm, the
 body returned to ground through res_high_po, and the gates driven through res_high_po. A
@@ -151,6 +156,27 @@ The two antennas' insertion losses agree within 0.003 dB at every corner. The co
 | SEL | 1.8 V CMOS input | 0 = ANT1, 1 = ANT2 |
 | VDD, VSS | supply | as the SPDT's |
 
+## Antenna-port match
+
+circuits/ant_match.spice puts the kit's ind_05_125 coil from an antenna port to VSS, with a MIM
+capacitor that tunes the port to 2.45 GHz (11 um plate for the SPDT, 3.5 um at each DPDT antenna).
+The coil is also the port's DC and ESD path to VSS (3.55 ohm), and the cores keep their own
+resistive holds. The kit has no drawn coil cell under the model's name and Magic extracts no
+inductance, so the match stays a schematic block beside the extracted cores, and each top cell
+reserves its footprint. Figures from the CI run of 9b74839 (doc/matching.md):
+
+| Figure | Limit | SPDT | DPDT |
+|---|---|---|---|
+| Return loss at the active antenna, 100 fF pad and coil | at least 10 dB (goal 20) | 24.3 dB | 29.8 dB |
+| Insertion loss, TX paths | at most 1.8 dB | 0.97 dB | 1.41 dB |
+| Insertion loss, RX paths | at most 2.0 dB | 1.35 dB | 1.58 dB |
+| Input P1dB | at least 15 dBm | 24.40 dBm | 23.47 dBm |
+| Off devices' peak voltage, 15 dBm into a 3:1 antenna | at most 1.8 V | 1.24 V | 1.17 V |
+
+Isolation and the DC of the RF nodes hold their limits too. An HBM strike of 2 kV at the antenna
+is estimated to put devices over their rating with the coil alone and with a diode stack
+(doc/ruggedness.md); the datasheet's application note covers the antenna pin.
+
 ## Running it
 
 The project needs ngspice 45, the sky130A kit under PDK_ROOT, Tcl 8.6 with tcllib, Icarus Verilog
@@ -173,6 +199,8 @@ build/datasheet/summary.md and dpdt_summary.md and redraws the plots in doc/ (do
 typical parameter sets, `make model-speed` prints each model's CPU time per simulated millisecond, `make iso-terms` measures
 isolation's budget terms, `make esd` the compression point with a diode stack at ANT, `make hbm` and `make
 ant-mismatch` the ruggedness estimates of both products with the antenna-port match (doc/ruggedness.md), `make
+matched-hot` the matched configurations at 85 C with the coil's series resistance 23 % up, `make match-plot` the
+antenna port's return loss with and without the coil (doc/matching.md), `make
 rx-wiring` each wiring group's share of the RX-mode insertion loss (doc/budget.md), `make layout`
 and `make layout-top` draw and extract the SPDT's blocks and top into build/layout/, `make
 layout-dpdt-top` the DPDT's, `make dpdt-terms` measures the DPDT's budget terms, and `make crossings` runs both products
@@ -221,13 +249,13 @@ only with the run that made it.
 
 | Folder | Content |
 |---|---|
-| circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt; tx_stack, dpdt_core, dpdt_driver, dpdt |
+| circuits/ | hand-written SPICE, one block a file: tx_series, rx_series, tx_shunt, rx_shunt, sw_core, ctrl_driver, spdt; tx_stack, dpdt_core, dpdt_driver, dpdt; ant_match |
 | layout/ | Magic Tcl scripts that draw sw_core, ctrl_driver, dpdt_core and dpdt_driver from the circuit files and place each product's two blocks in its top cell (spdt, dpdt), the shared procedures, the LVS view, the merged netlist form and the picture script |
-| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model benches (model.tcl, dpdt_model.tcl) and their core decks; the datasheets' band, harmonics and noise; the isolation and DPDT budget terms; the DPDT's decks (dpdt_*) and the ESD stack's p1db |
+| benches/ | ngspice decks: sparam, p1db, hold, switching, idle, function, dcbias, hotswitch, device, with the LNA input model, the bench supply and the power staircase; the model benches (model.tcl, dpdt_model.tcl) and their core decks; the datasheets' band, harmonics and noise; the isolation and DPDT budget terms; the DPDT's decks (dpdt_*), the ESD stack's p1db, the matched configurations' decks (*_matched_*) and the ruggedness decks (hbm, ant_mismatch) |
 | models/ | the real-number SystemVerilog envelope models of both products, each with its typical parameter set, its testbench, the sweep that its model bench runs and its speed test (doc/model.md) |
 | meas/ | Tcl measurement code (single-bin DFT, envelope, compression search), the post scripts the benches run and the Touchstone writer |
 | tests/ | tcltest known-answer tests of meas/, the Touchstone files' check, and the planted faults under tests/faults/ |
-| signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT, its drawn core, decoder and top), the locked limits' copy and the pending list |
+| signoff/ | the configurations (the whole SPDT, its core, driver and drawn top, the DPDT, its drawn core, decoder and top, both switches with the antenna-port match), the locked limits' copy and the pending list |
 | sweeps/ | configurations outside CI: the crossings of both products, the circuit files alone, the diode form of the extracted core, the datasheet's benches, the ESD stack, the ruggedness estimates of both products, the DPDT's budget terms and diode form, the wiring-share copies of the core |
 | datasheet/ | Python scripts for the datasheet's plots and its summary table; Tcl scripts for the CPU table and the locked figures of two runs |
-| doc/ | datasheet, error budget, model, layout, the DPDT, compute, crossings, ruggedness estimates, design review table, design failures, plots |
+| doc/ | datasheet, error budget, model, layout, the DPDT, the antenna-port match, compute, crossings, ruggedness estimates, design review table, design failures, plots |

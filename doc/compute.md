@@ -2,21 +2,92 @@
 
 CI runs every configuration in signoff/ at four corners, with mismatch where it matters, and must
 finish in 30 minutes on 8 cores and under 200 CPU-minutes in all, so that a machine with two cores
-passes inside CI's 120 minutes. Every ngspice run is one thread, and signoff runs as many at once
-as the machine has cores.
+passes inside CI's 120 minutes. Every ngspice run is one thread, and each signoff run keeps as
+many going at once as it has cores.
 
 ## CPU table
 
 `bash .ci/run` times each `signoff run` with /usr/bin/time and prints the table below with
-datasheet/cpu_table.tcl, which generates it; it is copied here from the CI run of 4ab60fd in a
-clean clone with an empty HOME on 8 cores, the first with the DPDT drawn. That run ended SIGNOFF
-PASS on all eight configurations, in 41 min 20 s of wall time and 167.0 CPU-minutes for the whole
-of `.ci/run`. Note that the machine also ran the DPDT's crossings and datasheet runs, four to five
-threads more, through the whole run, so its wall time is not CI's alone: at 167 CPU-minutes on
-8 cores the run needs about 21 minutes when the machine is its own, and a machine with two cores
-about 84 minutes, inside CI's 120. A bench's minutes are the sum of its runs' wall times, one
-thread each, so they too are stretched where threads shared a core; a configuration's own line is
-its measured CPU, layout and extraction checks and fault rebuilds included.
+datasheet/cpu_table.tcl, which generates it. It is copied here from the CI run of 9b74839 in a
+clean clone with an empty HOME on 8 cores, the first with both matched configurations. That run
+ended SIGNOFF PASS on all ten configurations and passed the Touchstone check, in 23 min 54 s of
+wall time and 148.9 CPU-minutes for the whole of `.ci/run`, with no other simulation on the
+machine. A machine with two cores needs about 75 minutes, inside CI's 120. A bench's minutes are
+the sum of its runs' wall times, one thread each; a configuration's own line is its measured CPU,
+layout and extraction checks and fault rebuilds included. The configurations sign off two at a
+time on half the cores each (the Makefile's signoff target), the longest first, and the wall time
+of each is its own.
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| ctrl_driver | driver_load | 4 | 0.5 |
+| ctrl_driver | whole configuration, CPU (0.2 min wall) | | 0.6 |
+| dpdt | dpdt_dcbias | 4 | 13.1 |
+| dpdt | dpdt_function | 4 | 4.1 |
+| dpdt | dpdt_gates | 14 | 3.2 |
+| dpdt | dpdt_idle | 1 | 0.1 |
+| dpdt | dpdt_model | 4 | 20.3 |
+| dpdt | dpdt_p1db | 8 | 15.4 |
+| dpdt | dpdt_sparam | 4 | 0.3 |
+| dpdt | dpdt_switching | 4 | 6.3 |
+| dpdt | faults, rebuilt and rerun | 2 | 3.2 |
+| dpdt | whole configuration, CPU (17.9 min wall) | | 66.8 |
+| dpdt_core | dpdt_core_sparam | 4 | 0.1 |
+| dpdt_core | faults, rebuilt and rerun | 1 | 0.2 |
+| dpdt_core | whole configuration, CPU (1.4 min wall) | | 1.8 |
+| dpdt_driver | dpdt_driver_gates | 4 | 2.2 |
+| dpdt_driver | whole configuration, CPU (0.8 min wall) | | 2.7 |
+| dpdt_matched | dpdt_ant_mismatch | 8 | 1.2 |
+| dpdt_matched | dpdt_matched_dcbias | 4 | 13.4 |
+| dpdt_matched | dpdt_matched_p1db | 8 | 11.0 |
+| dpdt_matched | dpdt_matched_sparam | 4 | 0.2 |
+| dpdt_matched | faults, rebuilt and rerun | 1 | 0.2 |
+| dpdt_matched | whole configuration, CPU (7.0 min wall) | | 26.4 |
+| dpdt_top | dpdt_function | 1 | 0.5 |
+| dpdt_top | whole configuration, CPU (0.7 min wall) | | 1.4 |
+| spdt | dcbias | 4 | 5.0 |
+| spdt | function | 4 | 3.0 |
+| spdt | idle | 1 | 0.0 |
+| spdt | model | 4 | 6.4 |
+| spdt | p1db | 14 | 13.6 |
+| spdt | sparam | 4 | 0.1 |
+| spdt | switching | 14 | 7.9 |
+| spdt | faults, rebuilt and rerun | 2 | 0.8 |
+| spdt | whole configuration, CPU (9.8 min wall) | | 36.9 |
+| spdt_matched | ant_mismatch | 4 | 0.3 |
+| spdt_matched | spdt_matched_dcbias | 4 | 2.8 |
+| spdt_matched | spdt_matched_p1db | 4 | 3.2 |
+| spdt_matched | spdt_matched_sparam | 4 | 0.1 |
+| spdt_matched | faults, rebuilt and rerun | 1 | 0.1 |
+| spdt_matched | whole configuration, CPU (1.8 min wall) | | 6.6 |
+| spdt_top | function | 1 | 1.0 |
+| spdt_top | whole configuration, CPU (1.0 min wall) | | 1.2 |
+| sw_core | core_sparam | 4 | 0.0 |
+| sw_core | faults, rebuilt and rerun | 1 | 0.1 |
+| sw_core | whole configuration, CPU (0.4 min wall) | | 0.6 |
+| all configurations | CPU | | 145.1 |
+| make test | CPU (23.9 min wall) | | 148.9 |
+
+What made the run cheaper than that of 3cb0ffa (183.0 CPU-minutes, 39 min 48 s), with the matched
+configurations' 33.0 CPU-minutes added:
+
+| Change | Bench | Before (minutes) | After (minutes) | Figure before / after |
+|---|---|---|---|---|
+| DC read at 200 ns in place of 400 ns, once the 20 ns windows had settled to 0.01 mV | spdt dcbias, 4 runs | 13.7 | 5.0 | dc_rf 13.7 / 13.717 mV (ff_hot) |
+| DC read at 120 ns in place of 240 ns, abstol 100 pA in place of 10 pA | dpdt_dcbias, 4 runs | 41.2 | 13.1 | dc_rf 5.32 / 5.3187 mV (ff_hot) |
+| coarse steps of the P1dB staircase from 15 dBm in place of 5 dBm | spdt p1db, 14 runs | 32.2 | 13.6 | P1dB 24.48 / 24.482 dBm (ff_hot) |
+| the same | dpdt_p1db, 8 runs | 32.6 | 15.4 | P1dB 23.92 / 23.919 dBm (ff_hot) |
+| two configurations at a time, the longest first | whole of CI | 39 min 48 s wall | 23 min 54 s wall | |
+
+The "before" minutes are those of the CI run of 4ab60fd, whose machine also ran other work. The
+gain moved 0.035 dB from 4 to 15 dBm at ff_hot, so no coarse step below 15 dBm ever caught a
+change, and every staircase still checks its first coarse step against the reference. The
+windowed DC means behind the shorter DC runs are in the benches' comments.
+
+The previous tables follow.
+
+The CI run of 4ab60fd, the first with the DPDT drawn (41 min 20 s and 167.0 CPU-minutes, other
+work on the machine):
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
@@ -78,8 +149,8 @@ on all eight configurations in 39 min 48 s and 183.0 CPU-minutes (dpdt 114.0, 20
 time; spdt 54.5), with the DPDT's crossings running beside it for its first 20 minutes or so. The
 CPU budget holds (under 200, about 92 minutes on two cores), but the 30 minutes on 8 cores is not
 met in either run: the dpdt configuration alone takes about 20 minutes of wall time, its dcbias
-and model runs being the longest, and CI as a whole about 40. It stands as unmet in
-signoff/pending.
+and model runs being the longest, and CI as a whole about 40. It stood as unmet in
+signoff/pending until the run of 9b74839 above.
 
 Before the DPDT was drawn, in the CI run of 08b5d58:
 

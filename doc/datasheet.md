@@ -238,7 +238,9 @@ drawn (doc/layout.md):
 - The LNA input sees up to 0.39 V peak for a few ns at each MODE edge when the PA is left on at
   15 dBm. Turn the PA off across the edge if the LNA can't take that.
 - Allow 20 ns after a MODE edge before the new path is used.
-- A pad capacitance at ANT lowers return loss (100 fF gives 14.9 dB in RX mode at ss_hot).
+- A pad capacitance at ANT lowers return loss (100 fF gives 14.9 dB in RX mode at ss_hot). The
+  on-chip match, its ESD path and the antenna pin's application note are in the last part of
+  this datasheet.
 - For system simulation, models/spdt.sv is a real-number model of the whole switch, with its
   parameters fitted per corner by the model bench and the typical set in models/spdt_parameters.sv.
 
@@ -438,3 +440,94 @@ together. The top cell is 835.20 x 363.37 um (303,487 um2), because each antenna
 ANT bar. The match itself is not drawn (doc/layout.md):
 
 ![DPDT layout](dpdt.png)
+
+# Antenna port: match, protection and application note
+
+Both switches can take an on-chip match at each antenna port: the kit's ind_05_125 coil from the
+port to VSS, with a MIM capacitor beside it that tunes the port to 2.45 GHz (circuits/ant_match.spice,
+doc/matching.md). The coil also gives the port a DC and ESD path to VSS of 3.55 ohm. The kit ships
+the coil as a SPICE model only, so the match is a schematic block: the top cells reserve its
+footprint (265 um across for the coil, with 30 um clear of the switch), and the figures below come
+from the extracted cores with the schematic match beside them, judged by signoff/spdt_matched.toml
+and signoff/dpdt_matched.toml in the CI run of 9b74839.
+
+| Part | SPDT | DPDT, at ANT1 and ANT2 |
+|---|---|---|
+| Coil | ind_05_125, 6.7 nH, Q 13, centre tap open | the same |
+| Capacitor | cap_mim_m3_1, 11 x 11 um (about 0.25 pF) | cap_mim_m3_1, 3.5 x 3.5 um (about 27 fF) |
+| Budget term of the match | 0.163 dB a path (Rp 1.32 kohm) | 0.163 dB a path |
+
+## Performance with the match
+
+Each row holds at every corner; the result is the worst corner's.
+
+| Row | Limit | SPDT | DPDT |
+|---|---|---|---|
+| Return loss at the active antenna, 100 fF pad and coil | at least 10 dB (goal 20 dB) | 24.30 dB, ss_hot | 29.80 dB, ss_cold |
+| Insertion loss, TX paths | at most 1.8 dB | 0.974 dB, ss_hot | 1.408 dB, ff_hot |
+| Insertion loss, RX paths | at most 2.0 dB | 1.348 dB, ss_hot | 1.582 dB, ss_hot |
+| Isolation TX to RX | at least 20 dB | 38.56 dB, ss_hot | 39.16 dB, ss_hot |
+| Isolation to the idle antenna | at least 20 dB | | 29.69 dB, ss_hot |
+| Input P1dB, each TX path | at least 15 dBm | 24.40 dBm, ff_hot | 23.47 dBm, ff_hot |
+| DC of the RF nodes at 15 dBm, DC-blocked ports | at most 50 mV | 2.41 mV, ss_hot | 1.47 mV, ss_hot |
+| Off devices' peak terminal voltage, 15 dBm into a 3:1 antenna | at most 1.8 V | 1.24 V, ss_cold | 1.17 V, ss_cold |
+
+The match adds 0.14 dB to the SPDT's TX path and 0.10 dB to its RX path, and nothing to the DPDT's,
+whose antennas it brings from 13 dB of return loss to 30 dB, so that it gives back the mismatch
+loss. With the pad alone, the worst return loss over the band is 14.9 dB (SPDT, RX mode, ss_hot)
+and 12.4 dB (DPDT, rx1, ss_hot):
+
+![Return loss at the antenna port](match_rl.png)
+
+The coil models have no temperature coefficient. Run once at the 85 C corners with the coil's
+series resistance raised 23 % (`make matched-hot`), the match's term rises to 0.180 dB, each path
+loses 0.016 to 0.019 dB more and every row still meets its limit (doc/matching.md).
+
+## Ruggedness estimates
+
+These are estimates from the kit's models, which are not made for ESD currents (doc/ruggedness.md).
+
+- 15 dBm into a 3:1 antenna at eight phases, every TX state, every corner, with the match: no off
+  device passes 1.24 V (SPDT) or 1.17 V (DPDT), against the 1.8 V rating of nfet_01v8. The worst
+  phase is 0 degrees (150 ohm) everywhere, and it is held as a row. The power into the antenna
+  falls by 1.05 to 1.49 dB against a 50 ohm antenna, around the ideal 1.25 dB of a reflection of 0.5
+  (`make ant-mismatch` on 3959964).
+- An HBM strike of 2 kV at the antenna pin (100 pF through 1.5 kohm, 10 ns rise, tt) puts switch
+  devices over their 1.8 V rating with either protection that was tried. With the coil alone, ANT
+  peaks at 5.2 V and the coil carries 1.28 A; with three pw2nd diodes each way and no coil, ANT
+  peaks at 2.95 V (`make hbm` on 3959964). Neither is a qualified ESD design.
+
+## Application note: the antenna pin
+
+A typical antenna pin, from the package to the switch:
+
+1. **Pad.** The benches take 100 fF at each antenna pin. A larger pad lowers the return loss
+   without the match, and the match's capacitor can be made smaller by the difference.
+2. **DC block.** TX and the antennas sit at 0 V DC and must be DC-blocked on the board or on chip
+   (the benches use 5 pF, 13 ohm at 2.45 GHz). RX faces the LNA, whose input model in the
+   benches has a series capacitor.
+   Without the coil, the port's DC rests on the core's own 2 to 5 kohm holds, and the DC shift
+   at 15 dBm stays under 14 mV. With the coil, the port is held at VSS through 3.55 ohm.
+3. **Match.** Place ant_match at the pin, inside the reserved area: the coil's two terminals
+   face the switch, one to the antenna net and one to VSS, with the MIM capacitor between the
+   leads. Size the plate for the pin's own capacitance. The SPDT's 11 um and the DPDT's 3.5 um
+   assume the 100 fF pad. Keep other metal 30 um from the coil. The leads and their ground return
+   are not in any figure here.
+4. **Protection.** The coil is a low-resistance path for an ESD strike, but at 2 kV HBM it
+   leaves the devices over their rating in our estimate, so protection still has to be planned at
+   the board or package, or by a clamp designed for it. A diode stack on the pin loads the swing:
+   three pw2nd diodes of 100 um2 each way take the SPDT's P1dB at the pin to 19.95 dBm at ff_hot
+   (`make esd` on 08b5d58), and a single pair would compress TX near 4 to 5 dBm. Never use ind_03_90 as the
+   coil: it costs 0.78 dB a path.
+
+## S-parameter files
+
+`make touchstone` writes Touchstone version 1 files of both products into build/touchstone at tt,
+ss_hot, ss_cold and ff_hot: spdt_tx_CORNER.s3p and spdt_rx_CORNER.s3p (ports 1 TX, 2 ANT, 3 RX),
+and dpdt_STATE_CORNER.s4p for tx1, tx2, rx1 and rx2 (ports 1 TX, 2 ANT1, 3 ANT2, 4 RX). They come
+from the S-parameter benches on the merged RC extractions of the drawn blocks, run from 1.00 to
+4.00 GHz in 10 MHz steps, and give real and imaginary parts at 50 ohm on every pin, without the
+pad or the match. `make test` reads each file back and takes the insertion loss, isolation and
+return loss of its state again over 2.40 to 2.50 GHz. In the CI run of 9b74839 all 92 figures in
+the 24 files agreed within 0.01 dB with what the benches printed. The README tells how to load
+them.

@@ -426,3 +426,14 @@ every side that faces it, more than the widest metal spacing (met5, 1.6 um).
 internal grid, the FIXED_BBOX property stores twice the value that it is given, and the GDS
 boundary follows the stored value. Fix: layout/draw.tcl reads the stored value back and sets it
 again scaled down, rounded outwards, and the boundary was checked against the cell in the GDS.
+
+## Antenna-port match
+
+**The SPDT's capacitor was first sized on a stale core.** The first sweep of the match's MIM plate
+chose 12 um, but the merged SPDT core it ran on was an older build that no longer matched the
+sources, and it read TX-to-RX isolation 1.4 dB high. Cause: build/layout was not rebuilt after the
+RX wiring study, whose mended drawing was tried there and put back; we take that to be the older
+build, but did not keep it to compare. Fix: the
+core rebuilt from the sources read the CI run's figures again, and the sweep, run again there,
+puts the best worst-corner return loss at 11 um (24.3 dB against 22.4 dB at 12 um). The DPDT's
+sweep gave 3.5 um both times.

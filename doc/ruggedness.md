@@ -3,16 +3,17 @@
 Two events can put more than its rating across a switch device: an electrostatic discharge at the
 antenna pin, and a PA driving full power into an antenna that is badly matched. We estimate both
 on the drawn cores with the antenna-port match beside them, for the SPDT and the DPDT. These are
-estimates, not sign-off figures. The kit's device and diode models are made for circuit currents,
+estimates. The kit's device and diode models are made for circuit currents,
 not for the ampere of an ESD strike: they have no snapback, no breakdown of the junctions or the
-gate oxide, and the diodes no series resistance to speak of. Nothing here is held by a row in
-signoff/.
+gate oxide, and the diodes no series resistance to speak of. The mismatch's worst phase is also
+held as a row in the matched configurations (below); the HBM strike has no row.
 
 Every figure below is from the merged RC extraction of the drawn core (sw_core, dpdt_core) and of
 the drawn driver or decoder, with the match as a schematic block (circuits/ant_match.spice, the
-kit's ind_05_125 and a MIM capacitor, wmim 12 um for the SPDT and 3.5 um at both DPDT antennas),
+kit's ind_05_125 and a MIM capacitor, wmim 11 um for the SPDT and 3.5 um at both DPDT antennas),
 as in signoff/spdt_matched.toml and signoff/dpdt_matched.toml. The runs are those of `make hbm
-ant-mismatch` on f00beaf.
+ant-mismatch` on 3959964. A first run on f00beaf, with the SPDT's plate at 12 um, gave HBM
+peaks and worst-phase voltages within 0.01 V of these.
 
 The limit we compare against is the kit's 1.8 V rating of nfet_01v8, for |Vds|, |Vgs| and |Vgd|
 of each device, taken at the device's own terminals in the extraction. meas/device_probes.tcl
@@ -42,7 +43,7 @@ source at 0 V behind the bench supply's network and MODE low. We also ran the ch
 Both polarities were run. Only the typical corner was run, which we take as enough for an
 estimate whose models are the larger error.
 
-`make hbm` on f00beaf, tt, extracted cores with the schematic match:
+`make hbm` on 3959964, tt, extracted cores with the schematic match:
 
 | Product | Protection | Strike | Supply | ANT peak | Protection peak | Worst terminal | Devices over 1.8 V |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +86,7 @@ by `make hbm`):
 
 | SPDT device | coil, +2 kV | coil, -2 kV | diodes, +2 kV | diodes, -2 kV |
 |---|---|---|---|---|
-| txs_1 | 4.76 / 0.59 / 4.25 | 1.28 / 2.51 / 2.92 | 2.95 / 0.67 / 2.53 | 1.76 / 2.08 / 2.40 |
+| txs_1 | 4.76 / 0.59 / 4.25 | 1.27 / 2.51 / 2.92 | 2.95 / 0.67 / 2.53 | 1.76 / 2.08 / 2.40 |
 | rxs_1 | 3.09 / 2.01 / 4.22 | 0.58 / 2.79 / 2.93 | 1.72 / 1.54 / 2.45 | 0.92 / 2.31 / 2.41 |
 | rxs_2 | 1.48 / 0.87 / 1.99 | 0.61 / 2.57 / 2.71 | 0.92 / 0.67 / 1.54 | 0.81 / 2.14 / 2.24 |
 | rxs_3 | 1.07 / 0.87 / 0.53 | 0.95 / 2.49 / 2.35 | 0.88 / 0.67 / 0.40 | 0.97 / 2.07 / 1.97 |
@@ -135,15 +136,15 @@ over those periods and the 8 before differ by at most 0.0011 dB in any run. The 
 against the same bench with a 50 ohm antenna at the same corner (gamma 0), and the ideal mismatch
 loss at 0.5 is 1.25 dB.
 
-`make hbm ant-mismatch` on f00beaf, extracted cores with the schematic match, worst phase of the
+`make ant-mismatch` on 3959964, extracted cores with the schematic match, worst phase of the
 off devices' peak terminal voltage at each corner:
 
 | Product | State | Corner | Worst phase | Worst off-device terminal | Over 1.8 V | Drop there | Largest drop | Matched load power |
 |---|---|---|---|---|---|---|---|---|
-| SPDT | TX | tt | 0 deg | 1.18 V (Vds, txsh_1) | none | 1.24 dB | 1.33 dB at 135 deg | 25.83 mW |
-| SPDT | TX | ss_hot | 0 deg | 1.21 V (Vds, txsh_1) | none | 1.15 dB | 1.38 dB at 180 deg | 25.12 mW |
-| SPDT | TX | ss_cold | 0 deg | 1.24 V (Vds, txsh_1) | none | 1.20 dB | 1.32 dB at 180 deg | 25.94 mW |
-| SPDT | TX | ff_hot | 0 deg | 1.13 V (Vds, txsh_1) | none | 1.26 dB | 1.40 dB at 135 deg | 25.18 mW |
+| SPDT | TX | tt | 0 deg | 1.18 V (Vds, txsh_1) | none | 1.24 dB | 1.39 dB at 90 deg | 25.81 mW |
+| SPDT | TX | ss_hot | 0 deg | 1.21 V (Vds, txsh_1) | none | 1.15 dB | 1.39 dB at 135 deg | 25.12 mW |
+| SPDT | TX | ss_cold | 0 deg | 1.24 V (Vds, txsh_1) | none | 1.20 dB | 1.35 dB at 135 deg | 25.93 mW |
+| SPDT | TX | ff_hot | 0 deg | 1.12 V (Vds, txsh_1) | none | 1.26 dB | 1.46 dB at 90 deg | 25.15 mW |
 | DPDT | tx1 | tt | 0 deg | 1.13 V (Vds, shtx_1) | none | 1.43 dB | 1.43 dB at 0 deg | 23.48 mW |
 | DPDT | tx2 | tt | 0 deg | 1.13 V (Vds, shtx_1) | none | 1.43 dB | 1.43 dB at 0 deg | 23.48 mW |
 | DPDT | tx1 | ss_hot | 0 deg | 1.14 V (Vds, shtx_1) | none | 1.35 dB | 1.35 dB at 0 deg | 22.96 mW |
@@ -156,8 +157,7 @@ off devices' peak terminal voltage at each corner:
 The worst phase is 0 degrees (150 ohm) at every corner and in every state, where ANT swings 2.4 V
 peak in the SPDT and 2.3 V in the DPDT, and the worst device is always the first of the TX shunt
 stack, next to TX. No off device comes within 0.5 V of the rating. The drop stays within 0.25 dB
-of the ideal 1.25 dB. In the SPDT it is largest towards the low impedances (135 to 180 degrees)
-and in the DPDT at 150 ohm. `make ant-mismatch` prints every phase, and each run's log holds every
+of the ideal 1.25 dB. In the SPDT it is largest at 90 to 135 degrees, and in the DPDT at 150 ohm. `make ant-mismatch` prints every phase, and each run's log holds every
 off device's |Vds|, |Vgs| and |Vgd|.
 
 ## Cost, and a sign-off row
@@ -172,12 +172,12 @@ run at each corner:
 | ant_mismatch (SPDT) | 9 a corner | 3.8 to 4.2 s |
 | dpdt_ant_mismatch | 9 a corner and state | 7.7 to 8.6 s |
 
-`make hbm ant-mismatch` took 550 s of wall time and 957 CPU-seconds on two jobs, both products'
-layouts and extractions included. The runs shared the machine with other work.
+The first `make hbm ant-mismatch`, on f00beaf, took 550 s of wall time and 957 CPU-seconds on two
+jobs, both products' layouts and extractions included, while other work shared the machine.
 
-The cheapest honest row would hold the worst phase alone, 0 degrees, with one figure (the largest
-terminal voltage over the off devices) at most 1.8 V, at the four corners: four SPDT runs and
-eight DPDT runs, about 0.3 and 1.1 CPU-minutes of ngspice, or about 2 CPU-minutes with signoff's
-set-up of each run. That fits in the 20 CPU-minutes that CI has left. Such a row needs the deck to
-print that one figure, and the probe files written before `signoff run`. `make ant-mismatch`
-stays the check that 0 degrees is still the worst phase. No row has been added.
+The row holds the worst phase alone, 0 degrees, at the four corners: mismatch_v_off in
+signoff/spdt_matched.toml (TX mode) and signoff/dpdt_matched.toml (tx1 and tx2), the largest peak
+|Vds|, |Vgs| or |Vgd| over the off devices at most 1.8 V. That is four SPDT runs and eight DPDT
+runs, about 0.3 and 1.1 CPU-minutes of ngspice. The layout targets write the probe files with each
+merged core, so the benches find them in `make test`. `make ant-mismatch` stays the check that
+0 degrees is still the worst phase.
