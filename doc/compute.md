@@ -68,6 +68,15 @@ of each is its own.
 | all configurations | CPU | | 145.1 |
 | make test | CPU (23.9 min wall) | | 148.9 |
 
+A second clean-clone run, of 4db6e6a (documents, the pending list and the DPDT's ant_iso goal as a
+stretch row, which runs no new simulation), also ended SIGNOFF PASS on all ten configurations and
+passed the Touchstone check, in 28 min 22 s and 174.9 CPU-minutes, nothing else running on the
+machine. Every bench took 10 to 20 % more CPU than in the run of 9b74839 (dpdt 78.3 against
+66.8 CPU-minutes, 21.1 against 17.9 minutes of wall time; spdt 41.8 against 36.9), with the same
+work, so we put the difference down to the machine. Both runs meet the 30 minutes and the 200
+CPU-minutes; the second leaves under 2 minutes of the 30, and its 174.9 CPU-minutes would take
+about 88 minutes on two cores.
+
 What made the run cheaper than that of 3cb0ffa (183.0 CPU-minutes, 39 min 48 s), with the matched
 configurations' 33.0 CPU-minutes added:
 
