@@ -329,10 +329,11 @@ model-parameters-dpdt:
 	cp build/model/dpdt_tt/spec/dpdt_model/tt/dpdt_parameters.sv models/dpdt_parameters.sv
 
 # every configuration, each timed for the CPU table (datasheet/cpu_table.tcl)
-# Two run at once on half the cores each, the longest first. One after another, each left most
-# cores idle behind its last few long runs.
-SIGNOFF_FIRST := dpdt spdt dpdt_matched spdt_matched
-SIGNOFF_LANES := 2
+# Three run at once on half the cores each: the two longest first, and the small ones beside
+# them, whose layout checks run on one core. One after another, each left most cores idle behind
+# its last few long runs.
+SIGNOFF_FIRST := dpdt spdt ctrl_driver sw_core dpdt_core dpdt_driver spdt_top dpdt_top dpdt_matched spdt_matched
+SIGNOFF_LANES := 3
 signoff:
 	@mkdir -p build/cpu
 	@configs="$(SIGNOFF_FIRST)"; \
@@ -342,7 +343,7 @@ signoff:
 	    case " $$configs " in *" $$name "*) continue;; esac; \
 	    configs="$$configs $$name"; \
 	done; \
-	cores=$$(( $(JOBS) / $(SIGNOFF_LANES) )); [ $$cores -ge 1 ] || cores=1; \
+	cores=$$(( $(JOBS) / 2 )); [ $$cores -ge 1 ] || cores=1; \
 	echo "signoff run on $$configs, $(SIGNOFF_LANES) at once with -j $$cores"; \
 	status=0; \
 	printf '%s\n' $$configs | xargs -P $(SIGNOFF_LANES) -I NAME sh -c \
