@@ -329,11 +329,11 @@ model-parameters-dpdt:
 	cp build/model/dpdt_tt/spec/dpdt_model/tt/dpdt_parameters.sv models/dpdt_parameters.sv
 
 # every configuration, each timed for the CPU table (datasheet/cpu_table.tcl)
-# Three run at once on half the cores each: the two longest first, and the small ones beside
-# them, whose layout checks run on one core. One after another, each left most cores idle behind
-# its last few long runs.
-SIGNOFF_FIRST := dpdt spdt ctrl_driver sw_core dpdt_core dpdt_driver spdt_top dpdt_top dpdt_matched spdt_matched
-SIGNOFF_LANES := 3
+# Two run at once on half the cores each, the longest first. One after another, each left most
+# cores idle behind its last few long runs. A third at once slowed the longest by more than it
+# saved.
+SIGNOFF_FIRST := dpdt spdt dpdt_matched spdt_matched
+SIGNOFF_LANES := 2
 signoff:
 	@mkdir -p build/cpu
 	@configs="$(SIGNOFF_FIRST)"; \

@@ -45,15 +45,16 @@ XLNA rx 0 lna_input
 .control
 set num_threads=1
 
-* the dpdt_dcbias bench's settings; the coils tie each antenna, and TX through the on stack, to
-* VSS with 3.55 ohm
+* the dpdt_dcbias bench's settings with a shorter run: the coils tie each antenna, and TX through
+* the on stack, to VSS with 3.55 ohm, and TX's 20 ns means read 1.42 to 1.47 mV at ss_hot and
+* ff_hot in every window from 10 to 120 ns, in both states
 option reltol=1e-5 abstol=1e-10
 set step = 10.2040816327p
-set stop = 120n
-set early_from = 80n
-set early_to = 100n
-set late_from = 100n
-set late_to = 120n
+set stop = 60n
+set early_from = 20n
+set early_to = 40n
+set late_from = 40n
+set late_to = 60n
 
 let high = @vmode[dc]
 let stop_time = $stop

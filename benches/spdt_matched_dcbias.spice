@@ -35,15 +35,16 @@ XLNA rx 0 lna_input
 set num_threads=1
 
 * The coil ties ANT, and TX through the on stack, to VSS with 3.55 ohm, so these nodes settle in
-* a few ns; RX rests on its own holds. Means over 49 whole periods (20 ns), the last window and
-* the one before to show settling.
-tran 5.1020408163p 120n 0 5.1020408163p
-meas tran tx_a avg v(tx) from=80n to=100n
-meas tran ant_a avg v(ant) from=80n to=100n
-meas tran rx_a avg v(rx) from=80n to=100n
-meas tran tx_b avg v(tx) from=100n to=120n
-meas tran ant_b avg v(ant) from=100n to=120n
-meas tran rx_b avg v(rx) from=100n to=120n
+* a few ns; RX rests on its own holds. TX's 20 ns means read 2.41 to 2.43 mV at ss_hot and 2.31 to
+* 2.35 mV at ff_hot in every window from 10 to 120 ns, so the run stops at 60 ns. Means over 49
+* whole periods (20 ns), the last window and the one before to show settling.
+tran 5.1020408163p 60n 0 5.1020408163p
+meas tran tx_a avg v(tx) from=20n to=40n
+meas tran ant_a avg v(ant) from=20n to=40n
+meas tran rx_a avg v(rx) from=20n to=40n
+meas tran tx_b avg v(tx) from=40n to=60n
+meas tran ant_b avg v(ant) from=40n to=60n
+meas tran rx_b avg v(rx) from=40n to=60n
 let dc_tx_mv = 1000*tx_b
 let dc_ant_mv = 1000*ant_b
 let dc_rx_mv = 1000*rx_b

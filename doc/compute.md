@@ -77,6 +77,13 @@ work, so we put the difference down to the machine. Both runs meet the 30 minute
 CPU-minutes; the second leaves under 2 minutes of the 30, and its 174.9 CPU-minutes would take
 about 88 minutes on two cores.
 
+A third, of 62d5d67 (one more document), passed the same way in 29 min 48 s and 182.7 CPU-minutes,
+with the machine slower again (dpdt 21.9 minutes of wall time). A fourth, of 70381aa, ran a third
+configuration at once and took 33 min 13 s and 194.3 CPU-minutes, still SIGNOFF PASS on all ten.
+Its dpdt took 28.7 minutes of wall time, because twelve simulations shared the 8 cores (Design
+failures), so the Makefile went back to two at a time, and the matched DC benches now stop at
+60 ns.
+
 What made the run cheaper than that of 3cb0ffa (183.0 CPU-minutes, 39 min 48 s), with the matched
 configurations' 33.0 CPU-minutes added:
 

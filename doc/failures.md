@@ -437,3 +437,10 @@ build, but did not keep it to compare. Fix: the
 core rebuilt from the sources read the CI run's figures again, and the sweep, run again there,
 puts the best worst-corner return loss at 11 um (24.3 dB against 22.4 dB at 12 um). The DPDT's
 sweep gave 3.5 um both times.
+
+**A third sign-off at once made CI slower.** With the small configurations in a third lane beside
+dpdt and spdt, and dpdt_matched after them, twelve simulations shared 8 cores for about 13 minutes.
+dpdt, the longest, took 28.7 minutes of wall time against 21.9, and make test 33 min 13 s against 29 min
+48 s the run before (70381aa, two of our exploration runs on the machine for its last 4 minutes).
+Fix: back to two at a time, and the matched DC benches stop at 60 ns, where their windows had
+settled to 0.05 mV, to shorten the second lane.

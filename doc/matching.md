@@ -86,8 +86,9 @@ The mismatch row and its bench are described with the ruggedness estimates (doc/
 The matched P1dB benches take the 4 dBm reference step and then jump to 21 dBm, 3 dB under the
 lowest P1dB of either switch without the match, before their 0.5 dB steps. If the jump were
 already 1 dB down, the staircase would stop the run, so a lower P1dB fails loudly rather than
-reading high. The matched DC benches run 120 ns. The coil holds each antenna, and TX through the
-on stack, at VSS, and the DC moved by under 4 uV between the last two 20 ns windows at ff_hot.
+reading high. The matched DC benches run 60 ns. The coil holds each antenna, and TX through the
+on stack, at VSS, and TX's 20 ns means stayed within 0.05 mV from 10 ns to 120 ns at ss_hot and
+ff_hot in both switches. The figures above are from 120 ns runs (9b74839).
 
 A planted fault (tests/faults/ant_match_small_coil.patch) swaps the coil for ind_03_90, a slip in
 the model's name. The port then sits far from resonance, and both configurations catch it through
