@@ -235,8 +235,10 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        on 8 cores against 30. The DC benches then stopped at 200 ns (SPDT) and 120 ns (DPDT)
        once their windows had settled, the p1db staircases' coarse steps start at 15 dBm, and
        the configurations sign off two at a time on half the cores each. The CI run of 9b74839,
-       with the matched configurations added, took 148.9 CPU-minutes and 23 min 54 s on 8 cores
-       (doc/compute.md). Met.
+       with the matched configurations added, took 148.9 CPU-minutes and 23 min 54 s on 8 cores.
+       The CPU budget is met in every later run (188.3 CPU-minutes in that of 812df03), but the
+       same work took up to 30 min 45 s there as the machine slowed (doc/compute.md). The 30
+       minutes stand unmet in signoff/pending.
    * - DR22
      - A shunt coil's loss was budgeted at 10 log10 instead of 20 log10(1 + 25 G), half its value,
        and ind_03_90 would put RX mode at 2.18 dB.

@@ -84,6 +84,63 @@ Its dpdt took 28.7 minutes of wall time, because twelve simulations shared the 8
 failures), so the Makefile went back to two at a time, and the matched DC benches now stop at
 60 ns.
 
+The fifth, of 812df03 (two at a time again, the matched DC benches at 60 ns), ended SIGNOFF PASS
+on all ten configurations and passed the Touchstone check, with make test at 30 min 45 s and 188.3 CPU-minutes,
+nothing else on the machine. Its dpdt configuration alone used 90.0 CPU-minutes against 66.8 in
+the run of 9b74839, for the same decks and corners, so the machine ran about a third slower than
+in the first run. The 30 minutes are missed by under a minute there and stand in signoff/pending;
+the 200 CPU-minutes hold. Its table:
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| ctrl_driver | driver_load | 4 | 0.7 |
+| ctrl_driver | whole configuration, CPU (0.3 min wall) | | 0.8 |
+| dpdt | dpdt_dcbias | 4 | 16.8 |
+| dpdt | dpdt_function | 4 | 5.1 |
+| dpdt | dpdt_gates | 14 | 3.9 |
+| dpdt | dpdt_idle | 1 | 0.2 |
+| dpdt | dpdt_model | 4 | 29.9 |
+| dpdt | dpdt_p1db | 8 | 20.8 |
+| dpdt | dpdt_sparam | 4 | 0.3 |
+| dpdt | dpdt_switching | 4 | 8.3 |
+| dpdt | faults, rebuilt and rerun | 2 | 4.0 |
+| dpdt | whole configuration, CPU (24.1 min wall) | | 90.0 |
+| dpdt_core | dpdt_core_sparam | 4 | 0.1 |
+| dpdt_core | faults, rebuilt and rerun | 1 | 0.2 |
+| dpdt_core | whole configuration, CPU (1.9 min wall) | | 2.6 |
+| dpdt_driver | dpdt_driver_gates | 4 | 2.8 |
+| dpdt_driver | whole configuration, CPU (1.0 min wall) | | 3.4 |
+| dpdt_matched | dpdt_ant_mismatch | 8 | 1.9 |
+| dpdt_matched | dpdt_matched_dcbias | 4 | 11.1 |
+| dpdt_matched | dpdt_matched_p1db | 8 | 17.2 |
+| dpdt_matched | dpdt_matched_sparam | 4 | 0.2 |
+| dpdt_matched | faults, rebuilt and rerun | 1 | 0.3 |
+| dpdt_matched | whole configuration, CPU (8.2 min wall) | | 30.9 |
+| dpdt_top | dpdt_function | 1 | 0.6 |
+| dpdt_top | whole configuration, CPU (0.8 min wall) | | 1.6 |
+| spdt | dcbias | 4 | 6.0 |
+| spdt | function | 4 | 3.7 |
+| spdt | idle | 1 | 0.0 |
+| spdt | model | 4 | 8.4 |
+| spdt | p1db | 14 | 16.2 |
+| spdt | sparam | 4 | 0.1 |
+| spdt | switching | 14 | 9.2 |
+| spdt | faults, rebuilt and rerun | 2 | 1.1 |
+| spdt | whole configuration, CPU (11.9 min wall) | | 45.0 |
+| spdt_matched | ant_mismatch | 4 | 0.5 |
+| spdt_matched | spdt_matched_dcbias | 4 | 2.2 |
+| spdt_matched | spdt_matched_p1db | 4 | 3.9 |
+| spdt_matched | spdt_matched_sparam | 4 | 0.1 |
+| spdt_matched | faults, rebuilt and rerun | 1 | 0.1 |
+| spdt_matched | whole configuration, CPU (2.0 min wall) | | 7.0 |
+| spdt_top | function | 1 | 1.2 |
+| spdt_top | whole configuration, CPU (1.3 min wall) | | 1.5 |
+| sw_core | core_sparam | 4 | 0.0 |
+| sw_core | faults, rebuilt and rerun | 1 | 0.1 |
+| sw_core | whole configuration, CPU (0.6 min wall) | | 0.7 |
+| all configurations | CPU | | 183.5 |
+| make test | CPU (30.7 min wall) | | 188.3 |
+
 What made the run cheaper than that of 3cb0ffa (183.0 CPU-minutes, 39 min 48 s), with the matched
 configurations' 33.0 CPU-minutes added:
 
