@@ -8,12 +8,7 @@ package require meas
 # piece keeps the bare name changes from one extraction to the next, so the benches take the nets
 # from the netlist that they simulate. A device is known by its gate net, xARM_gN.
 proc probe_devices {path} {
-    if {![file isfile $path]} {
-        error "$path: missing file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [meas::read_text $path]
     set arms [dict create]
     set number 0
     foreach line [split $text \n] {

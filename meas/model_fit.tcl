@@ -65,12 +65,7 @@ proc meas::fit_rapp {points gain} {
 proc meas::read_columns {path header fields} {
     variable number_pattern
     set file [file tail $path]
-    if {![file exists $path]} {
-        error "$path: missing file"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
+    set lines [split [string trimright [meas::read_text $path]] \n]
     if {[lindex $lines 0] ne $header} {
         error "$file line 1: header '[lindex $lines 0]', expected '$header'"
     }

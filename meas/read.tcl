@@ -5,6 +5,17 @@ namespace eval meas {
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
+# Whole text of a file that must exist
+proc meas::read_text {path} {
+    if {![file exists $path]} {
+        error "$path: missing file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Strict table reader
 # options: -stop TIME -require NAMES; result: path names start spacing count columns
 proc meas::read_table {path args} {

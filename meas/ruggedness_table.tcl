@@ -20,12 +20,7 @@ proc rugged::split_run_name {name} {
 proc rugged::read_run {folder} {
     variable number_pattern
     set path [file join $folder run.log]
-    if {![file isfile $path]} {
-        error "$path: missing file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [meas::read_text $path]
     set figures [dict create]
     set cpu {}
     set number 0

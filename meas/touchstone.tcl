@@ -9,12 +9,7 @@ namespace eval meas {}
 # result: ports frequencies (Hz) and s (a dict of "i j" to a list of {re im})
 proc meas::read_smatrix {path ports} {
     variable number_pattern
-    if {![file exists $path]} {
-        error "$path: missing file"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
+    set lines [split [string trimright [meas::read_text $path]] \n]
     if {[string trim [join $lines ""]] eq ""} {
         error "$path line 1: empty file"
     }
@@ -127,12 +122,7 @@ proc meas::read_touchstone {path} {
     if {![regexp {\.[sS]([0-9]+)[pP]$} $path -> ports] || $ports < 1} {
         error "$path: not a .sNp file name"
     }
-    if {![file exists $path]} {
-        error "$path: missing file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [meas::read_text $path]
 
     # numbers on each line of one frequency
     set order [concat {*}[meas::touchstone_lines $ports]]
