@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit (DR1 to DR13), read again without simulation after the
 first circuits (S1 to S4), and reviewed once more before the core was drawn (DR14 to DR18, and
 DR19, a case the specification asks for that the plan had left open). The second throw and the
-antenna coils were reviewed before the DPDT's first circuit (DR20 to DR23). Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it with where
-it stands. "Schematic" and "extracted" say which netlist a figure comes from.
+antenna coils were reviewed before the DPDT's first circuit (DR20 to DR23), and D1 came from a
+later check of the datasheets. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it with where it stands. "Schematic" and "extracted" say
+which netlist a figure comes from.
 Runs named "sign-off run" are ``signoff run signoff/spdt.toml`` in the CI run of 08b5d58; the crossings
 and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
 
@@ -259,3 +260,9 @@ and the diode form are recorded in ``doc/crossings.md`` and ``doc/layout.md``.
        the specification's row covers; the idle antenna's figure is printed and recorded.
      - dpdt_sparam: rl_ant 13.9 dB worst (ss_hot), extracted, in the CI run of 4ab60fd; the idle
        antenna 8.5 to 11.0 dB, printed (doc/dpdt.md). Met.
+   * - D1
+     - PA on at 15 dBm across a MODE edge: the single TX series device exceeds 1.8 V in the
+       break.
+     - Medium
+     - None, no row covers it; the datasheet says PA off across MODE edges.
+     - No committed bench reads it.

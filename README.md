@@ -39,8 +39,9 @@ merged form of the core's RC extraction and the driver's RC extraction. Figures 
 the corners tt, ss_hot, ss_cold and ff_hot unless the row names one corner. They come from the
 sign-off run `signoff run signoff/spdt.toml` made by `bash .ci/run` in a clean clone of 08b5d58
 (13 min 38 s on 8 cores and 61 CPU-minutes for the whole of CI, doc/compute.md), which ended
-SIGNOFF PASS on every configuration. doc/datasheet.md gives every row with its margin, and each
-budget term against its budget.
+SIGNOFF PASS on every configuration. The insertion-loss, isolation and return-loss rows take 50 ohm
+at every pin, RX included; the others load RX with the LNA input model (14 nH, 300 fF, 50 ohm).
+doc/datasheet.md gives every row with its margin, and each budget term against its budget.
 
 | Figure | Limit | Result | Corner | From |
 |---|---|---|---|---|
@@ -122,7 +123,9 @@ datasheet. Each row takes the specification's limit of the SPDT path that it mir
 judged on the drawn blocks: the core (dpdt_core, mirrored about the TX-RX axis, 235.2 x 280.1 um,
 65,887 um2) and the decoder (dpdt_driver) are drawn in Magic Tcl, and the rows simulate the merged
 forms of their RC extractions. The figures come from `signoff run signoff/dpdt.toml` in the CI run
-of 4ab60fd in a clean clone, which ended SIGNOFF PASS on every configuration.
+of 4ab60fd in a clean clone, which ended SIGNOFF PASS on every configuration. The insertion-loss,
+isolation and return-loss rows take 50 ohm at every pin, RX included; the others load RX with the
+LNA input model.
 
 | Figure | Limit | Result | Corner | From |
 |---|---|---|---|---|

@@ -31,7 +31,7 @@ from the model, it says so.
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Band | 2.40 to 2.50 GHz (judged), 2.30 to 2.60 GHz (plotted) |
-| Source and load | 50 ohm at TX and ANT; RX into the LNA input model (14 nH, 300 fF, 50 ohm) |
+| Source and load | 50 ohm at TX and ANT. RX: 50 ohm in the S-parameter rows (insertion loss, isolation, return loss, the 100 fF pad figures); the LNA input model (14 nH, 300 fF, 50 ohm) in the transient rows |
 | Input power at TX | up to 15 dBm available, in TX mode; the 1 dB point is 24.5 dBm or more |
 | MODE | 0 V or VDD; after an edge the new path is at 90 % of its envelope within 20 ns |
 
@@ -132,7 +132,7 @@ budget allowed, so the total keeps 15 dB over the budget and 18.5 dB over the li
 
 ANT return loss is 20.5 dB in TX mode and 16.9 dB in RX mode at ss_hot (limit 10 dB). RX mode is
 the worse one, because the off tx_series and the wide rx_series junctions load ANT. A 100 fF pad
-beside ANT brings them to 17.6 and 14.9 dB.
+beside ANT brings them to 17.6 and 14.9 dB, RX still into 50 ohm.
 
 ### Compression headroom
 
@@ -197,9 +197,10 @@ resistors and the extracted wiring resistors appear among ngspice's noise contri
 poly resistors do make noise in this run. Note that the kit's other model form
 (libs.tech/ngspice/sky130.lib.spice) turns res_high_po into behavioural sources that make none.
 
-Hot switching, with 15 dBm held at TX while MODE goes TX, RX, TX: the largest peak at the LNA input
-model in the 20 ns after an edge is 0.39 V at ff_hot (0.38 V at tt, 0.32 to 0.34 V at the slow
-corners), against 0.02 V in steady TX mode and 0.05 to 0.08 V in steady RX mode.
+Hot switching, with 15 dBm held at TX while MODE goes TX, RX, TX, and ANT DC-coupled into 50 ohm
+beside the 100 fF pad: the largest peak at the LNA input model in the 20 ns after an edge is 0.39 V
+at ff_hot (0.38 V at tt, 0.32 to 0.34 V at the slow corners), against 0.02 V in steady TX mode and
+0.05 to 0.08 V in steady RX mode.
 
 ## Plots
 
@@ -235,12 +236,13 @@ drawn (doc/layout.md):
   pin falls from 24.48 to 19.95 dBm at ff_hot and from 25.22 to 21.24 dBm at ss_cold (`make esd`
   on 08b5d58, extracted), still above the specification's 15 dBm. A single diode pair would
   clamp the swing and compress TX near 4 to 5 dBm.
-- The LNA input sees up to 0.39 V peak for a few ns at each MODE edge when the PA is left on at
-  15 dBm. Turn the PA off across the edge if the LNA can't take that.
+- Turn the PA off across every MODE edge. In the break-before-make gap both TX arms are off and
+  the PA sees an open, so at 15 dBm the TX series arm, a single device, takes more than its 1.8 V
+  rating between drain and source.
 - Allow 20 ns after a MODE edge before the new path is used.
-- A pad capacitance at ANT lowers return loss (100 fF gives 14.9 dB in RX mode at ss_hot). The
-  on-chip match, its ESD path and the antenna pin's application note are in the last part of
-  this datasheet.
+- A pad capacitance at ANT lowers return loss (100 fF gives 14.9 dB in RX mode at ss_hot, RX into
+  50 ohm). The on-chip match, its ESD path and the antenna pin's application note are in the last
+  part of this datasheet.
 - For system simulation, models/spdt.sv is a real-number model of the whole switch, with its
   parameters fitted per corner by the model bench and the typical set in models/spdt_parameters.sv.
 
@@ -280,9 +282,10 @@ so.
 ## Operating conditions
 
 As the SPDT's: VDD 1.62 to 1.98 V, -40 to 85 C, judged over 2.40 to 2.50 GHz, 50 ohm at TX and at
-both antennas with a 100 fF pad where a row says so, RX into the LNA input model, up to 15 dBm
-available at TX in TX mode. MODE and SEL are 0 V or VDD and may move together. The sign-off corners
-and the crossings are the SPDT's (doc/crossings.md).
+both antennas with a 100 fF pad where a row says so, RX into 50 ohm in the S-parameter rows and
+into the LNA input model in the transient rows, up to 15 dBm available at TX in TX mode. MODE and
+SEL are 0 V or VDD and may move together. The sign-off corners and the crossings are the SPDT's
+(doc/crossings.md).
 
 ## Performance
 
@@ -459,7 +462,8 @@ and signoff/dpdt_matched.toml in the CI run of 9b74839.
 
 ## Performance with the match
 
-Each row holds at every corner; the result is the worst corner's.
+Each row holds at every corner; the result is the worst corner's. The S-parameter rows take 50 ohm
+at every pin, RX included.
 
 | Row | Limit | SPDT | DPDT |
 |---|---|---|---|

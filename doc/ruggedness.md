@@ -26,8 +26,8 @@ The tester is 100 pF charged to 2 kV, discharged through 1.5 kohm into ANT (ANT1
 with the current rising linearly over 10 ns. The bench holds the capacitor uncharged at the
 operating point and steps a source in series with it to 2 kV over 10 ns, which gives the same
 current without an initial condition. The strike peaks at 1.29 A and has fallen to half by about
-110 ns; the run lasts 150 ns. TX sees the PA's 50 ohm and RX the LNA input model, as in every
-bench, and ANT its 100 fF pad.
+110 ns; the run lasts 150 ns. TX sees the PA's 50 ohm and RX the LNA input model, as in the whole
+switch's other transient benches, and ANT its 100 fF pad.
 
 Two protections are compared:
 
