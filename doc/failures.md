@@ -95,6 +95,13 @@ far from what silicon does. A clamp beside the coil (the diode stack and the coi
 lower-resistance DC path at the pin and a stacked SPDT TX series arm are the choices to study
 (doc/ruggedness.md).
 
+**A MODE edge with the PA left on at 15 dBm puts the SPDT's TX series device over its 1.8 V
+rating.** Found by a run outside the committed benches (extracted spdt, TX from a DC-blocked 50 ohm
+source); benches/hotswitch.spice reads only the LNA input, so it never showed this. Cause: in the
+break-before-make gap both TX arms are off, the PA sees an open, and the TX series arm is a single
+device. Fix: none in the circuit, since no row covers hot switching; the datasheet says to turn the
+PA off across every MODE edge (Design review, D1).
+
 ## Layout
 
 **Driver LVS failed after its resistors were folded.** The delay resistors were split into 22 um
