@@ -142,61 +142,66 @@ the 200 CPU-minutes hold. Its table:
 | make test | CPU (30.7 min wall) | | 188.3 |
 
 The sixth, of eb64e21 (documents, and the first clean-clone run since the file readers of
-meas/read.tcl in a3150d7), ended SIGNOFF PASS on all ten configurations, passed the 211 unit tests
-and the Touchstone check (24 files, 92 figures within 0.01 dB), with make test at 28 min 56 s and
-176.7 CPU-minutes, nothing else on the machine. The 30 minutes hold in this run, by 64 s, but
-ci_wall_time stays in signoff/pending on the figures of 812df03, because the same decks have taken
-23 min 54 s to 30 min 45 s as the machine's speed moved. Its table:
+meas/read.tcl in a3150d7), ended SIGNOFF PASS on all ten configurations and passed the 211 unit
+tests and the Touchstone check, with make test at 28 min 56 s and 176.7 CPU-minutes. It was the
+first run after the machine started. Two more clean-clone runs followed one after the other on the
+same machine, each with an empty HOME and nothing else running: a3150d7 took 26 min 48 s and 165.2
+CPU-minutes, and a1b45d4, whose sources differ from it in documents alone, took 27 min 28 s and
+167.9 CPU-minutes (1.016 times as much). Both ended SIGNOFF PASS on all ten configurations and
+passed the unit tests and the Touchstone check (24 files, 92 figures within 0.01 dB). The 30
+minutes hold in these three runs, but ci_wall_time stays in signoff/pending, because the same
+decks took 30 min 45 s in the run of 812df03, on a machine then running about a third slower. The
+table of a1b45d4's run:
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
 | ctrl_driver | driver_load | 4 | 0.6 |
-| ctrl_driver | whole configuration, CPU (0.2 min wall) | | 0.7 |
-| dpdt | dpdt_dcbias | 4 | 19.0 |
-| dpdt | dpdt_function | 4 | 6.0 |
-| dpdt | dpdt_gates | 14 | 4.1 |
+| ctrl_driver | whole configuration, CPU (0.3 min wall) | | 0.7 |
+| dpdt | dpdt_dcbias | 4 | 19.1 |
+| dpdt | dpdt_function | 4 | 5.7 |
+| dpdt | dpdt_gates | 14 | 3.7 |
 | dpdt | dpdt_idle | 1 | 0.2 |
-| dpdt | dpdt_model | 4 | 23.4 |
-| dpdt | dpdt_p1db | 8 | 19.7 |
+| dpdt | dpdt_model | 4 | 23.5 |
+| dpdt | dpdt_p1db | 8 | 17.5 |
 | dpdt | dpdt_sparam | 4 | 0.4 |
-| dpdt | dpdt_switching | 4 | 8.8 |
-| dpdt | faults, rebuilt and rerun | 2 | 3.5 |
-| dpdt | whole configuration, CPU (22.8 min wall) | | 85.0 |
+| dpdt | dpdt_switching | 4 | 7.7 |
+| dpdt | faults, rebuilt and rerun | 2 | 3.0 |
+| dpdt | whole configuration, CPU (21.6 min wall) | | 81.2 |
 | dpdt_core | dpdt_core_sparam | 4 | 0.1 |
 | dpdt_core | faults, rebuilt and rerun | 1 | 0.2 |
-| dpdt_core | whole configuration, CPU (1.7 min wall) | | 2.1 |
-| dpdt_driver | dpdt_driver_gates | 4 | 3.2 |
-| dpdt_driver | whole configuration, CPU (1.1 min wall) | | 3.8 |
-| dpdt_matched | dpdt_ant_mismatch | 8 | 1.6 |
-| dpdt_matched | dpdt_matched_dcbias | 4 | 7.8 |
-| dpdt_matched | dpdt_matched_p1db | 8 | 13.9 |
-| dpdt_matched | dpdt_matched_sparam | 4 | 0.2 |
-| dpdt_matched | faults, rebuilt and rerun | 1 | 0.3 |
-| dpdt_matched | whole configuration, CPU (6.4 min wall) | | 23.9 |
-| dpdt_top | dpdt_function | 1 | 0.5 |
-| dpdt_top | whole configuration, CPU (0.7 min wall) | | 1.4 |
-| spdt | dcbias | 4 | 6.9 |
-| spdt | function | 4 | 4.1 |
+| dpdt_core | whole configuration, CPU (1.5 min wall) | | 2.0 |
+| dpdt_driver | dpdt_driver_gates | 4 | 3.6 |
+| dpdt_driver | whole configuration, CPU (1.3 min wall) | | 4.3 |
+| dpdt_matched | dpdt_ant_mismatch | 8 | 1.4 |
+| dpdt_matched | dpdt_matched_dcbias | 4 | 8.8 |
+| dpdt_matched | dpdt_matched_p1db | 8 | 12.3 |
+| dpdt_matched | dpdt_matched_sparam | 4 | 0.1 |
+| dpdt_matched | faults, rebuilt and rerun | 1 | 0.2 |
+| dpdt_matched | whole configuration, CPU (6.2 min wall) | | 23.0 |
+| dpdt_top | dpdt_function | 1 | 0.6 |
+| dpdt_top | whole configuration, CPU (0.8 min wall) | | 1.5 |
+| spdt | dcbias | 4 | 6.0 |
+| spdt | function | 4 | 3.7 |
 | spdt | idle | 1 | 0.1 |
-| spdt | model | 4 | 8.3 |
-| spdt | p1db | 14 | 17.4 |
-| spdt | sparam | 4 | 0.1 |
-| spdt | switching | 14 | 10.2 |
-| spdt | faults, rebuilt and rerun | 2 | 1.0 |
-| spdt | whole configuration, CPU (12.9 min wall) | | 47.6 |
+| spdt | model | 4 | 7.1 |
+| spdt | p1db | 14 | 16.4 |
+| spdt | sparam | 4 | 0.2 |
+| spdt | switching | 14 | 8.9 |
+| spdt | faults, rebuilt and rerun | 2 | 0.9 |
+| spdt | whole configuration, CPU (11.5 min wall) | | 43.1 |
 | spdt_matched | ant_mismatch | 4 | 0.3 |
 | spdt_matched | spdt_matched_dcbias | 4 | 1.6 |
-| spdt_matched | spdt_matched_p1db | 4 | 3.5 |
+| spdt_matched | spdt_matched_p1db | 4 | 3.6 |
 | spdt_matched | spdt_matched_sparam | 4 | 0.1 |
 | spdt_matched | faults, rebuilt and rerun | 1 | 0.1 |
 | spdt_matched | whole configuration, CPU (1.6 min wall) | | 5.7 |
-| spdt_top | function | 1 | 1.0 |
+| spdt_top | function | 1 | 1.1 |
 | spdt_top | whole configuration, CPU (1.1 min wall) | | 1.3 |
-| sw_core | core_sparam | 4 | 0.0 |
+| sw_core | core_sparam | 4 | 0.1 |
 | sw_core | faults, rebuilt and rerun | 1 | 0.1 |
 | sw_core | whole configuration, CPU (0.5 min wall) | | 0.6 |
-| all configurations | CPU | | 172.1 |
-| make test | CPU (28.9 min wall) | | 176.7 |
+| all configurations | CPU | | 163.5 |
+| make test | CPU (27.5 min wall) | | 167.9 |
 
 What made the run of 9b74839 cheaper than that of 3cb0ffa (183.0 CPU-minutes, 39 min 48 s), with the matched
 configurations' 33.0 CPU-minutes added:
